@@ -1,0 +1,1 @@
+"""Measurements of hunpeak's simulations."""

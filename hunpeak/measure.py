@@ -1,0 +1,137 @@
+"""Load, frequency-response, distortion and eye measurements"""
+
+import numpy as np
+from scipy.signal import windows
+
+
+class MeasurementError(ValueError):
+    """A waveform that does not allow the measurement asked for."""
+
+
+def _at(freq, values, where):
+    """Interpolate a complex response at one frequency, linear in log f."""
+    freq = np.asarray(freq, dtype=float)
+    if where < freq[0] or where > freq[-1]:
+        raise MeasurementError(f"{where:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    logf = np.log10(freq)
+    return np.interp(np.log10(where), logf, np.real(values)) + 1j * np.interp(np.log10(where), logf, np.imag(values))
+
+
+def _check_sweep(freq, values):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values)
+    if freq.size < 3 or values.shape != freq.shape:
+        raise MeasurementError("the sweep needs at least three points, one value for each frequency")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasurementError("frequencies must be positive and rising")
+    return freq, values
+
+
+def load_lq(freq, zin, at):
+    """Inductance (H) and quality factor of an impedance at one frequency."""
+    freq, zin = _check_sweep(freq, zin)
+    if np.real(zin[0]) <= 0:
+        raise MeasurementError(f"the resistance at {freq[0]:g} Hz is {np.real(zin[0]):.4g} ohm, not positive: "
+                               "the test current or the probe has its sign swapped")
+    z = _at(freq, zin, at)
+    if z.imag <= 0:
+        raise MeasurementError(f"the impedance at {at:g} Hz is capacitive ({z.imag:.4g} ohm reactance), so it has no inductance")
+    return z.imag / (2 * np.pi * at), z.imag / z.real
+
+
+def response(freq, gain, reference=100e6):
+    """Gain at the reference frequency (dB), -3 dB bandwidth (Hz) and peaking (dB) of a complex response."""
+    freq, gain = _check_sweep(freq, gain)
+    if np.real(gain[0]) <= 0:
+        raise MeasurementError(f"the gain at {freq[0]:g} Hz has a negative real part ({np.real(gain[0]):.4g}): "
+                               "the output is inverted, so a pair is swapped")
+    decibels = 20 * np.log10(np.abs(gain))
+    reference_db = 20 * np.log10(abs(_at(freq, gain, reference)))
+    above = freq > reference
+    below = np.nonzero(above & (decibels < reference_db - 3))[0]
+    if below.size == 0:
+        raise MeasurementError(f"the gain stays within 3 dB of its {reference:g} Hz value up to {freq[-1]:g} Hz; extend the sweep")
+    last = below[0]
+    first = last - 1
+    # Interpolate the crossing in log frequency
+    fraction = (reference_db - 3 - decibels[first]) / (decibels[last] - decibels[first])
+    bandwidth = 10 ** (np.log10(freq[first]) + fraction * (np.log10(freq[last]) - np.log10(freq[first])))
+    peaking = float(np.max(decibels[freq >= reference]) - reference_db)
+    return reference_db, bandwidth, max(peaking, 0.0)
+
+
+def thd(time, signal, fundamental, periods=None, harmonics=9, points_per_period=256):
+    """Total harmonic distortion (dBc) from a windowed FFT over the last whole periods."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 4 or signal.shape != time.shape:
+        raise MeasurementError("the transient needs at least four points, one value for each time")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise")
+    whole = int(np.floor((time[-1] - time[0]) * fundamental + 1e-9))
+    periods = whole if periods is None else periods
+    if periods < 4 or periods > whole:
+        raise MeasurementError(f"the transient holds {whole} whole periods; at least four are needed ({periods} asked)")
+
+    # Resample the last whole periods onto a uniform grid
+    count = periods * points_per_period
+    start = time[-1] - periods / fundamental
+    grid = start + np.arange(count) / (points_per_period * fundamental)
+    samples = np.interp(grid, time, signal)
+    samples = samples - samples.mean()
+
+    # Sum the power around each harmonic bin
+    spectrum = np.abs(np.fft.rfft(samples * windows.blackmanharris(count, sym=False))) ** 2
+    spread = 4
+    power = []
+    for order in range(1, harmonics + 1):
+        centre = order * periods
+        if centre + spread >= spectrum.size:
+            break
+        power.append(spectrum[centre - spread:centre + spread + 1].sum())
+    if len(power) < 2:
+        raise MeasurementError("no harmonic lies below the Nyquist frequency")
+    if power[0] <= 0:
+        raise MeasurementError("the fundamental is absent")
+    return 10 * np.log10(max(sum(power[1:]), 1e-300) / power[0])
+
+
+def prbs7(count, state=0x7F):
+    """Bits of the PRBS7 sequence x^7 + x^6 + 1."""
+    if not 0 < state < 128:
+        raise MeasurementError("a PRBS7 state is 1 to 127")
+    bits = []
+    for _ in range(count):
+        feedback = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append(state >> 6 & 1)
+        state = (state << 1 | feedback) & 0x7F
+    return np.array(bits, dtype=int)
+
+
+def eye_height(time, signal, bits, unit_interval, first_edge, skip=8, latency_ui=2.0, steps_per_ui=64):
+    """Inner eye height and the best delay after each bit's start, over the known bits.
+
+    A negative height is a closed eye. skip bits at the start are left out while the chain settles.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if time.size < 2 or signal.shape != time.shape:
+        raise MeasurementError("the transient needs points, one value for each time")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise")
+    used = np.arange(skip, bits.size)
+    if not (np.any(bits[used] == 1) and np.any(bits[used] == 0)):
+        raise MeasurementError("the pattern needs both ones and zeros after the settling bits")
+    best_height, best_delay = -np.inf, None
+    for delay in np.arange(int(latency_ui * steps_per_ui) + 1) * unit_interval / steps_per_ui:
+        moments = first_edge + used * unit_interval + delay
+        if moments[-1] > time[-1]:
+            continue
+        values = np.interp(moments, time, signal)
+        height = values[bits[used] == 1].min() - values[bits[used] == 0].max()
+        if height > best_height:
+            best_height, best_delay = height, delay
+    if best_delay is None:
+        raise MeasurementError("the transient ends before the last bit is sampled")
+    return float(best_height), float(best_delay)

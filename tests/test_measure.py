@@ -1,0 +1,196 @@
+"""Known answers for the measurements"""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hunpeak.measure import MeasurementError, eye_height, load_lq, prbs7, response, thd
+from hunpeak.raw import RawFileError, axis, read_raw, trace
+
+CASES = Path(__file__).parent / "cases"
+
+
+def series_rlc(freq, resistance=50.0, inductance=2e-9, capacitance=10e-12):
+    omega = 2 * np.pi * freq
+    return resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance)
+
+
+def two_pole(freq, pole, quality):
+    s = 2j * np.pi * freq
+    omega = 2 * np.pi * pole
+    return omega**2 / (s**2 + s * omega / quality + omega**2)
+
+
+# Load L and Q
+
+def test_series_rl_gives_its_inductance_and_q():
+    freq = np.logspace(8, 10, 201)
+    zin = 10 + 1j * 2 * np.pi * freq * 1e-9
+    inductance, quality = load_lq(freq, zin, 1e9)
+    assert inductance == pytest.approx(1e-9, rel=1e-3)
+    assert quality == pytest.approx(2 * np.pi * 1e9 * 1e-9 / 10, rel=1e-3)
+
+
+def test_rlc_from_ngspice_raw(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "rlc.cir"
+    shutil.copy(CASES / "rlc.cir", deck)
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True,
+                   env=os.environ | {"SPICE_NO_DATASEG_CHECK": "1"})
+    traces = read_raw(tmp_path / "rlc.raw")
+    freq, zin = axis(traces), trace(traces, "v(z)")
+    # The capacitor's reactance is subtracted, so the reading is the net inductance at 5 GHz
+    expected = 2e-9 - 1 / ((2 * np.pi * 5e9) ** 2 * 10e-12)
+    inductance, quality = load_lq(freq, zin, 5e9)
+    assert inductance == pytest.approx(expected, rel=0.01)
+    assert quality == pytest.approx(2 * np.pi * 5e9 * expected / 50, rel=0.01)
+
+
+def test_swapped_sign_fails():
+    freq = np.logspace(8, 10, 101)
+    with pytest.raises(MeasurementError, match="sign swapped"):
+        load_lq(freq, -series_rlc(freq), 5e9)
+
+
+def test_capacitive_reading_fails():
+    freq = np.logspace(8, 10, 101)
+    with pytest.raises(MeasurementError, match="capacitive"):
+        load_lq(freq, series_rlc(freq), 2e8)
+
+
+# Raw files
+
+def test_empty_raw_fails(tmp_path):
+    empty = tmp_path / "empty.raw"
+    empty.write_bytes(b"")
+    with pytest.raises(RawFileError, match="empty"):
+        read_raw(empty)
+
+
+def test_garbled_raw_fails(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: x\nPlotname: AC Analysis\nNo. Variables: 2\nNo. Points: 9\nVariables:\n\x00\x13garbage" + bytes(range(256)))
+    with pytest.raises(RawFileError):
+        read_raw(garbled)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(RawFileError, match="no such"):
+        read_raw(tmp_path / "absent.raw")
+
+
+# Bandwidth and peaking
+
+def test_butterworth_two_pole():
+    freq = np.logspace(7, 11, 2001)
+    gain_db, bandwidth, peaking = response(freq, 4 * two_pole(freq, 1e9, 1 / np.sqrt(2)))
+    assert gain_db == pytest.approx(20 * np.log10(4), abs=0.01)
+    assert bandwidth == pytest.approx(1e9, rel=0.01)
+    assert peaking == pytest.approx(0, abs=0.01)
+
+
+def test_peaked_two_pole():
+    freq = np.logspace(7, 12, 4001)
+    gain_db, bandwidth, peaking = response(freq, two_pole(freq, 10e9, 1.0))
+    # Peak of Q/sqrt(1 - 1/4Q^2), -3 dB at f0 sqrt(1 - 1/2Q^2 + sqrt((1 - 1/2Q^2)^2 + 1))
+    assert peaking == pytest.approx(20 * np.log10(1 / np.sqrt(0.75)), abs=0.02)
+    assert bandwidth == pytest.approx(10e9 * np.sqrt(0.5 + np.sqrt(1.25)), rel=0.01)
+
+
+def test_inverted_response_fails():
+    freq = np.logspace(7, 11, 401)
+    with pytest.raises(MeasurementError, match="inverted"):
+        response(freq, -two_pole(freq, 1e9, 0.7))
+
+
+def bumped(freq, first_db, second_db):
+    """A flat response to 20 GHz with bumps at 500 MHz and 2 GHz."""
+    shape = two_pole(freq, 20e9, 0.5)
+    for centre, height in ((8.7, first_db), (9.3, second_db)):
+        shape = shape * 10 ** (height / 20 * np.exp(-((np.log10(freq) - centre) / 0.04) ** 2))
+    return shape
+
+
+def test_peaking_picks_the_highest_point_in_either_order():
+    freq = np.logspace(7, 11, 2001)
+    _, _, first = response(freq, bumped(freq, 2.0, 1.0))
+    _, _, second = response(freq, bumped(freq, 1.0, 2.0))
+    roll_off = 20 * np.log10(np.abs(two_pole(np.array([10**8.7, 10**9.3]), 20e9, 0.5)))
+    assert first == pytest.approx(2.0 + roll_off[0], abs=0.02)
+    assert second == pytest.approx(2.0 + roll_off[1], abs=0.02)
+
+
+def test_short_sweep_fails():
+    freq = np.logspace(7, 9, 101)
+    with pytest.raises(MeasurementError, match="extend the sweep"):
+        response(freq, two_pole(freq, 5e9, 0.7))
+
+
+# THD
+
+def test_thd_of_known_harmonics():
+    f0 = 150e6
+    time = np.sort(np.random.default_rng(1).uniform(0, 20 / f0, 6000))
+    signal = (np.sin(2 * np.pi * f0 * time) + 0.01 * np.sin(4 * np.pi * f0 * time + 0.3)
+              + 0.02 * np.sin(6 * np.pi * f0 * time + 1.1))
+    assert thd(time, signal, f0, periods=16) == pytest.approx(10 * np.log10(0.01**2 + 0.02**2), abs=0.3)
+
+
+def test_thd_tells_a_factor_of_two():
+    f0 = 150e6
+    time = np.linspace(0, 12 / f0, 8000)
+    small = thd(time, np.sin(2 * np.pi * f0 * time) + 0.01 * np.sin(6 * np.pi * f0 * time), f0, periods=10)
+    large = thd(time, np.sin(2 * np.pi * f0 * time) + 0.02 * np.sin(6 * np.pi * f0 * time), f0, periods=10)
+    assert large - small == pytest.approx(6.02, abs=0.3)
+
+
+def test_thd_needs_whole_periods():
+    f0 = 150e6
+    time = np.linspace(0, 2.5 / f0, 500)
+    with pytest.raises(MeasurementError, match="whole periods"):
+        thd(time, np.sin(2 * np.pi * f0 * time), f0)
+
+
+# Eye
+
+def test_prbs7_has_period_127():
+    bits = prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+
+
+def eye_waveform(bits, ui, delay, levels):
+    time = np.arange(0, (bits.size + 3) * ui, ui / 40)
+    index = np.clip(np.floor((time - delay) / ui).astype(int), 0, bits.size - 1)
+    return time, np.where(bits[index] == 1, levels[1], levels[0])
+
+
+def test_eye_of_a_clean_pattern():
+    bits = prbs7(127)
+    time, signal = eye_waveform(bits, 800e-12, 150e-12, (-0.1, 0.1))
+    height, delay = eye_height(time, signal, bits, 800e-12, 0.0)
+    assert height == pytest.approx(0.2, abs=1e-6)
+    assert 150e-12 < delay < 950e-12
+
+
+def test_eye_closed_by_a_wrong_bit_in_either_order():
+    bits = prbs7(127)
+    ones = np.nonzero(bits[10:] == 1)[0] + 10
+    for victim in (ones[0], ones[-1]):
+        time, signal = eye_waveform(bits, 800e-12, 100e-12, (-0.1, 0.1))
+        start = victim * 800e-12 + 100e-12
+        signal = np.where((time >= start) & (time < start + 800e-12), 0.03, signal)
+        height, _ = eye_height(time, signal, bits, 800e-12, 0.0)
+        assert height == pytest.approx(0.13, abs=1e-6)
+
+
+def test_eye_negative_when_inverted():
+    bits = prbs7(127)
+    time, signal = eye_waveform(bits, 800e-12, 100e-12, (0.1, -0.1))
+    height, _ = eye_height(time, signal, bits, 800e-12, 0.0)
+    assert height < 0
