@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""Trimmed hunpeak: calibration from power-up, then runs at the found code"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hunpeak.measure import MeasurementError, response, thd  # noqa: E402
+from hunpeak.raw import RawFileError, axis, read_raw, trace  # noqa: E402
+
+COSIM = ROOT / "build/cosim/sar_cal_cosim.spice"
+REST = ROOT / "build/cosim/sar_cal_rest.spice"
+CLOCK = 50e-9
+RESET = 2.5e-6
+CAL_STOP = 3.55e-6
+THD_FREQUENCY = 150e6
+THD_OUTPUT_PPD = 0.300
+NOISE_FREQUENCY = 500e6
+# Draws of the same sample agree to within solver tolerance, far below the mismatch spread
+SAME_DRAW_MV = 0.3
+# Replica step gain against the main stages' small-signal gain, as designed at tt
+REPLICA_CORRECTION_DB = 0.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd")}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench through signoff") from None
+
+
+def circuit(settings, logic, sources):
+    """The deck's circuit: models, cells, the top level, the logic model and the testbench sources."""
+    return "\n".join([
+        f'.include "{settings["header"]}"',
+        f'.include "{settings["netlist"]}"',
+        f'.include "{ROOT / "spice/hunpeak.spice"}"',
+        f'.include "{logic}"',
+        ".param vref=0.9",
+        sources.get("power_up", "vsupply supply 0 {vdd}"),
+        "rsupply supply vdd 0.1",
+        "vref_src vref_drive 0 {vref}",
+        "rref vref_drive vref 50",
+        sources.get("clock", "vclk clk 0 0"),
+        sources.get("reset", "vrst rst_n 0 {vdd}"),
+        sources.get("mode", "vman man 0 0"),
+        sources.get("code", "vcode4 mc4 0 0\nvcode3 mc3 0 0\nvcode2 mc2 0 0\nvcode1 mc1 0 0\nvcode0 mc0 0 0"),
+        sources.get("input", "vin_p inp_drive 0 {vref}\nvin_n inn_drive 0 {vref}"),
+        "rinp inp_drive inp 50 noisy=0",
+        "rinn inn_drive inn 50 noisy=0",
+        "xdut vdd 0 inp inn outp outn vref clk rst_n man mc4 mc3 mc2 mc1 mc0 done code4 code3 code2 code1 code0 hunpeak",
+        "coutp outp 0 100f",
+        "coutn outn 0 100f",
+    ])
+
+
+def simulate(settings, name, body):
+    """Run one deck in the run folder; return {name: value} of its printed figures."""
+    folder = Path(settings["dir"])
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"trimmed {name}\n{body}\n.end\n")
+    print(f"running {name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|failed!?$", line)]
+    if done.returncode != 0 or problems:
+        raise BenchError(f"{name}: ngspice failed ({problems[:2] or done.returncode}); see {folder / (name + '.log')}")
+    values = {}
+    for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log):
+        values[match[1].lower()] = float(match[2])
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def code_sources(code):
+    return "\n".join(f"vcode{bit} mc{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4, -1, -1))
+
+
+def calibrate(settings):
+    """Calibrate from power-up in d_cosim; return the found code and the draw's fingerprint."""
+    sources = {
+        "power_up": "vsupply supply 0 pwl(0 0 0.5u {vdd})",
+        "clock": f"vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK / 2} 100p 100p {CLOCK / 2 - 100e-12} {CLOCK})\nrclk clk_drive clk 50",
+        "reset": f"vrst rst_drive 0 pwl(0 0 {RESET} 0 {RESET + 100e-12} {{vdd}})\nrrst rst_drive rst_n 50",
+    }
+    body = circuit(settings, COSIM, sources) + f"""
+.save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.nbias) v(xdut.xcore.pbias)
+.control
+tran 1n {CAL_STOP}
+let last = length(v(done)) - 1
+let found_code = 16 * (v(code4)[last] gt 0.9) + 8 * (v(code3)[last] gt 0.9) + 4 * (v(code2)[last] gt 0.9) + 2 * (v(code1)[last] gt 0.9) + (v(code0)[last] gt 0.9)
+let done_level = v(done)[last]
+let nbias_mv = v(xdut.xcore.nbias)[last] * 1000
+let pbias_mv = v(xdut.xcore.pbias)[last] * 1000
+print found_code done_level nbias_mv pbias_mv
+.endc"""
+    code, done_level, nbias, pbias = need(simulate(settings, "calibrate", body), "found_code", "done_level", "nbias_mv", "pbias_mv")
+    if done_level < 0.5 * float(settings["vdd"]):
+        raise BenchError("calibration did not raise done")
+    return int(round(code)), (nbias, pbias)
+
+
+def frozen(settings, code):
+    """Operating point, AC and noise at the frozen code."""
+    sources = {
+        "mode": "vman man 0 {vdd}",
+        "code": code_sources(code),
+        "input": "vdiff diff 0 dc 0 ac 1\nein_p inp_drive cm diff 0 0.5\nein_n inn_drive cm diff 0 -0.5\nvcm cm 0 {vref}",
+    }
+    body = circuit(settings, REST, sources) + """
+.options sparse
+.control
+op
+let nbias_mv = v(xdut.xcore.nbias) * 1000
+let pbias_mv = v(xdut.xcore.pbias) * 1000
+print nbias_mv pbias_mv
+ac dec 40 10meg 30g
+let chain = v(outp) - v(outn)
+let first = v(xdut.xcore.midp) - v(xdut.xcore.midn)
+write frozen_ac.raw chain first
+noise v(outp, outn) vdiff dec 10 400meg 600meg
+setplot noise1
+write frozen_noise.raw inoise_spectrum
+.endc"""
+    values = simulate(settings, "frozen", body)
+    folder = Path(settings["dir"])
+    traces = read_raw(folder / "frozen_ac.raw")
+    freq = axis(traces)
+    gain_db, bandwidth, peaking = response(freq, trace(traces, "chain"))
+    first_db, _, _ = response(freq, trace(traces, "first"))
+    at_thd = np.interp(np.log10(THD_FREQUENCY), np.log10(freq), np.abs(trace(traces, "chain")))
+    noise = read_raw(folder / "frozen_noise.raw")
+    density = np.interp(NOISE_FREQUENCY, axis(noise), np.real(trace(noise, "inoise_spectrum")))
+    return values, gain_db, first_db, bandwidth, peaking, at_thd, density
+
+
+def distortion(settings, code, gain_at_thd):
+    """THD at 300 mVppd out and 150 MHz."""
+    amplitude = THD_OUTPUT_PPD / gain_at_thd / 2
+    period = 1 / THD_FREQUENCY
+    sources = {
+        "mode": "vman man 0 {vdd}",
+        "code": code_sources(code),
+        "input": (f"vin_p inp_drive 0 sin({{vref}} {amplitude / 2:.6g} {THD_FREQUENCY:.6g})\n"
+                  f"vin_n inn_drive 0 sin({{vref}} {-amplitude / 2:.6g} {THD_FREQUENCY:.6g})"),
+    }
+    body = circuit(settings, REST, sources) + f"""
+.save v(outp) v(outn)
+.control
+tran {period / 200:.4g} {14 * period:.6g} 0 {period / 200:.4g}
+let vod = v(outp) - v(outn)
+write distortion.raw vod
+.endc"""
+    simulate(settings, "distortion", body)
+    traces = read_raw(Path(settings["dir"]) / "distortion.raw")
+    time, output = axis(traces), np.real(trace(traces, "vod"))
+    swing = output[time > 4 * period].max() - output[time > 4 * period].min()
+    return thd(time, output, THD_FREQUENCY, periods=10), swing
+
+
+def replica_step(settings, code):
+    """The replica's gain across the step at the found code, from two operating points."""
+    table = REST.read_text()
+    # Let step follow the clock pin for this fixture: swap the step row of the table for the clk input bit
+    match = re.search(r'table_values="([01]+)"', table)
+    if not match or len(match[1]) != 5120:
+        raise BenchError(f"{REST} holds no table of 5120 entries")
+    rows = [match[1][index * 512:(index + 1) * 512] for index in range(10)]
+    rows[6] = "".join("1" if index & 1 else "0" for index in range(512))
+    fixture = Path(settings["dir"]) / "sar_cal_step_fixture.spice"
+    fixture.write_text("* step follows clk, a testbench fixture made from the table at rest\n"
+                       + table.replace(match[1], "".join(rows)))
+    sources = {"mode": "vman man 0 {vdd}", "code": code_sources(code), "clock": "vclk clk 0 0"}
+    body = circuit(settings, fixture, sources) + """
+.control
+op
+let low_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
+let low_out = v(xdut.xcore.repp) - v(xdut.xcore.repn)
+print low_in low_out
+alter vclk dc = $&vdd_value
+op
+let high_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
+let high_out = v(xdut.xcore.repp) - v(xdut.xcore.repn)
+print high_in high_out
+.endc""".replace("$&vdd_value", str(float(settings["vdd"])))
+    low_in, low_out, high_in, high_out = need(simulate(settings, "replica_step", body), "low_in", "low_out", "high_in", "high_out")
+    step_in = (high_in - low_in) * 1e3
+    gain = (high_out - low_out) / (high_in - low_in)
+    if step_in < 50:
+        raise BenchError(f"the replica's input step is {step_in:.1f} mV; the step did not follow the fixture")
+    return gain
+
+
+def main():
+    try:
+        settings = environment()
+        for path in (COSIM, REST):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing; run make cosim")
+        code, fingerprint = calibrate(settings)
+        print(f"found_code = {code}")
+        values, gain_db, first_db, bandwidth, peaking, at_thd, density = frozen(settings, code)
+        again = need(values, "nbias_mv", "pbias_mv")
+        drift = max(abs(a - b) for a, b in zip(fingerprint, again))
+        print(f"draw_difference_mv = {drift:.4f}")
+        if drift > SAME_DRAW_MV:
+            raise BenchError(f"the frozen runs' bias differs from the calibration run's by {drift:.3f} mV, so they saw another mismatch draw")
+        print(f"gain_db = {gain_db:.3f}")
+        print(f"stage1_db = {first_db:.3f}")
+        print(f"bw_ghz = {bandwidth / 1e9:.4f}")
+        print(f"peaking_db = {peaking:.3f}")
+        print(f"noise_nv = {density * 1e9:.3f}")
+        step_gain = replica_step(settings, code)
+        replica_db = 20 * np.log10(step_gain)
+        print(f"replica_step_db = {replica_db:.3f}")
+        print(f"replica_vs_main_db = {replica_db - REPLICA_CORRECTION_DB - gain_db / 2:.3f}")
+        distortion_dbc, swing = distortion(settings, code, at_thd)
+        print(f"thd_swing_mvppd = {swing * 1e3:.1f}")
+        print(f"thd_dbc = {distortion_dbc:.2f}")
+    except (BenchError, RawFileError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
