@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design started, by reading the specification,
+the plan and the locked limits and by hand calculation, with no circuit
+simulation. A second reading of the plan later added cases C1 and C2. The
+table keeps each failing case, its severity, the fix (or the reason for none)
+and the testbench or run that covers it. Severity is *blocking* where the case
+breaks a binding row and *margin* where it costs part of a budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The replica was calibrated at a large signal and the main stages are
+       judged at small signal. With a 0 to +100 mV step each load swings about
+       0.7 of its bias current, and the chain settles near 12.5 dB at tt and
+       12.1 dB at slow_cold.
+     - blocking
+     - The step is centred (-50 mV to +50 mV), and the remaining difference is
+       corrected in the string ratio by a computed amount.
+     - ``trimmed``: ``replica_vs_main_db`` at the found code, in the same
+       sample, every corner
+   * - R2
+     - The search truncated, so quantisation was -1 LSB to 0 and lost up to
+       0.66 dB near code 29.
+     - blocking
+     - A half-LSB cell makes every final code round (see C1 for its timing),
+       and the found code must lie within 4 to 26.
+     - ``trimmed``: ``found_code``; the logic testbench sweep of the crossing
+       (not built yet)
+   * - R3
+     - Chopped passes overran the trim span, because the quarter-scale
+       replica's offset (7 to 10 mV sigma) moved each pass by 4 to 6 LSB.
+     - blocking
+     - Chopping is dropped. Two MIM capacitors take the difference of the
+       replica output across the step, so its offset cancels in every decision.
+     - ``trimmed`` with 8 samples per corner; ``comparator`` with the
+       capacitors in place
+   * - R4
+     - The comparator's two pairs sat at different common modes, so their gm
+       ratio error did not cancel (0.46 dB at 3 sigma).
+     - margin
+     - The sampling nodes are reset to vcm, the centre of the string that gives
+       the threshold, and the comparator is designed for 1.2 mV sigma.
+     - ``comparator``: ``offset_mv`` with both pairs at vcm, 30 samples
+   * - R5
+     - A string current mirrored from the constant-gm reference made the step
+       and threshold scale as 1/(mu R), from 49 mV to 186 mV over corners.
+     - blocking
+     - The string runs from vref to vss, so the step and threshold are
+       divisions of vref.
+     - ``ladder``: ``step_mv``, ``threshold_mv`` and ``ratio`` at every corner
+   * - R6
+     - The headroom table allowed 0.12 V of load overdrive at slow_cold, which
+       gave about -22 dBc from the loads alone.
+     - blocking
+     - Load overdrive of at least 0.30 V, output CM 0.81 V, stage 2 tail VDS
+       0.18 V with signal at slow_cold.
+     - ``stage``: ``tail_vds_mv`` and ``load_vov_mv``; the thd row at every
+       corner
+   * - R7
+     - At the top code the bleed carries 71 % of a side's current, which
+       multiplies tail and bleed mismatch into load current (1.0 dB at 3 sigma
+       with a 5 um^2 tail).
+     - blocking
+     - Tail sinks and bleeds are sized for the multiplication, and the source
+       capacitance is counted in the peaking budget.
+     - ``trimmed`` with 8 samples per corner
+   * - R8
+     - The replica's input CM differs from stage 2's, and the bleed multiplies
+       the tail's channel-length error.
+     - margin
+     - A budget line of 0.10 dB, and tail sinks long enough that the CM
+       difference moves the replica gain by at most 0.05 dB.
+     - ``replica_cm``: ``cm_shift_db`` at tt and fast_hot
+   * - R9
+     - With a small load Cgs the gate resistor had to be about 25 kOhm, which
+       alone gave about 13 nV/rtHz at the input.
+     - margin
+     - Load Cgs of at least 20 fF and gate resistance of at most 4 kOhm.
+     - the noise row at every corner and noise_typ at tt
+   * - R10
+     - The bleed's headroom was checked at the easy corner, and a bleed sized
+       for low noise ran into triode at fast_hot at the top codes.
+     - margin
+     - The bleed is held at fast_hot and the highest code reached, with kit
+       resistor degeneration allowed.
+     - ``dac``: ``monotonic`` over every code at every corner
+   * - R11
+     - A reference stuck at zero passed a settling-time row, and the 4-cycle
+       wait after reset was shorter than the allowed start-up.
+     - blocking
+     - ``start_us`` is a crossing of 90 % of the expected current, at most
+       2 us, and rst_n must rise at least 2 us after the supply settles.
+     - ``bias`` at every corner; ``make bias-ramps`` from 1 us to 10 ms
+   * - C1
+     - With the half-LSB cell on during trials, trial c runs at c + 0.5, so
+       code c is kept only when the target exceeds c + 0.5. The final code is
+       0.5 to 1.5 LSB low (target 10.4 gives code 9), 0.25 to 0.75 dB low on
+       the chain.
+     - blocking
+     - Trials run with half off, and half turns on after the last decision and
+       in manual mode, so the applied value c + 0.5 lies within half an LSB of
+       the target.
+     - ``trimmed``: ``found_code``; the logic testbench (not built yet)
+   * - C2
+     - Once zero falls, xp and xn float, so the comparator sees the replica's
+       change times C/(C + Cp) while pair B sees the threshold directly. With
+       C = 1 pF and Cp = 50 fF each stage is set 0.42 dB high.
+     - blocking
+     - The nominal C/(C + Cp) is folded into the string ratio together with
+       the R1 correction, and C/Cp is kept above a minimum.
+     - ``sampler``: ``division`` at every corner; ``trimmed``: ``gain_db``
+
+Checked and found not faulty at the review: the cycle count, vbleed settling,
+metastability with 50 ns to resolve, the power total, the bandwidth of two
+identical stages and the CI time.
