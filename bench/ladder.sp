@@ -14,9 +14,9 @@ rstepb stepb_ideal stepb 200
 
 xdut vdd 0 vref step stepb rinp rinn refp refn vcm cal_ladder
 
-* Replica input gates, as placeholders
-crinp rinp 0 300f
-crinn rinn 0 300f
+* Replica input gates (28 fF per side at 500 MHz) and wiring
+crinp rinp 0 40f
+crinn rinn 0 40f
 
 * Comparator hold caps on refp and refn and sampling caps on vcm, as placeholders
 crefp refp 0 1p

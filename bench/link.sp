@@ -13,11 +13,11 @@ hunpeak link: calibration from power-up, then PRBS7 at 1.25 Gb/s
 
 .param vref=0.9
 .param tclk=50n
-.param trst=2.5u
-.param tdata=3.55u
+.param trst=2.2u
+.param tdata=3.25u
 
 * supply ramp and reference
-vsupply supply 0 pwl(0 0 0.5u {vdd})
+vsupply supply 0 pwl(0 0 0.2u {vdd})
 rsupply supply vdd 0.1
 vref_src vref_drive 0 {vref}
 rref vref_drive vref 50
@@ -46,12 +46,12 @@ coutn outn 0 100f
 .save v(vdd) v(outp) v(outn) v(done) v(rst_n) i(vsupply) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 20p 3.67u
+tran 20p 3.37u 0 0.5n
 meas tran t_reset when v(rst_n)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 let cal_cycles = (t_done - t_reset) / 50n
 print cal_cycles
-meas tran supply_current avg i(vsupply) from=2.6u to=3.45u
+meas tran supply_current avg i(vsupply) from=2.25u to=3.15u
 let power_mw = -supply_current * 1e3 * v(vdd)[length(v(vdd)) - 1]
 print power_mw
 let found = 16 * (v(code4) gt 0.9) + 8 * (v(code3) gt 0.9) + 4 * (v(code2) gt 0.9) + 2 * (v(code1) gt 0.9) + (v(code0) gt 0.9)

@@ -18,8 +18,8 @@ from hunpeak.raw import RawFileError, axis, read_raw, trace  # noqa: E402
 COSIM = ROOT / "build/cosim/sar_cal_cosim.spice"
 REST = ROOT / "build/cosim/sar_cal_rest.spice"
 CLOCK = 50e-9
-RESET = 2.5e-6
-CAL_STOP = 3.55e-6
+RESET = 2.2e-6
+CAL_STOP = 3.25e-6
 THD_FREQUENCY = 150e6
 THD_OUTPUT_PPD = 0.300
 NOISE_FREQUENCY = 500e6
@@ -98,7 +98,7 @@ def code_sources(code):
 def calibrate(settings):
     """Calibrate from power-up in d_cosim; return the found code and the draw's fingerprint."""
     sources = {
-        "power_up": "vsupply supply 0 pwl(0 0 0.5u {vdd})",
+        "power_up": "vsupply supply 0 pwl(0 0 0.2u {vdd})",
         "clock": f"vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK / 2} 100p 100p {CLOCK / 2 - 100e-12} {CLOCK})\nrclk clk_drive clk 50",
         "reset": f"vrst rst_drive 0 pwl(0 0 {RESET} 0 {RESET + 100e-12} {{vdd}})\nrrst rst_drive rst_n 50",
     }

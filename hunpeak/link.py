@@ -56,7 +56,7 @@ def main(argv=None):
     commands.add_parser("source", help="print the PRBS7 source subcircuit")
     measure = commands.add_parser("eye", help="print the eye of a link run")
     measure.add_argument("raw", nargs="?", help="raw file (default $SIGNOFF_DIR/link.raw)")
-    measure.add_argument("--start", type=float, default=3.55e-6, help="time of the first bit (s)")
+    measure.add_argument("--start", type=float, default=3.25e-6, help="time of the first bit (s)")
     args = parser.parse_args(argv)
     if args.command == "source":
         print("\n".join(source_lines()))

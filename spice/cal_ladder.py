@@ -59,10 +59,16 @@ def plan(ratio, vcm, current):
     unit_length = length_for(unit_volts / current)
     unit_ohms = resistance(unit_length)
 
-    # threshold half-span in units, and the segment from rp up to refp
+    # The replica taps sit just below refp, so the replica's input CM is near
+    # stage 2's. From refp down: one unit to rp, two to rn, the rest to vcm.
     half = 2 * ratio
-    upper_whole, upper_piece = split(half - 1)
-    upper_length = length_for(upper_piece * unit_ohms)
+    middle = half - 3
+    if middle < SHORTEST_PIECE:
+        raise SystemExit(f"ratio {ratio:g} leaves no room between rn and vcm")
+    middle_whole, middle_piece = split(middle)
+    middle_length = length_for(middle_piece * unit_ohms)
+    lower_whole, lower_piece = split(half)
+    lower_length = length_for(lower_piece * unit_ohms)
 
     # base below refn and the top piece, so that the string spans vref in whole steps
     total = VREF / unit_volts
@@ -78,16 +84,19 @@ def plan(ratio, vcm, current):
     base_length = length_for(base_piece * unit_ohms)
     top_length = length_for(top * unit_ohms)
 
-    segment = upper_whole * unit_ohms + resistance(upper_length)
-    below = base_whole * unit_ohms + resistance(base_length) + segment + unit_ohms
-    total_ohms = resistance(top_length) + segment + unit_ohms + below
+    upper = 3 * unit_ohms + middle_whole * unit_ohms + resistance(middle_length)
+    lower = lower_whole * unit_ohms + resistance(lower_length)
+    below = base_whole * unit_ohms + resistance(base_length)
+    total_ohms = resistance(top_length) + upper + lower + below
     return {
         "unit_length": unit_length, "unit_ohms": unit_ohms,
-        "upper_whole": upper_whole, "upper_length": upper_length,
+        "middle_whole": middle_whole, "middle_length": middle_length,
+        "lower_whole": lower_whole, "lower_length": lower_length,
         "base_whole": base_whole, "base_length": base_length, "top_length": top_length,
-        "ratio": (segment + unit_ohms) / (2 * unit_ohms),
+        "ratio": (upper + lower) / (4 * unit_ohms),
         "current": VREF / total_ohms,
-        "vcm": VREF * below / total_ohms,
+        "vcm": VREF * (below + lower) / total_ohms,
+        "replica_cm": VREF * (below + lower + upper - 2 * unit_ohms) / total_ohms,
         "step": 4 * unit_ohms * VREF / total_ohms,
     }
 
@@ -114,23 +123,26 @@ def netlist(ratio, vcm, current, layout):
         "* top piece",
         resistor("top", "vref", "refp", layout["top_length"], "same body, closes the string at vref"),
         "",
-        "* refp to rp",
+        "* refp to the replica taps",
+        resistor("upper", "refp", "rp", layout["unit_length"], "unit, 25 mV"),
+        "",
+        "* replica taps, 50 mV apart about the replica CM",
+        resistor("step_upper", "rp", "rmid", layout["unit_length"], "unit, 25 mV"),
+        resistor("step_lower", "rmid", "rn", layout["unit_length"], "unit, 25 mV"),
+        "",
+        "* rn to vcm",
     ]
     unit = layout["unit_length"]
-    nodes = ["refp"] + [f"upper{index}" for index in range(1, layout["upper_whole"] + 1)] + ["rp"]
-    for index in range(layout["upper_whole"]):
-        lines.append(resistor(f"upper{index + 1}", nodes[index], nodes[index + 1], unit, "unit, 25 mV"))
-    lines.append(resistor("upper_piece", nodes[-2], "rp", layout["upper_length"], "same body, sets the ratio"))
+    nodes = ["rn"] + [f"middle{index}" for index in range(1, layout["middle_whole"] + 1)] + ["vcm"]
+    for index in range(layout["middle_whole"]):
+        lines.append(resistor(f"middle{index + 1}", nodes[index], nodes[index + 1], unit, "unit, 25 mV"))
+    lines.append(resistor("middle_piece", nodes[-2], "vcm", layout["middle_length"], "same body, sets the ratio"))
 
-    lines += ["", "* step taps"]
-    lines.append(resistor("step_upper", "rp", "vcm", unit, "unit, 25 mV"))
-    lines.append(resistor("step_lower", "vcm", "rn", unit, "unit, 25 mV"))
-
-    lines += ["", "* rn to refn, mirror of refp to rp"]
-    nodes = ["rn"] + [f"lower{index}" for index in range(1, layout["upper_whole"] + 1)] + ["refn"]
-    lines.append(resistor("lower_piece", "rn", nodes[1], layout["upper_length"], "same body, sets the ratio"))
-    for index in range(1, layout["upper_whole"] + 1):
-        lines.append(resistor(f"lower{index}", nodes[index], nodes[index + 1], unit, "unit, 25 mV"))
+    lines += ["", "* vcm to refn"]
+    nodes = ["vcm"] + [f"lower{index}" for index in range(1, layout["lower_whole"] + 1)] + ["refn"]
+    for index in range(layout["lower_whole"]):
+        lines.append(resistor(f"lower{index + 1}", nodes[index], nodes[index + 1], unit, "unit, 25 mV"))
+    lines.append(resistor("lower_piece", nodes[-2], "refn", layout["lower_length"], "same body, sets the ratio"))
 
     lines += ["", "* refn to vss"]
     nodes = ["refn"] + [f"base{index}" for index in range(1, layout["base_whole"] + 1)] + ["vss"]
@@ -171,11 +183,12 @@ def main():
     layout = plan(options.ratio, options.vcm, options.current)
     error = layout["ratio"] / options.ratio - 1
     print(f"unit: l = {layout['unit_length']:.2f} um, {layout['unit_ohms']:.1f} ohm")
-    print(f"refp to rp: {layout['upper_whole']} units and a {layout['upper_length']:.2f} um piece")
+    print(f"rn to vcm: {layout['middle_whole']} units and a {layout['middle_length']:.2f} um piece")
+    print(f"vcm to refn: {layout['lower_whole']} units and a {layout['lower_length']:.2f} um piece")
     print(f"below refn: {layout['base_whole']} units and a {layout['base_length']:.2f} um piece")
     print(f"above refp: a {layout['top_length']:.2f} um piece")
     print(f"nominal ratio {layout['ratio']:.5f} ({error * 100:+.4f} %)")
-    print(f"nominal step {layout['step'] * 1e3:.2f} mV, vcm {layout['vcm']:.4f} V, string {layout['current'] * 1e6:.2f} uA")
+    print(f"nominal step {layout['step'] * 1e3:.2f} mV, vcm {layout['vcm']:.4f} V, replica CM {layout['replica_cm']:.4f} V, string {layout['current'] * 1e6:.2f} uA")
 
     # write the netlist
     options.output.write_text(netlist(options.ratio, options.vcm, options.current, layout))

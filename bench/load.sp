@@ -1,0 +1,97 @@
+hunpeak active-inductor load impedance at one output
+.include ../spice/gain_stage.spice
+.include ../spice/trim_dac.spice
+
+.param code=16
+.param bit4={floor(code/16)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit0={code-2*floor(code/2)}
+
+* supply the stages and the DAC
+Vdd vdd 0 {vdd}
+
+* bias from ideal 10 uA into unit diodes
+Vbias vddbias 0 {vdd}
+Inbias 0 nbias 10u
+Xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ipbias pbias 0 10u
+Xpbias pbias pbias vddbias vddbias sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* set the code through the bit drivers
+Vb4 b4drive 0 {vdd*bit4}
+Vb3 b3drive 0 {vdd*bit3}
+Vb2 b2drive 0 {vdd*bit2}
+Vb1 b1drive 0 {vdd*bit1}
+Vb0 b0drive 0 {vdd*bit0}
+Vhalf halfdrive 0 0
+Rb4 b4drive b4 1k
+Rb3 b3drive b3 1k
+Rb2 b2drive b2 1k
+Rb1 b1drive b1 1k
+Rb0 b0drive b0 1k
+Rhalf halfdrive half 1k
+Xdac vdd 0 pbias nbias b4 b3 b2 b1 b0 half vbleed trim_dac
+
+* hold the inputs at vref through 50 ohm
+Vcm cm 0 {vref}
+Rinp cm inp 50
+Rinn cm inn 50
+
+* load stage 1 with stage 2 as in the chain
+Xstage1 vdd 0 inp inn midp midn nbias vbleed gain_stage
+Xstage2 vdd 0 midp midn outp outn nbias vbleed gain_stage
+Cloadp outp 0 110f
+Cloadn outn 0 110f
+
+* copy one load with its pair and bleeds held off
+* The probe copy carries the load current of stage 1, so its load sees the code-16 bias without the next stage.
+Vbleedoff bleedoff 0 {vdd}
+Xprobe vdd 0 0 0 probep proben nbias bleedoff gain_stage
+Iprobe probep 0 dc 300u ac 1 180
+Ibalance proben 0 dc 300u
+
+.control
+
+* bias the probe load at the stage 1 load current
+op
+let loadcurrent = @m.xstage1.xloadb.msky130_fd_pr__nfet_01v8_lvt[id]
+set loadvalue = "$&loadcurrent"
+let load_current_ua = 1e6*loadcurrent
+echo "load_current_ua = $&load_current_ua"
+
+* evaluate the gyrator of the stage 1 load at 500 MHz
+let gm = @m.xstage1.xloadb.msky130_fd_pr__nfet_01v8_lvt[gm]
+let cgs = abs(@m.xstage1.xloadb.msky130_fd_pr__nfet_01v8_lvt[cgs])
+let gds1 = @m.xstage1.xgateb1.msky130_fd_pr__pfet_01v8[gds]
+let gds2 = @m.xstage1.xgateb2.msky130_fd_pr__pfet_01v8[gds]
+let gds3 = @m.xstage1.xgateb3.msky130_fd_pr__pfet_01v8[gds]
+let gds4 = @m.xstage1.xgateb4.msky130_fd_pr__pfet_01v8[gds]
+let gate_r_ohm = 1/(gds1 + gds2 + gds3 + gds4)
+let load_cgs_ff = 1e15*cgs
+let omega = 2*pi*5e8
+let zload = (1 + j(omega*gate_r_ohm*cgs))/(gm + j(omega*cgs))
+let load_l_nh = 1e9*imag(zload)/omega
+let load_q = imag(zload)/real(zload)
+echo "gate_r_ohm = $&gate_r_ohm"
+echo "load_cgs_ff = $&load_cgs_ff"
+echo "load_l_nh = $&load_l_nh"
+echo "load_q = $&load_q"
+alter Iprobe dc = $loadvalue
+alter Ibalance dc = $loadvalue
+
+* sweep the probe impedance
+ac dec 50 1e7 2e10
+echo "load: ac done"
+let zin = v(probep)
+write load.raw zin
+let reactance = imag(zin)
+let resistance = real(zin)
+let inductance = 1e9*reactance/(2*pi*frequency)
+let quality = reactance/resistance
+meas ac node_r_ohm find resistance at=1e8
+meas ac node_l_nh find inductance at=5e8
+meas ac node_q find quality at=5e8
+.endc
+.end

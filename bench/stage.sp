@@ -1,0 +1,124 @@
+hunpeak two-stage chain at a frozen trim code
+.include ../spice/gain_stage.spice
+.include ../spice/replica_stage.spice
+.include ../spice/trim_dac.spice
+
+.param code=16
+.param bit4={floor(code/16)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit0={code-2*floor(code/2)}
+
+* supply the stages and the DAC
+Vdd vdd 0 {vdd}
+
+* bias from ideal 10 uA into unit diodes
+Vbias vddbias 0 {vdd}
+Inbias 0 nbias 10u
+Xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ipbias pbias 0 10u
+Xpbias pbias pbias vddbias vddbias sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* set the code through the bit drivers
+Vb4 b4drive 0 {vdd*bit4}
+Vb3 b3drive 0 {vdd*bit3}
+Vb2 b2drive 0 {vdd*bit2}
+Vb1 b1drive 0 {vdd*bit1}
+Vb0 b0drive 0 {vdd*bit0}
+Vhalf halfdrive 0 0
+Rb4 b4drive b4 1k
+Rb3 b3drive b3 1k
+Rb2 b2drive b2 1k
+Rb1 b1drive b1 1k
+Rb0 b0drive b0 1k
+Rhalf halfdrive half 1k
+Xdac vdd 0 pbias nbias b4 b3 b2 b1 b0 half vbleed trim_dac
+
+* drive the chain from a 50 ohm source at vref
+Vcm cm 0 {vref}
+Vinp inpdrive cm dc 0 ac 0.5
+Vinn inndrive cm dc 0 ac -0.5
+Rinp inpdrive inp 50
+Rinn inndrive inn 50
+
+* chain two stages into the output load
+Xstage1 vdd 0 inp inn midp midn nbias vbleed gain_stage
+Xstage2 vdd 0 midp midn outp outn nbias vbleed gain_stage
+Cloadp outp 0 100f
+Cloadn outn 0 100f
+* add output wiring, estimated
+Cwirep outp 0 10f
+Cwiren outn 0 10f
+
+* run the replica from the ladder's replica taps (0.842 V)
+* The 70 fF load stands for 50 fF of wiring plus the 1 pF sampling capacitor in series with the comparator input.
+Vvcm vcm 0 0.842
+Rrinp vcm rinp 1k
+Rrinn vcm rinn 1k
+Xreplica vdd 0 rinp rinn repp repn nbias vbleed replica_stage
+Crepp repp 0 70f
+Crepn repn 0 70f
+
+.control
+* check the operating point
+op
+echo "stage: operating point done"
+let tailstage = (v(xstage2.sa) + v(xstage2.sb) - abs(v(xstage2.sa) - v(xstage2.sb)))/2
+let tailreplica = (v(xreplica.sa) + v(xreplica.sb) - abs(v(xreplica.sa) - v(xreplica.sb)))/2
+let tail_vds_mv = 500*(tailstage + tailreplica - abs(tailstage - tailreplica))
+let cm1 = (v(midp) + v(midn))/2
+let cm2 = (v(outp) + v(outn))/2
+let out_cm_v = (cm1 + cm2 - abs(cm1 - cm2))/2
+let vov1a = v(vdd) - v(midn) - @m.xstage1.xloada.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov1b = v(vdd) - v(midp) - @m.xstage1.xloadb.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov2a = v(vdd) - v(outn) - @m.xstage2.xloada.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov2b = v(vdd) - v(outp) - @m.xstage2.xloadb.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov1 = (vov1a + vov1b - abs(vov1a - vov1b))/2
+let vov2 = (vov2a + vov2b - abs(vov2a - vov2b))/2
+let load_vov_mv = 500*(vov1 + vov2 - abs(vov1 - vov2))
+let idd_ma = -1000*i(Vdd)
+let stage1_ma = 1000*(@m.xstage1.xtaila.msky130_fd_pr__nfet_01v8[id] + @m.xstage1.xtailb.msky130_fd_pr__nfet_01v8[id])
+let stage2_ma = 1000*(@m.xstage2.xtaila.msky130_fd_pr__nfet_01v8[id] + @m.xstage2.xtailb.msky130_fd_pr__nfet_01v8[id])
+let replica_ma = 1000*(@m.xreplica.xtaila.msky130_fd_pr__nfet_01v8[id] + @m.xreplica.xtailb.msky130_fd_pr__nfet_01v8[id])
+let dac_ma = idd_ma - stage1_ma - stage2_ma - replica_ma
+let replica_cm_v = (v(repp) + v(repn))/2
+let vbleed_v = v(vbleed)
+
+echo "tail_vds_mv = $&tail_vds_mv"
+echo "out_cm_v = $&out_cm_v"
+echo "load_vov_mv = $&load_vov_mv"
+echo "idd_ma = $&idd_ma"
+echo "stage1_ma = $&stage1_ma"
+echo "stage2_ma = $&stage2_ma"
+echo "replica_ma = $&replica_ma"
+echo "dac_ma = $&dac_ma"
+echo "replica_cm_v = $&replica_cm_v"
+echo "vbleed_v = $&vbleed_v"
+
+* sweep the small-signal response
+ac dec 50 1e7 2e10
+echo "stage: ac done"
+let chain = db(v(outp) - v(outn))
+let first = db(v(midp) - v(midn))
+let second = chain - first
+meas ac gain_db find chain at=1e8
+meas ac stage1_db find first at=1e8
+meas ac stage2_db find second at=1e8
+meas ac chain_max max chain
+let corner3db = gain_db - 3
+meas ac bw_hz when chain=corner3db fall=last
+let bw_ghz = bw_hz/1e9
+let inputcap = imag(-i(Vinp)/v(inp))/(2*pi*frequency)
+meas ac input_cap_f find inputcap at=5e8
+let input_cap_ff = 1e15*input_cap_f
+let peaking_db = chain_max - gain_db
+
+echo "gain_db = $&gain_db"
+echo "stage1_db = $&stage1_db"
+echo "stage2_db = $&stage2_db"
+echo "bw_ghz = $&bw_ghz"
+echo "peaking_db = $&peaking_db"
+echo "input_cap_ff = $&input_cap_ff"
+.endc
+.end

@@ -1,0 +1,71 @@
+* hunpeak gain stage
+
+.subckt gain_stage vdd vss inp inn outp outn nbias vbleed
+
+* amplify the input
+* pair: 16 fingers of 5 um keep Vgs near 0.66 V at 0.56 mA (tt)
+Xpaira outn inp sa vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+Xpairb outp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+
+* degenerate the pair
+* degeneration: four 610 ohm units in parallel set 7 dB at mid code
+Xdega sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
+Xdegb sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
+Xdegc sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
+Xdegd sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
+
+* sink the tails
+* tail: 56 units of nbias (0.56 mA), 224 um2 for the load-current match
+Xtaila sa nbias vss vss sky130_fd_pr__nfet_01v8 w=224 l=1 nf=56 ad=64.96 as=64.96 pd=480.48 ps=480.48
+Xtailb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=224 l=1 nf=56 ad=64.96 as=64.96 pd=480.48 ps=480.48
+
+* load each side
+* load: lvt 14/0.5 gives Cgs near 35 fF and 0.28 V overdrive at mid code (tt)
+Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+
+* isolate the load wells
+* Area is set near zero and the perimeter raised to give the estimated 25 fF (56 um2, 30 um) at 0.8 V reverse bias.
+* At true area the kit card puts the junction behind about 1e-11 ohm, which stops every transient.
+Xwella outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=83
+Xwellb outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=83
+
+* bias the load gates
+* gate: four triode units of 1.6/0.5 in parallel give about 1.4 kOhm (tt)
+Xgatea1 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgatea2 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgatea3 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgatea4 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb1 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb2 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb3 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb4 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+
+* bleed side a
+* bleed: four 24/1 units, 96 um2, with 1.5 kOhm degeneration each
+Xbleeda1 outn vbleed bleeda1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xbleeda2 outn vbleed bleeda2 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xbleeda3 outn vbleed bleeda3 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xbleeda4 outn vbleed bleeda4 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xsourcea1 vdd bleeda1 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xsourcea2 vdd bleeda2 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xsourcea3 vdd bleeda3 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xsourcea4 vdd bleeda4 vss sky130_fd_pr__res_high_po_0p69 l=2
+
+* bleed side b
+Xbleedb1 outp vbleed bleedb1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xbleedb2 outp vbleed bleedb2 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xbleedb3 outp vbleed bleedb3 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xbleedb4 outp vbleed bleedb4 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xsourceb1 vdd bleedb1 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xsourceb2 vdd bleedb2 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xsourceb3 vdd bleedb3 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xsourceb4 vdd bleedb4 vss sky130_fd_pr__res_high_po_0p69 l=2
+
+* add wire estimates
+Cwireoutp outp vss 5f
+Cwireoutn outn vss 5f
+Cwiresa sa vss 3f
+Cwiresb sb vss 3f
+
+.ends gain_stage

@@ -1,0 +1,48 @@
+* hunpeak replica stage
+
+.subckt replica_stage vdd vss inp inn outp outn nbias vbleed
+
+* amplify the input
+* pair: 4 fingers of the 5 um gain-stage pair unit
+Xpaira outn inp sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+Xpairb outp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* degenerate the pair
+* degeneration: one 610 ohm unit, four times the gain-stage value
+Xdega sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
+
+* sink the tails
+* tail: 14 units of nbias (0.14 mA), 56 um2 for the load-current match
+Xtaila sa nbias vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=16.24 as=16.24 pd=120.12 ps=120.12
+Xtailb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=16.24 as=16.24 pd=120.12 ps=120.12
+
+* load each side
+* load: one 3.5/0.5 finger of the gain-stage load
+Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* isolate the load wells
+* Area is set near zero and the perimeter raised to give the estimated 14 fF (27 um2, 21 um) at 0.8 V reverse bias.
+* At true area the kit card puts the junction behind about 1e-11 ohm, which stops every transient.
+Xwella outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=46.5
+Xwellb outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=46.5
+
+* bias the load gates
+* gate: one triode unit of 1.6/0.5, about 5.7 kOhm (tt)
+Xgatea1 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb1 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+
+* bleed both sides
+* bleed: one 24/1 unit, 24 um2, with 1.5 kOhm degeneration
+Xbleeda1 outn vbleed bleeda1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xsourcea1 vdd bleeda1 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xbleedb1 outp vbleed bleedb1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xsourceb1 vdd bleedb1 vss sky130_fd_pr__res_high_po_0p69 l=2
+
+* add wire estimates
+Cwireoutp outp vss 2f
+Cwireoutn outn vss 2f
+Cwiresa sa vss 1f
+Cwiresb sb vss 1f
+
+.ends replica_stage
