@@ -35,13 +35,10 @@ coutp outp 0 100f
 coutn outn 0 100f
 
 .control
-op
-let out_zero = v(outp) - v(outn)
-alter vdiff dc = 1m
-op
-let out_step = v(outp) - v(outn)
-let dc_gain = (out_step - out_zero) / 1m
-let vos_mv = -out_zero / dc_gain * 1000
+dc vdiff 0 1m 1m
+let out = v(outp) - v(outn)
+let dc_gain = (out[1] - out[0]) / 1m
+let vos_mv = -out[0] / dc_gain * 1000
 print dc_gain vos_mv
 .endc
 
