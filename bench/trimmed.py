@@ -26,7 +26,7 @@ NOISE_FREQUENCY = 500e6
 # Draws of the same sample agree to within solver tolerance, far below the mismatch spread
 SAME_DRAW_MV = 0.3
 # Replica step gain against the main stages' small-signal gain, as designed at tt
-REPLICA_CORRECTION_DB = 0.0
+REPLICA_CORRECTION_DB = 0.35
 
 
 class BenchError(RuntimeError):
