@@ -45,12 +45,21 @@ Xstage2 vdd 0 midp midn outp outn nbias vbleed gain_stage
 Cloadp outp 0 110f
 Cloadn outn 0 110f
 
-* copy one load with its pair and bleeds held off
-* The probe copy carries the load current of stage 1, so its load sees the code-16 bias without the next stage.
-Vbleedoff bleedoff 0 {vdd}
-Xprobe vdd 0 0 0 probep proben nbias bleedoff gain_stage
-Iprobe probep 0 dc 300u ac 1 180
-Ibalance proben 0 dc 300u
+* copy one load of gain_stage as a fixture, so that its own Zin can be probed
+* The devices repeat xloada, xgatea1 to xgatea4 and xwella of spice/gain_stage.spice.
+* copy_vgs_mv below checks that the copy still matches the block.
+.subckt load_copy vdd vss out
+Xload vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+Xwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=83
+Xgate1 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgate2 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgate3 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgate4 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+.ends load_copy
+
+* probe the copy at the stage 1 load current
+Xprobe vdd 0 probe load_copy
+Iprobe probe 0 dc 300u ac 1 180
 
 .control
 
@@ -79,19 +88,14 @@ echo "load_cgs_ff = $&load_cgs_ff"
 echo "load_l_nh = $&load_l_nh"
 echo "load_q = $&load_q"
 alter Iprobe dc = $loadvalue
-alter Ibalance dc = $loadvalue
+op
+let copy_vgs_mv = 1000 * abs((v(vdd) - v(probe)) - (v(vdd) - v(midp)))
+echo "copy_vgs_mv = $&copy_vgs_mv"
 
 * sweep the probe impedance
 ac dec 50 1e7 2e10
 echo "load: ac done"
-let zin = v(probep)
+let zin = v(probe)
 write load.raw zin
-let reactance = imag(zin)
-let resistance = real(zin)
-let inductance = 1e9*reactance/(2*pi*frequency)
-let quality = reactance/resistance
-meas ac node_r_ohm find resistance at=1e8
-meas ac node_l_nh find inductance at=5e8
-meas ac node_q find quality at=5e8
 .endc
 .end

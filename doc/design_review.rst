@@ -33,8 +33,8 @@ breaks a binding row and *margin* where it costs part of a budget.
      - blocking
      - A half-LSB cell makes every final code round (see C1 for its timing),
        and the found code must lie within 4 to 26.
-     - ``trimmed``: ``found_code``; the logic testbench sweep of the crossing
-       (not built yet)
+     - ``trimmed``: ``found_code``; ``tests/test_sar_rounding.py`` runs the
+       search in ``d_cosim`` against 62 targets between the codes
    * - R3
      - Chopped passes overran the trim span, because the quarter-scale
        replica's offset (7 to 10 mV sigma) moved each pass by 4 to 6 LSB.
@@ -109,7 +109,8 @@ breaks a binding row and *margin* where it costs part of a budget.
      - Trials run with half off, and half turns on after the last decision and
        in manual mode, so the applied value c + 0.5 lies within half an LSB of
        the target.
-     - ``trimmed``: ``found_code``; the logic testbench (not built yet)
+     - ``tests/test_sar_rounding.py`` (final value within half an LSB of
+       every target); ``trimmed``: ``found_code``
    * - C2
      - Once zero falls, xp and xn float, so the comparator sees the replica's
        change times C/(C + Cp) while pair B sees the threshold directly. With
@@ -122,3 +123,35 @@ breaks a binding row and *margin* where it costs part of a budget.
 Checked and found not faulty at the review: the cycle count, vbleed settling,
 metastability with 50 ns to resolve, the power total, the bandwidth of two
 identical stages and the CI time.
+
+Changes after the review
+------------------------
+
+Three changes to the plan were made during design. Each was checked by
+simulation rather than by a second reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - The replica's input taps sit near the top of the ladder (input CM
+       0.835 V), and vcm (0.78 V) serves only the comparator and the reset
+       switches.
+     - At vcm the replica's tail sinks were in or near triode (71 mV at
+       slow_cold), and its step gain read up to 1.5 dB per stage high.
+     - ``replica_cm``, ``replica_match``, ``stage``
+   * - The comparator pairs its inputs by level (inap with inbp, inan with
+       inbn), keeps the input devices on, and lets their currents discharge the
+       precharged nodes that release the latch.
+     - A single-tail StrongARM with the two pairs on separate sides read the
+       unequal kickback on xp and refp as more than 100 mV of offset.
+     - ``comparator`` (30 samples)
+   * - The sampling capacitors are about 2 pF each, and the ladder ratio is
+       2.10 instead of 2.24.
+     - The comparator adds about 214 fF to each sampling node, so 1 pF gave a
+       division of 0.80 to 0.84. The ratio holds the division (0.90) and the
+       replica's 0.35 dB excess over the main stages.
+     - ``sampler``, ``ladder_ratio``, ``gain``
