@@ -60,14 +60,19 @@ def response(freq, gain, reference=100e6):
     return reference_db, bandwidth, max(peaking, 0.0)
 
 
-def thd(time, signal, fundamental, periods=None, harmonics=9, points_per_period=256):
-    """Total harmonic distortion (dBc) from a windowed FFT over the last whole periods."""
+def _check_transient(time, signal, least):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    if time.size < 4 or signal.shape != time.shape:
-        raise MeasurementError("the transient needs at least four points, one value for each time")
+    if time.size < least or signal.shape != time.shape:
+        raise MeasurementError(f"the transient needs at least {least} points, one value for each time")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time must rise")
+    return time, signal
+
+
+def thd(time, signal, fundamental, periods=None, harmonics=9, points_per_period=256):
+    """Total harmonic distortion (dBc) from a windowed FFT over the last whole periods."""
+    time, signal = _check_transient(time, signal, 4)
     whole = int(np.floor((time[-1] - time[0]) * fundamental + 1e-9))
     periods = whole if periods is None else periods
     if periods < 4 or periods > whole:
@@ -113,13 +118,8 @@ def eye_height(time, signal, bits, unit_interval, first_edge, skip=8, latency_ui
 
     A negative height is a closed eye. skip bits at the start are left out while the chain settles.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
+    time, signal = _check_transient(time, signal, 2)
     bits = np.asarray(bits, dtype=int)
-    if time.size < 2 or signal.shape != time.shape:
-        raise MeasurementError("the transient needs points, one value for each time")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time must rise")
     used = np.arange(skip, bits.size)
     if not (np.any(bits[used] == 1) and np.any(bits[used] == 0)):
         raise MeasurementError("the pattern needs both ones and zeros after the settling bits")

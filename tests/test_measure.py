@@ -194,3 +194,17 @@ def test_eye_negative_when_inverted():
     time, signal = eye_waveform(bits, 800e-12, 100e-12, (0.1, -0.1))
     height, _ = eye_height(time, signal, bits, 800e-12, 0.0)
     assert height < 0
+
+
+# Command-line measurements
+
+def test_load_command_fails_on_an_empty_raw(tmp_path):
+    from hunpeak import load
+    empty = tmp_path / "load.raw"
+    empty.write_bytes(b"")
+    assert load.main([str(empty)]) == 1
+
+
+def test_eye_command_fails_on_a_missing_raw(tmp_path):
+    from hunpeak import link
+    assert link.main(["eye", str(tmp_path / "link.raw")]) == 1
