@@ -34,7 +34,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 signoff: cosim
-	signoff run $(CONFIG)
+	signoff run -v $(CONFIG)
 
 test: cosim pytest signoff
 

@@ -143,3 +143,14 @@ replica's lighter load), and the division is 0.902. For 7.0 dB per stage the
 ratio is 0.902 x 10^(7.35/20) = 2.10, which ``spice/cal_ladder.py --ratio 2.10``
 types into the string. The first integration, with the uncorrected 2.24,
 found code 20 and a 15.2 dB chain at tt.
+
+Link testbench over its time budget
+-----------------------------------
+
+The first whole-circuit link run took 206 s at tt, against 150 s. Its
+``tran 20p 3.67u`` let ngspice cap the internal step at the 20 ps print step
+for the whole run, so the 2 us of waiting before reset cost as many steps as
+the eye. The run now gives the step limit explicitly (0.5 ns) and lets the
+truncation error control refine the edges. The supply ramp is 0.2 us and
+reset rises 2 us after it, so the link run takes about 15 s and a trimmed run
+about 18 s at one thread.
