@@ -153,4 +153,5 @@ for the whole run, so the 2 us of waiting before reset cost as many steps as
 the eye. The run now gives the step limit explicitly (0.5 ns) and lets the
 truncation error control refine the edges. The supply ramp is 0.2 us and
 reset rises 2 us after it, so the link run takes about 15 s and a trimmed run
-about 18 s at one thread.
+about 18 s at one thread. With a 0.1 ns step limit the eye reads the same
+14.19 dB at tt.
