@@ -190,18 +190,18 @@ def replica_step(settings, code):
     fixture.write_text("* step follows clk, a testbench fixture made from the table at rest\n"
                        + table.replace(match[1], "".join(rows)))
     sources = {"mode": "vman man 0 {vdd}", "code": code_sources(code), "clock": "vclk clk 0 0"}
-    body = circuit(settings, fixture, sources) + """
+    body = circuit(settings, fixture, sources) + f"""
 .control
 op
 let low_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
 let low_out = v(xdut.xcore.repp) - v(xdut.xcore.repn)
 print low_in low_out
-alter vclk dc = $&vdd_value
+alter vclk dc = {float(settings["vdd"])}
 op
 let high_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
 let high_out = v(xdut.xcore.repp) - v(xdut.xcore.repn)
 print high_in high_out
-.endc""".replace("$&vdd_value", str(float(settings["vdd"])))
+.endc"""
     low_in, low_out, high_in, high_out = need(simulate(settings, "replica_step", body), "low_in", "low_out", "high_in", "high_out")
     step_in = (high_in - low_in) * 1e3
     gain = (high_out - low_out) / (high_in - low_in)

@@ -17,9 +17,8 @@ def main(argv=None):
     path = Path(args.raw or Path(os.environ.get("SIGNOFF_DIR", ".")) / "load.raw")
     try:
         traces = read_raw(path)
-        zin = traces.get("zin", traces.get("v(zin)"))
-        if zin is None:
-            zin = trace(traces, "zin")
+        # ngspice names a written vector v(zin) or zin depending on how it was made
+        zin = trace(traces, "zin" if "zin" in traces else "v(zin)")
         inductance, quality = load_lq(axis(traces), zin, args.at)
     except (RawFileError, MeasurementError) as error:
         print(f"error: load of {path}: {error}", file=sys.stderr)
