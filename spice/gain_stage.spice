@@ -8,11 +8,15 @@ Xpaira outn inp sa vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=
 Xpairb outp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
 * degenerate the pair
-* degeneration: four 610 ohm units in parallel set 7 dB at mid code
+* degeneration: two 610 ohm units in parallel with four triode units of 1.875/0.5
+* The triode units carry about half the degeneration. Their resistance rises with
+* temperature like 1/gm of the pair and the loads, so the gain at a fixed code stays flat.
 Xdega sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
 Xdegb sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
-Xdegc sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
-Xdegd sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
+Xdegm1 sa vdd sb vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm2 sa vdd sb vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm3 sa vdd sb vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm4 sa vdd sb vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
 
 * sink the tails
 * tail: 56 units of nbias (0.56 mA), 224 um2 for the load-current match

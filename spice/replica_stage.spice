@@ -8,8 +8,10 @@ Xpaira outn inp sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.
 Xpairb outp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * degenerate the pair
-* degeneration: one 610 ohm unit, four times the gain-stage value
-Xdega sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
+* degeneration: two gain-stage units in series and one triode unit, four times the gain-stage value
+Xdega sa degmid vss sky130_fd_pr__res_high_po_1p41 l=1.45
+Xdegb degmid sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
+Xdegm1 sa vdd sb vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
 
 * sink the tails
 * tail: 14 units of nbias (0.14 mA), 56 um2 for the load-current match
