@@ -105,7 +105,7 @@ def calibrate(settings):
     body = circuit(settings, COSIM, sources) + f"""
 .save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.nbias) v(xdut.xcore.pbias)
 .control
-tran 1n {CAL_STOP}
+tran 1n {CAL_STOP} 0 0.5n
 let last = length(v(done)) - 1
 let found_code = 16 * (v(code4)[last] gt 0.9) + 8 * (v(code3)[last] gt 0.9) + 4 * (v(code2)[last] gt 0.9) + 2 * (v(code1)[last] gt 0.9) + (v(code0)[last] gt 0.9)
 let done_level = v(done)[last]

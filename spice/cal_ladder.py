@@ -21,6 +21,12 @@ SHORTEST_PIECE = 0.2
 SHORTEST_TOP = 0.1
 SWITCH_WIDTH_UM = 4
 
+# reset divider for the sampling nodes, apart from the string
+RESET_MODEL = "sky130_fd_pr__res_high_po_0p69"
+RESET_WIDTH_UM = 0.69
+RESET_CURRENT = 10e-6
+RESET_UNITS = 7
+
 # decoupling, 30 um x 30 um MIM cells of about 1.8 pF each
 CAP_SIDE_UM = 30
 DECAP_CELLS = {"refp": 8, "refn": 8, "vcm": 12}
@@ -32,14 +38,14 @@ DECAP_REASONS = {
 }
 
 
-def resistance(length):
-    effective_width = WIDTH_UM + WIDTH_BIAS_UM
+def resistance(length, width=WIDTH_UM):
+    effective_width = width + WIDTH_BIAS_UM
     head = HEAD_SHEET_OHMS / (effective_width + HEAD_WIDTH_BIAS_UM)
     return head + BODY_SHEET_OHMS * (length + LENGTH_BIAS_UM) / effective_width
 
 
-def length_for(ohms):
-    effective_width = WIDTH_UM + WIDTH_BIAS_UM
+def length_for(ohms, width=WIDTH_UM):
+    effective_width = width + WIDTH_BIAS_UM
     head = HEAD_SHEET_OHMS / (effective_width + HEAD_WIDTH_BIAS_UM)
     exact = (ohms - head) * effective_width / BODY_SHEET_OHMS - LENGTH_BIAS_UM
     return round(exact / GRID_UM) * GRID_UM
@@ -93,8 +99,8 @@ def plan(ratio, current):
     }
 
 
-def resistor(name, top, bottom, length, reason):
-    return f"x{name} {top} {bottom} vss {MODEL} l={length:.2f} $ {reason}"
+def resistor(name, top, bottom, length, reason, model=MODEL):
+    return f"x{name} {top} {bottom} vss {model} l={length:.2f} $ {reason}"
 
 
 def switch(name, drain, gate, source, body, kind, reason):
@@ -112,20 +118,20 @@ def netlist(ratio, current, layout):
         "",
         ".subckt cal_ladder vdd vss vref step stepb rinp rinn refp refn vcm",
         "",
-        "* replica taps, vref and rn, with refp between them",
-        resistor("step_upper", "vref", "refp", layout["unit_length"], "unit, 25 mV"),
-        resistor("step_lower", "refp", "rn", layout["unit_length"], "unit, 25 mV"),
+        "* threshold string, refp one unit below vref",
+        resistor("upper1", "vref", "refp", layout["unit_length"], "unit, 25 mV"),
+        resistor("upper2", "refp", "upper", layout["unit_length"], "unit, 25 mV"),
         "",
-        "* rn to vcm",
+        "* upper tap to the string centre",
     ]
     unit = layout["unit_length"]
-    nodes = ["rn"] + [f"middle{index}" for index in range(1, layout["middle_whole"] + 1)] + ["vcm"]
+    nodes = ["upper"] + [f"middle{index}" for index in range(1, layout["middle_whole"] + 1)] + ["centre"]
     for index in range(layout["middle_whole"]):
         lines.append(resistor(f"middle{index + 1}", nodes[index], nodes[index + 1], unit, "unit, 25 mV"))
-    lines.append(resistor("middle_piece", nodes[-2], "vcm", layout["middle_length"], "same body, sets the ratio"))
+    lines.append(resistor("middle_piece", nodes[-2], "centre", layout["middle_length"], "same body, sets the ratio"))
 
-    lines += ["", "* vcm to refn"]
-    nodes = ["vcm"] + [f"lower{index}" for index in range(1, layout["lower_whole"] + 1)] + ["refn"]
+    lines += ["", "* string centre to refn"]
+    nodes = ["centre"] + [f"lower{index}" for index in range(1, layout["lower_whole"] + 1)] + ["refn"]
     for index in range(layout["lower_whole"]):
         lines.append(resistor(f"lower{index + 1}", nodes[index], nodes[index + 1], unit, "unit, 25 mV"))
     lines.append(resistor("lower_piece", nodes[-2], "refn", layout["lower_length"], "same body, sets the ratio"))
@@ -134,7 +140,23 @@ def netlist(ratio, current, layout):
     nodes = ["refn"] + [f"base{index}" for index in range(1, layout["base_whole"] + 1)] + ["vss"]
     for index in range(layout["base_whole"]):
         lines.append(resistor(f"base{index + 1}", nodes[index], nodes[index + 1], unit, "unit, sets the string current"))
-    lines.append(resistor("base_piece", nodes[-2], "vss", layout["base_length"], "same body, places vcm"))
+    lines.append(resistor("base_piece", nodes[-2], "vss", layout["base_length"], "same body, places the string centre"))
+
+    # The replica taps sit on a string of their own, vref and two units below it. On the
+    # threshold string the comparator's kick at refp reached rn and shortened the next step.
+    units = round(VREF / (STEP_V / 4))
+    nodes = ["vref", "string_mid", "rn"] + [f"string{index}" for index in range(1, units - 2)] + ["vss"]
+    lines += ["", "* step string, the replica taps at vref and rn"]
+    for index in range(units):
+        lines.append(resistor(f"string{index + 1}", nodes[index], nodes[index + 1], unit, "unit, 25 mV"))
+
+    # The sampling nodes reset to a divider of their own. Their reset charge, which moves with
+    # every trial code, then never reaches the string, where it pulled refn more than refp.
+    reset_length = length_for(VREF / RESET_CURRENT / RESET_UNITS, RESET_WIDTH_UM)
+    nodes = ["vref", "vcm"] + [f"reset{index}" for index in range(1, RESET_UNITS - 1)] + ["vss"]
+    lines += ["", "* reset divider, one unit above vcm"]
+    for index in range(RESET_UNITS):
+        lines.append(resistor(f"reset{index + 1}", nodes[index], nodes[index + 1], reset_length, "reset unit", RESET_MODEL))
 
     lines += ["", "* step switches", "* Near 0.8 V at slow_cold the nfet does most of the work. The pfet helps at fast_hot."]
     routes = [("rinp_low", "rinp", "rn", "stepb", "step"), ("rinp_high", "rinp", "vref", "step", "stepb"),
@@ -168,11 +190,11 @@ def main():
     layout = plan(options.ratio, options.current)
     error = layout["ratio"] / options.ratio - 1
     print(f"unit: l = {layout['unit_length']:.2f} um, {layout['unit_ohms']:.1f} ohm")
-    print(f"rn to vcm: {layout['middle_whole']} units and a {layout['middle_length']:.2f} um piece")
-    print(f"vcm to refn: {layout['lower_whole']} units and a {layout['lower_length']:.2f} um piece")
+    print(f"rn to the centre: {layout['middle_whole']} units and a {layout['middle_length']:.2f} um piece")
+    print(f"centre to refn: {layout['lower_whole']} units and a {layout['lower_length']:.2f} um piece")
     print(f"below refn: {layout['base_whole']} units and a {layout['base_length']:.2f} um piece")
     print(f"nominal ratio {layout['ratio']:.5f} ({error * 100:+.4f} %)")
-    print(f"nominal step {layout['step'] * 1e3:.2f} mV, vcm {layout['vcm']:.4f} V, replica CM {layout['replica_cm']:.4f} V, string {layout['current'] * 1e6:.2f} uA")
+    print(f"nominal step {layout['step'] * 1e3:.2f} mV, centre {layout['vcm']:.4f} V, vcm {VREF * (RESET_UNITS - 1) / RESET_UNITS:.4f} V, replica CM {layout['replica_cm']:.4f} V, string {layout['current'] * 1e6:.2f} uA")
 
     # write the netlist
     options.output.write_text(netlist(options.ratio, options.current, layout))

@@ -4,8 +4,14 @@
 
 * amplify the input
 * pair: 4 fingers of the 5 um gain-stage pair unit
-Xpaira outn inp sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-Xpairb outp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+Xpaira outn inp sa sa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+Xpairb outp inn sb sb sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* isolate the pair wells
+* Each side of the pair sits in p-well of its own, tied to its source, so the pair has no
+* body effect and the replica's tails keep 150 mV at slow_cold. Same junction model as the loads, about 23 fF at zero bias, one well of about 35 um2.
+Xpwella sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=62
+Xpwellb sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=62
 
 * degenerate the pair
 * degeneration: two gain-stage units in series and one triode unit, four times the gain-stage value
