@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hunpeak.measure import MeasurementError, response, thd  # noqa: E402
+from hunpeak.measure import MeasurementError, gain_at, lowest_headroom, response, thd  # noqa: E402
 from hunpeak.raw import RawFileError, axis, read_raw, trace  # noqa: E402
 
 COSIM = ROOT / "build/cosim/sar_cal_cosim.spice"
@@ -27,6 +27,10 @@ NOISE_FREQUENCY = 500e6
 SAME_DRAW_MV = 0.3
 # Replica step gain against the main stages' small-signal gain, as designed at tt
 REPLICA_CORRECTION_DB = 0.35
+COLD = -40.0
+HOT = 85.0
+# Tail sinks by their drains; every source is at vss
+TAILS = {f"{stage}.xtail{side}": f"{stage}.s{side}" for stage in ("xstage1", "xstage2", "xreplica") for side in "ab"}
 
 
 class BenchError(RuntimeError):
@@ -35,7 +39,7 @@ class BenchError(RuntimeError):
 
 def environment():
     try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd")}
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "temp")}
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run this bench through signoff") from None
 
@@ -119,20 +123,48 @@ print found_code done_level nbias_mv pbias_mv
     return int(round(code)), (nbias, pbias)
 
 
+def other_temperatures(temperature):
+    """The ends of the temperature range other than the corner's own."""
+    return [end for end in (COLD, HOT) if abs(end - temperature) > 1e-6]
+
+
+def raw_name(temperature):
+    return f"frozen_{'m' if temperature < 0 else ''}{abs(temperature):g}c.raw"
+
+
 def frozen(settings, code):
-    """Operating point, AC and noise at the frozen code."""
+    """Operating point, AC, noise, trim span and the far temperatures at the frozen code."""
     sources = {
         "mode": "vman man 0 {vdd}",
         "code": code_sources(code),
         "input": "vdiff diff 0 dc 0 ac 1\nein_p inp_drive cm diff 0 0.5\nein_n inn_drive cm diff 0 -0.5\nvcm cm 0 {vref}",
     }
-    body = circuit(settings, REST, sources) + """
+    vdd = float(settings["vdd"])
+    temperature = float(settings["temp"])
+    drains = "\n".join(f"let tail_{index}_mv = v(xdut.xcore.{node}) * 1000" for index, node in enumerate(TAILS.values()))
+    tails = " ".join(f"tail_{index}_mv" for index in range(len(TAILS)))
+
+    # Step the code with the temperature at the corner's, then move only the temperature
+    span = []
+    for name, level in (("span_low", 0), ("span_high", vdd)):
+        span += [f"alter vcode{bit} dc = {level}" for bit in range(4, -1, -1)]
+        span += ["ac dec 10 10meg 1g", "let first = v(xdut.xcore.midp) - v(xdut.xcore.midn)", f"write {name}.raw first"]
+    span += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+    drift = []
+    for other in other_temperatures(temperature):
+        drift += [f"option temp = {other:g}", "ac dec 10 10meg 1g", "let chain = v(outp) - v(outn)", f"write {raw_name(other)} chain"]
+    drift += [f"option temp = {temperature:g}", "op", "let nbias_back_mv = v(xdut.xcore.nbias) * 1000",
+              "let pbias_back_mv = v(xdut.xcore.pbias) * 1000", "print nbias_back_mv pbias_back_mv"]
+    steps = "\n".join(span + drift)
+
+    body = circuit(settings, REST, sources) + f"""
 .options sparse
 .control
 op
 let nbias_mv = v(xdut.xcore.nbias) * 1000
 let pbias_mv = v(xdut.xcore.pbias) * 1000
-print nbias_mv pbias_mv
+{drains}
+print nbias_mv pbias_mv {tails}
 ac dec 40 10meg 30g
 let chain = v(outp) - v(outn)
 let first = v(xdut.xcore.midp) - v(xdut.xcore.midn)
@@ -140,17 +172,34 @@ write frozen_ac.raw chain first
 noise v(outp, outn) vdiff dec 10 400meg 600meg
 setplot noise1
 write frozen_noise.raw inoise_spectrum
+{steps}
 .endc"""
     values = simulate(settings, "frozen", body)
     folder = Path(settings["dir"])
+
+    # Check that ngspice moved the circuit's temperature
+    seen = {float(match) for match in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", (folder / "frozen.log").read_text())}
+    for other in other_temperatures(temperature):
+        if not any(abs(other - value) < 1e-6 for value in seen):
+            raise BenchError(f"the frozen run never analysed at {other:g} C; it saw {sorted(seen)}")
+
     traces = read_raw(folder / "frozen_ac.raw")
     freq = axis(traces)
-    gain_db, bandwidth, peaking = response(freq, trace(traces, "chain"))
-    first_db, _, _ = response(freq, trace(traces, "first"))
-    at_thd = np.interp(np.log10(THD_FREQUENCY), np.log10(freq), np.abs(trace(traces, "chain")))
+    result = {"values": values}
+    result["gain_db"], result["bandwidth"], result["peaking"] = response(freq, trace(traces, "chain"))
+    result["first_db"], _, _ = response(freq, trace(traces, "first"))
+    result["at_thd"] = np.interp(np.log10(THD_FREQUENCY), np.log10(freq), np.abs(trace(traces, "chain")))
     noise = read_raw(folder / "frozen_noise.raw")
-    density = np.interp(NOISE_FREQUENCY, axis(noise), np.real(trace(noise, "inoise_spectrum")))
-    return values, gain_db, first_db, bandwidth, peaking, at_thd, density
+    result["density"] = np.interp(NOISE_FREQUENCY, axis(noise), np.real(trace(noise, "inoise_spectrum")))
+    result["tails"] = {sink: volts / 1e3 for sink, volts in zip(TAILS, need(values, *(f"tail_{index}_mv" for index in range(len(TAILS)))))}
+    for name in ("span_low", "span_high"):
+        traces = read_raw(folder / f"{name}.raw")
+        result[name] = gain_at(axis(traces), trace(traces, "first"))
+    result["far"] = {}
+    for other in other_temperatures(temperature):
+        traces = read_raw(folder / raw_name(other))
+        result["far"][other] = gain_at(axis(traces), trace(traces, "chain"))
+    return result
 
 
 def distortion(settings, code, gain_at_thd):
@@ -218,22 +267,40 @@ def main():
                 raise BenchError(f"{path} is missing; run make cosim")
         code, fingerprint = calibrate(settings)
         print(f"found_code = {code}")
-        values, gain_db, first_db, bandwidth, peaking, at_thd, density = frozen(settings, code)
+        result = frozen(settings, code)
+        values = result["values"]
         again = need(values, "nbias_mv", "pbias_mv")
         drift = max(abs(a - b) for a, b in zip(fingerprint, again))
         print(f"draw_difference_mv = {drift:.4f}")
         if drift > SAME_DRAW_MV:
             raise BenchError(f"the frozen runs' bias differs from the calibration run's by {drift:.3f} mV, so they saw another mismatch draw")
+        back = max(abs(a - b) for a, b in zip(fingerprint, need(values, "nbias_back_mv", "pbias_back_mv")))
+        print(f"drift_draw_difference_mv = {back:.4f}")
+        if back > SAME_DRAW_MV:
+            raise BenchError(f"back at the calibration temperature the bias differs by {back:.3f} mV, so the far temperatures saw another draw")
+        gain_db, first_db = result["gain_db"], result["first_db"]
         print(f"gain_db = {gain_db:.3f}")
         print(f"stage1_db = {first_db:.3f}")
-        print(f"bw_ghz = {bandwidth / 1e9:.4f}")
-        print(f"peaking_db = {peaking:.3f}")
-        print(f"noise_nv = {density * 1e9:.3f}")
+        print(f"bw_ghz = {result['bandwidth'] / 1e9:.4f}")
+        print(f"peaking_db = {result['peaking']:.3f}")
+        print(f"noise_nv = {result['density'] * 1e9:.3f}")
+        sink, lowest = lowest_headroom(result["tails"])
+        print(f"lowest tail sink: {sink}")
+        print(f"tail_vds_mv = {lowest * 1e3:.1f}")
+        print(f"span_low = {10 ** ((result['span_low'] - first_db) / 20):.4f}")
+        print(f"span_high = {10 ** ((result['span_high'] - first_db) / 20):.4f}")
+        temperature = float(settings["temp"])
+        gains = {temperature: gain_db}
+        for other, far_db in result["far"].items():
+            print(f"gain at {other:g} C, calibrated at {temperature:g} C")
+            print(f"gain_drift_db = {far_db:.3f}")
+            gains[other] = far_db
+        print(f"drift_db = {gains[HOT] - gains[COLD]:.3f}")
         step_gain = replica_step(settings, code)
         replica_db = 20 * np.log10(step_gain)
         print(f"replica_step_db = {replica_db:.3f}")
         print(f"replica_vs_main_db = {replica_db - REPLICA_CORRECTION_DB - gain_db / 2:.3f}")
-        distortion_dbc, swing = distortion(settings, code, at_thd)
+        distortion_dbc, swing = distortion(settings, code, result["at_thd"])
         print(f"thd_swing_mvppd = {swing * 1e3:.1f}")
         print(f"thd_dbc = {distortion_dbc:.2f}")
     except (BenchError, RawFileError, MeasurementError) as error:

@@ -60,6 +60,63 @@ def response(freq, gain, reference=100e6):
     return reference_db, bandwidth, max(peaking, 0.0)
 
 
+def gain_at(freq, gain, where=100e6):
+    """Gain (dB) of a complex response at one frequency."""
+    freq, gain = _check_sweep(freq, gain)
+    if np.real(gain[0]) <= 0:
+        raise MeasurementError(f"the gain at {freq[0]:g} Hz has a negative real part ({np.real(gain[0]):.4g}): "
+                               "the output is inverted, so a pair is swapped")
+    return 20 * np.log10(abs(_at(freq, gain, where)))
+
+
+def lowest_headroom(vds):
+    """Name and value of the smallest drain-source voltage in {name: volts}."""
+    if not vds:
+        raise MeasurementError("no drain-source voltage was given")
+    for name, value in vds.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"the drain-source voltage of {name} is {value}")
+        if value <= 0:
+            raise MeasurementError(f"the drain of {name} sits {-value * 1e3:.1f} mV below its source: "
+                                   "the probe has drain and source swapped, or the sink carries no current")
+    name = min(vds, key=vds.get)
+    return name, vds[name]
+
+
+def spread(values):
+    """Mean, sample sigma and the mean -3 and +3 sigma of a set of samples."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasurementError(f"a spread needs at least two samples, not {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a sample is not a finite number")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
+
+
+def rounding(gains, found, found_half, target):
+    """Check a found code against every code's gain with half off.
+
+    gains[c] is the gain at code c with half off and found_half the gain at the found code with half on.
+    Returns whether the target lies between the found code and the next, and whether found_half is
+    nearer the target than every code with half off.
+    """
+    gains = np.asarray(gains, dtype=float)
+    if gains.ndim != 1 or gains.size < 2 or not np.all(np.isfinite(gains)):
+        raise MeasurementError("the sweep needs a finite gain for at least two codes")
+    if not np.isfinite(found_half) or not np.isfinite(target):
+        raise MeasurementError("the gain with half on and the target must be finite")
+    if np.any(np.diff(gains) <= 0):
+        step = int(np.nonzero(np.diff(gains) <= 0)[0][0])
+        raise MeasurementError(f"the gain does not rise from code {step} to {step + 1}, so no code rounds")
+    if not 0 <= found < gains.size:
+        raise MeasurementError(f"code {found} lies outside the sweep of codes 0 to {gains.size - 1}")
+    upper = gains[found + 1] if found + 1 < gains.size else np.inf
+    bracketed = bool(gains[found] <= target < upper)
+    nearest = bool(abs(found_half - target) < np.min(np.abs(gains - target)))
+    return bracketed, nearest
+
+
 def _check_transient(time, signal, least):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
