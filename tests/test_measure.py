@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hunpeak.measure import MeasurementError, eye_height, load_lq, prbs7, response, thd
+from hunpeak.measure import (MeasurementError, eye_height, gain_at, load_lq, lowest_headroom, prbs7, response,
+                             rounding, spread, thd)
 from hunpeak.raw import RawFileError, axis, read_raw, trace
 
 CASES = Path(__file__).parent / "cases"
@@ -129,6 +130,98 @@ def test_short_sweep_fails():
     freq = np.logspace(7, 9, 101)
     with pytest.raises(MeasurementError, match="extend the sweep"):
         response(freq, two_pole(freq, 5e9, 0.7))
+
+
+def test_gain_at_one_frequency():
+    freq = np.logspace(7, 9, 21)
+    gain = 5 * two_pole(freq, 1e9, 0.5)
+    expected = 20 * np.log10(5 * abs(two_pole(np.array([1e8]), 1e9, 0.5)[0]))
+    assert gain_at(freq, gain) == pytest.approx(expected, abs=0.01)
+    assert gain_at(freq, 2 * gain) - gain_at(freq, gain) == pytest.approx(6.02, abs=0.01)
+
+
+def test_gain_at_fails_when_inverted_or_outside():
+    freq = np.logspace(7, 9, 21)
+    with pytest.raises(MeasurementError, match="inverted"):
+        gain_at(freq, -two_pole(freq, 1e9, 0.5))
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        gain_at(freq, two_pole(freq, 1e9, 0.5), where=5e9)
+
+
+def test_gain_at_fails_on_a_garbled_sweep():
+    with pytest.raises(MeasurementError, match="at least three points"):
+        gain_at(np.array([1e8, 2e8]), np.array([1.0, 1.0]))
+
+
+# Tail headroom
+
+def test_lowest_headroom_in_either_order():
+    first = {"xstage1.xtaila": 0.178, "xstage2.xtailb": 0.208, "xreplica.xtaila": 0.118}
+    second = dict(reversed(list(first.items())))
+    assert lowest_headroom(first) == ("xreplica.xtaila", 0.118)
+    assert lowest_headroom(second) == ("xreplica.xtaila", 0.118)
+
+
+def test_headroom_fails_on_a_swapped_probe_or_none():
+    with pytest.raises(MeasurementError, match="swapped"):
+        lowest_headroom({"xstage1.xtaila": 0.2, "xstage1.xtailb": -0.2})
+    with pytest.raises(MeasurementError, match="no drain-source"):
+        lowest_headroom({})
+    with pytest.raises(MeasurementError, match="nan"):
+        lowest_headroom({"xstage1.xtaila": float("nan")})
+
+
+# Mismatch spread
+
+def test_spread_of_known_samples():
+    mean, sigma, low, high = spread([13.0, 14.0, 15.0])
+    assert (mean, sigma) == pytest.approx((14.0, 1.0))
+    assert (low, high) == pytest.approx((11.0, 17.0))
+
+
+def test_spread_fails_on_one_or_garbled_samples():
+    with pytest.raises(MeasurementError, match="at least two"):
+        spread([14.0])
+    with pytest.raises(MeasurementError, match="finite"):
+        spread([14.0, float("inf")])
+
+
+# Rounding of the found code
+
+def square_law_gains(count=32):
+    return 2.0 + 0.02 * np.arange(count) + 0.0004 * np.arange(count) ** 2
+
+
+def test_rounding_of_a_centred_half_step():
+    gains = square_law_gains()
+    found = 17
+    half = (gains[found] + gains[found + 1]) / 2
+    # A target just above the half step and one just below it
+    for target in (half + 0.001, half - 0.001):
+        assert rounding(gains, found, half, target) == (True, True)
+
+
+def test_rounding_sees_the_wrong_code():
+    gains = square_law_gains()
+    half = (gains[17] + gains[18]) / 2
+    assert rounding(gains, 16, (gains[16] + gains[17]) / 2, half) == (False, False)
+    assert rounding(gains, 18, (gains[18] + gains[19]) / 2, half) == (False, False)
+
+
+def test_rounding_sees_a_half_cell_that_adds_too_much():
+    gains = square_law_gains()
+    target = (gains[17] + gains[18]) / 2
+    assert rounding(gains, 17, gains[18] + 0.01, target) == (True, False)
+
+
+def test_rounding_fails_on_a_falling_sweep():
+    gains = square_law_gains()
+    swapped = gains.copy()
+    swapped[[9, 10]] = gains[[10, 9]]
+    with pytest.raises(MeasurementError, match="does not rise from code 9 to 10"):
+        rounding(swapped, 17, gains[17], gains[17])
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        rounding(gains, 32, gains[-1], gains[-1])
 
 
 # THD
