@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hunpeak.measure import MeasurementError, gain_at, lowest_headroom, response, thd  # noqa: E402
+from hunpeak.measure import MeasurementError, gain_at, lowest_headroom, response, rising_edges, thd  # noqa: E402
 from hunpeak.raw import RawFileError, axis, read_raw, trace  # noqa: E402
 
 COSIM = ROOT / "build/cosim/sar_cal_cosim.spice"
@@ -27,6 +27,10 @@ NOISE_FREQUENCY = 500e6
 SAME_DRAW_MV = 0.3
 # Replica step gain against the main stages' small-signal gain, as designed at tt
 REPLICA_CORRECTION_DB = 0.35
+# Charge division at the comparator, tt, from the sampler testbench
+SAMPLER_DIVISION = 0.902
+CODES = 32
+COMPARATOR_VIEW = ["xdut.strobe", "xdut.xcore.xp", "xdut.xcore.xn", "xdut.xcore.refp", "xdut.xcore.refn"]
 COLD = -40.0
 HOT = 85.0
 # Tail sinks by their drains; every source is at vss
@@ -99,17 +103,21 @@ def code_sources(code):
     return "\n".join(f"vcode{bit} mc{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4, -1, -1))
 
 
-def calibrate(settings):
+def calibrate(settings, record=False):
     """Calibrate from power-up in d_cosim; return the found code and the draw's fingerprint."""
     sources = {
         "power_up": "vsupply supply 0 pwl(0 0 0.2u {vdd})",
         "clock": f"vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK / 2} 100p 100p {CLOCK / 2 - 100e-12} {CLOCK})\nrclk clk_drive clk 50",
         "reset": f"vrst rst_drive 0 pwl(0 0 {RESET} 0 {RESET + 100e-12} {{vdd}})\nrrst rst_drive rst_n 50",
     }
+    saved = "v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.nbias) v(xdut.xcore.pbias)"
+    if record:
+        saved += " " + " ".join(f"v({node})" for node in COMPARATOR_VIEW)
     body = circuit(settings, COSIM, sources) + f"""
-.save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.nbias) v(xdut.xcore.pbias)
+.save {saved}
 .control
 tran 1n {CAL_STOP}
+{"write calibrate.raw" if record else ""}
 let last = length(v(done)) - 1
 let found_code = 16 * (v(code4)[last] gt 0.9) + 8 * (v(code3)[last] gt 0.9) + 4 * (v(code2)[last] gt 0.9) + 2 * (v(code1)[last] gt 0.9) + (v(code0)[last] gt 0.9)
 let done_level = v(done)[last]
@@ -226,20 +234,36 @@ write distortion.raw vod
     return thd(time, output, THD_FREQUENCY, periods=10), swing
 
 
-def replica_step(settings, code):
-    """The replica's gain across the step at the found code, from two operating points."""
+def step_fixture(settings, half=True):
+    """A copy of the table at rest in which step follows the clock pin, and half is off if asked."""
     table = REST.read_text()
-    # Let step follow the clock pin for this fixture: swap the step row of the table for the clk input bit
     match = re.search(r'table_values="([01]+)"', table)
     if not match or len(match[1]) != 5120:
         raise BenchError(f"{REST} holds no table of 5120 entries")
     rows = [match[1][index * 512:(index + 1) * 512] for index in range(10)]
+    # Swap the step row for the clk input bit, and clear the half row for a sweep with half off
     rows[6] = "".join("1" if index & 1 else "0" for index in range(512))
-    fixture = Path(settings["dir"]) / "sar_cal_step_fixture.spice"
-    fixture.write_text("* step follows clk, a testbench fixture made from the table at rest\n"
+    name = "sar_cal_step_fixture.spice"
+    if not half:
+        rows[5] = "0" * 512
+        name = "sar_cal_step_half_off_fixture.spice"
+    fixture = Path(settings["dir"]) / name
+    fixture.write_text(f"* step follows clk{'' if half else ', half off'}, a testbench fixture made from the table at rest\n"
                        + table.replace(match[1], "".join(rows)))
+    return fixture
+
+
+def step_gain(low_in, low_out, high_in, high_out):
+    step_in = (high_in - low_in) * 1e3
+    if step_in < 50:
+        raise BenchError(f"the replica's input step is {step_in:.1f} mV; the step did not follow the fixture")
+    return (high_out - low_out) / (high_in - low_in)
+
+
+def replica_step(settings, code):
+    """The replica's gain across the step at the found code, from two operating points."""
     sources = {"mode": "vman man 0 {vdd}", "code": code_sources(code), "clock": "vclk clk 0 0"}
-    body = circuit(settings, fixture, sources) + f"""
+    body = circuit(settings, step_fixture(settings), sources) + f"""
 .control
 op
 let low_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
@@ -251,12 +275,52 @@ let high_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
 let high_out = v(xdut.xcore.repp) - v(xdut.xcore.repn)
 print high_in high_out
 .endc"""
-    low_in, low_out, high_in, high_out = need(simulate(settings, "replica_step", body), "low_in", "low_out", "high_in", "high_out")
-    step_in = (high_in - low_in) * 1e3
-    gain = (high_out - low_out) / (high_in - low_in)
-    if step_in < 50:
-        raise BenchError(f"the replica's input step is {step_in:.1f} mV; the step did not follow the fixture")
-    return gain
+    return step_gain(*need(simulate(settings, "replica_step", body), "low_in", "low_out", "high_in", "high_out"))
+
+
+def rounding_sweep(settings):
+    """The replica's step gain at every code with half off, and the target that the ladder sets."""
+    vdd = float(settings["vdd"])
+    sources = {"mode": "vman man 0 {vdd}", "code": code_sources(0), "clock": "vclk clk 0 0"}
+    lines = ["op", "let threshold = v(xdut.xcore.refp) - v(xdut.xcore.refn)",
+             "let half_level = v(xdut.half)", "print threshold half_level"]
+    for code in range(CODES):
+        lines += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+        for level, name in ((0, "low"), (vdd, "high")):
+            lines += [f"alter vclk dc = {level}", "op",
+                      f"let {name}_in_{code} = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)",
+                      f"let {name}_out_{code} = v(xdut.xcore.repp) - v(xdut.xcore.repn)",
+                      f"print {name}_in_{code} {name}_out_{code}"]
+    body = circuit(settings, step_fixture(settings, half=False), sources) + "\n.control\n" + "\n".join(lines) + "\n.endc"
+    values = simulate(settings, "rounding_sweep", body)
+    threshold, half_level = need(values, "threshold", "half_level")
+    if half_level > 0.1 * vdd:
+        raise BenchError(f"half reads {half_level:.3f} V in the sweep, so the fixture did not hold it off")
+    gains, steps = [], []
+    for code in range(CODES):
+        low_in, low_out, high_in, high_out = need(values, *(f"{name}_{code}" for name in ("low_in", "low_out", "high_in", "high_out")))
+        gains.append(step_gain(low_in, low_out, high_in, high_out))
+        steps.append(high_in - low_in)
+    return gains, threshold / (np.mean(steps) * SAMPLER_DIVISION)
+
+
+def trials(settings, code):
+    """What the comparator saw at each decision of the calibration run."""
+    traces = read_raw(Path(settings["dir"]) / "calibrate.raw")
+    time = axis(traces)
+    level = lambda node: np.real(trace(traces, f"v({node})"))  # noqa: E731
+    edges = rising_edges(time, level("xdut.strobe"), 0.5 * float(settings["vdd"]))
+    if len(edges) != 5:
+        raise BenchError(f"the calibration run strobed the comparator {len(edges)} times, not 5")
+    seen = []
+    for index, edge in enumerate(edges):
+        # Sample just before the strobe, while the sampling nodes still hold the replica's change
+        moment = edge - 0.2e-9
+        at = lambda node: np.interp(moment, time, level(node))  # noqa: E731
+        bit = 4 - index
+        trial = (code >> (bit + 1) << (bit + 1)) | 1 << bit
+        seen.append((trial, at("xdut.xcore.xp") - at("xdut.xcore.xn"), at("xdut.xcore.refp") - at("xdut.xcore.refn"), code >> bit & 1))
+    return seen
 
 
 def main():
@@ -265,7 +329,8 @@ def main():
         for path in (COSIM, REST):
             if not path.is_file():
                 raise BenchError(f"{path} is missing; run make cosim")
-        code, fingerprint = calibrate(settings)
+        sweep = os.environ.get("HUNPEAK_SWEEP") == "rounding"
+        code, fingerprint = calibrate(settings, record=sweep)
         print(f"found_code = {code}")
         result = frozen(settings, code)
         values = result["values"]
@@ -296,10 +361,25 @@ def main():
             print(f"gain_drift_db = {far_db:.3f}")
             gains[other] = far_db
         print(f"drift_db = {gains[HOT] - gains[COLD]:.3f}")
-        step_gain = replica_step(settings, code)
-        replica_db = 20 * np.log10(step_gain)
+        found_gain = replica_step(settings, code)
+        replica_db = 20 * np.log10(found_gain)
         print(f"replica_step_db = {replica_db:.3f}")
         print(f"replica_vs_main_db = {replica_db - REPLICA_CORRECTION_DB - gain_db / 2:.3f}")
+        if sweep:
+            gains, target = rounding_sweep(settings)
+            table = Path(settings["dir"]) / "rounding.csv"
+            with table.open("w") as out:
+                out.write("code,half,gain\n")
+                out.writelines(f"{index},0,{gain:.6f}\n" for index, gain in enumerate(gains))
+                out.write(f"{code},1,{found_gain:.6f}\n")
+                out.write(f"target,,{target:.6f}\n")
+            print(f"wrote {table}")
+            table = Path(settings["dir"]) / "decisions.csv"
+            with table.open("w") as out:
+                out.write("trial,sampled,threshold,kept\n")
+                out.writelines(f"{trial},{sampled:.6f},{threshold:.6f},{kept}\n" for trial, sampled, threshold, kept in trials(settings, code))
+            print(f"wrote {table}")
+            print(f"rounding_target_db = {20 * np.log10(target):.3f}")
         distortion_dbc, swing = distortion(settings, code, result["at_thd"])
         print(f"thd_swing_mvppd = {swing * 1e3:.1f}")
         print(f"thd_dbc = {distortion_dbc:.2f}")

@@ -127,6 +127,17 @@ def _check_transient(time, signal, least):
     return time, signal
 
 
+def rising_edges(time, signal, level):
+    """Times at which a signal rises through a level, interpolated between samples."""
+    time, signal = _check_transient(time, signal, 2)
+    above = signal > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if index.size == 0:
+        raise MeasurementError(f"the signal never rises through {level:g}")
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def thd(time, signal, fundamental, periods=None, harmonics=9, points_per_period=256):
     """Total harmonic distortion (dBc) from a windowed FFT over the last whole periods."""
     time, signal = _check_transient(time, signal, 4)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from hunpeak.measure import (MeasurementError, eye_height, gain_at, load_lq, lowest_headroom, prbs7, response,
-                             rounding, spread, thd)
+                             rising_edges, rounding, spread, thd)
 from hunpeak.raw import RawFileError, axis, read_raw, trace
 
 CASES = Path(__file__).parent / "cases"
@@ -184,6 +184,25 @@ def test_spread_fails_on_one_or_garbled_samples():
         spread([14.0])
     with pytest.raises(MeasurementError, match="finite"):
         spread([14.0, float("inf")])
+
+
+# Strobe edges
+
+def test_rising_edges_of_a_ramped_clock():
+    time = np.linspace(0, 200e-9, 2001)
+    # 50 ns period, rising from 10 ns with 1 ns ramps
+    phase = np.mod(time - 10e-9, 50e-9)
+    clock = np.clip(phase / 1e-9, 0, 1) * (phase < 25e-9) * 1.8
+    edges = rising_edges(time, clock, 0.9)
+    assert edges == pytest.approx([10.5e-9, 60.5e-9, 110.5e-9, 160.5e-9], abs=1e-12)
+
+
+def test_falling_only_or_flat_signal_has_no_rising_edge():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError, match="never rises"):
+        rising_edges(time, 1.8 - time / 10e-9 * 1.8, 0.9)
+    with pytest.raises(MeasurementError, match="never rises"):
+        rising_edges(time, np.zeros_like(time), 0.9)
 
 
 # Rounding of the found code
