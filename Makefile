@@ -3,8 +3,13 @@
 PYTHON ?= python3
 COSIM := build/cosim
 CONFIG := signoff/hunpeak.toml
+MISMATCH_SEED ?= 7
+MISMATCH := signoff sim $(CONFIG) trimmed --samples 30 --seed $(MISMATCH_SEED) -j 2
+ROUNDING := signoff sim $(CONFIG) trimmed --corner tt --samples 0 -j 1
+MISMATCH_OUT ?= build/mismatch
+ROUNDING_OUT ?= build/rounding-sweep
 
-.PHONY: all cosim test pytest signoff link-tt bias-ramps clean
+.PHONY: all cosim test pytest signoff link-tt bias-ramps mismatch rounding-sweep clean
 
 all: cosim
 
@@ -44,6 +49,18 @@ link-tt: cosim
 
 bias-ramps:
 	signoff sim $(CONFIG) bias_ramps --corner tt
+
+# Gain spread over 30 samples per corner, recorded in doc/verification_mismatch.rst
+mismatch: cosim
+	mkdir -p $(MISMATCH_OUT)
+	$(MISMATCH) --out $(MISMATCH_OUT) | tee $(MISMATCH_OUT).log
+	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT)/spec/values.csv --command "make mismatch ($(MISMATCH))"
+
+# Replica step gain at every code against the found code, recorded in doc/verification_mismatch.rst
+rounding-sweep: cosim
+	mkdir -p $(ROUNDING_OUT)
+	HUNPEAK_SWEEP=rounding $(ROUNDING) --out $(ROUNDING_OUT) | tee $(ROUNDING_OUT).log
+	$(PYTHON) bench/rounding_report.py $(ROUNDING_OUT)/spec/trimmed/tt --command "make rounding-sweep"
 
 clean:
 	rm -rf build

@@ -301,7 +301,8 @@ def rounding_sweep(settings):
         low_in, low_out, high_in, high_out = need(values, *(f"{name}_{code}" for name in ("low_in", "low_out", "high_in", "high_out")))
         gains.append(step_gain(low_in, low_out, high_in, high_out))
         steps.append(high_in - low_in)
-    return gains, threshold / (np.mean(steps) * SAMPLER_DIVISION)
+    step = float(np.mean(steps))
+    return gains, threshold, step, threshold / (step * SAMPLER_DIVISION)
 
 
 def trials(settings, code):
@@ -366,13 +367,13 @@ def main():
         print(f"replica_step_db = {replica_db:.3f}")
         print(f"replica_vs_main_db = {replica_db - REPLICA_CORRECTION_DB - gain_db / 2:.3f}")
         if sweep:
-            gains, target = rounding_sweep(settings)
+            gains, threshold, step, target = rounding_sweep(settings)
             table = Path(settings["dir"]) / "rounding.csv"
             with table.open("w") as out:
                 out.write("code,half,gain\n")
                 out.writelines(f"{index},0,{gain:.6f}\n" for index, gain in enumerate(gains))
                 out.write(f"{code},1,{found_gain:.6f}\n")
-                out.write(f"target,,{target:.6f}\n")
+                out.write(f"threshold,,{threshold:.6f}\nstep,,{step:.6f}\ntarget,,{target:.6f}\n")
             print(f"wrote {table}")
             table = Path(settings["dir"]) / "decisions.csv"
             with table.open("w") as out:

@@ -1,0 +1,150 @@
+Trim verification under mismatch
+================================
+
+hunpeak finds its trim code once, at start-up. The sequencer searches the
+replica's gain across the ladder's 100 mV step, five decisions MSB first, with
+the half-LSB cell off. It then applies the found code to both gain stages with
+the half-LSB cell on. The runs below check the two things that the sign-off
+rows cannot show in their few samples: how far the calibrated gain spreads
+under mismatch, and whether the applied value, the found code plus half an
+LSB, is the nearest value to the target that the ladder sets. Both are make
+targets outside CI, and each run writes its own section below. Every figure
+comes from the schematic.
+
+Gain spread under mismatch
+--------------------------
+
+The trimmed testbench is run with 30 mismatch samples at tt, slow_cold and
+fast_hot, on seed 7, which differs from the fixed seeds of CI. Each sample
+calibrates from power-up and reports the chain gain at 100 MHz and the found
+code. The mean and sample sigma of each corner are taken over its 30 samples.
+The mean +/-3 sigma of the gain must lie within the specification's 12.5 to
+15.5 dB at every corner. Run it with:
+
+.. code-block:: sh
+
+   make mismatch
+
+The run takes about 90 trimmed runs of 15 s each on 2 cores, so about
+12 minutes. The command fails when a sample gives no value or when the mean
++/-3 sigma leaves the window, after it has written the table.
+
+.. begin mismatch
+
+No run has been recorded yet.
+
+.. end mismatch
+
+Rounding of the found code
+--------------------------
+
+The calibration keeps a trial code when the replica's change across the step,
+times the charge division at the comparator, is below the ladder's threshold.
+The target of the replica's step gain is therefore the threshold over the
+step, divided by the division (0.902 at tt, from the sampler testbench). The
+sweep calibrates at tt without mismatch, then takes the replica's step gain
+from two operating points at every code from 0 to 31 with the half-LSB cell
+held off, and at the found code with it on. A copy of the sequencer's table at
+rest, in which step follows the clock pin and half is held low, stands in for
+the sequencer in the sweep. In the same run the comparator's input is sampled
+just before each strobe, so you can compare each decision with what the
+comparator saw. Run it with:
+
+.. code-block:: sh
+
+   make rounding-sweep
+
+It takes about 25 s. The command prints the whole sweep and fails when the
+found code plus half an LSB is not the nearest value to the target.
+
+.. image:: rounding_sweep.png
+   :alt: Replica step gain at every code with half off, the found code with half on, and the ladder target
+
+.. begin rounding
+
+Run on 2026-12-24 at tt on the schematic with ``make rounding-sweep``, without mismatch. The search found code 17. The target is 2.3282 (7.341 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Half
+     - Gain
+     - Gain (dB)
+     - From target (dB)
+   * - 14
+     - off
+     - 2.2255
+     - 6.949
+     - -0.392
+   * - 15
+     - off
+     - 2.2616
+     - 7.088
+     - -0.252
+   * - 16
+     - off
+     - 2.2996
+     - 7.233
+     - -0.108
+   * - 17
+     - off
+     - 2.3406
+     - 7.387
+     - +0.046
+   * - 18
+     - off
+     - 2.3846
+     - 7.548
+     - +0.208
+   * - 19
+     - off
+     - 2.4321
+     - 7.720
+     - +0.379
+   * - 20
+     - off
+     - 2.4825
+     - 7.898
+     - +0.557
+   * - 17
+     - on
+     - 2.3605
+     - 7.460
+     - +0.120
+
+The target lies between codes 16 and 17 with half off, so the search should have found code 16, not 17. Code 17 with half on is not the nearest value to the target: it lies +0.120 dB from it, and code 17 with half off +0.046 dB.
+
+The comparator saw the following at each decision of the same run, just before the strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial code
+     - Sampled change (mV)
+     - Threshold (mV)
+     - Kept
+   * - 16
+     - 192.10
+     - 208.17
+     - yes
+   * - 24
+     - 226.63
+     - 206.20
+     - no
+   * - 20
+     - 218.46
+     - 206.33
+     - no
+   * - 18
+     - 213.00
+     - 207.34
+     - no
+   * - 17
+     - 209.98
+     - 208.19
+     - yes
+
+The comparator decided against the sign of its input once or more: code 17 was kept with the sampled change +1.78 mV from the threshold.
+
+.. end rounding

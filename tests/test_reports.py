@@ -1,0 +1,114 @@
+"""Known answers for the mismatch and rounding reports"""
+
+import numpy as np
+import pytest
+
+from bench import mismatch_table, rounding_report
+from bench.document import DocumentError, replace_block
+
+SKELETON = "Title\n=====\n\n.. begin mismatch\n\nold\n\n.. end mismatch\n\n.. begin rounding\n\nold\n\n.. end rounding\n"
+
+
+@pytest.fixture
+def document(tmp_path):
+    path = tmp_path / "doc.rst"
+    path.write_text(SKELETON)
+    return path
+
+
+# Document blocks
+
+def test_block_is_replaced_and_the_rest_kept(document):
+    replace_block(document, "mismatch", "new table")
+    text = document.read_text()
+    assert "new table" in text and text.count("old") == 1
+    assert text.startswith("Title\n") and text.endswith(".. end rounding\n")
+
+
+def test_missing_or_doubled_block_fails(document, tmp_path):
+    with pytest.raises(DocumentError, match="exactly one pair"):
+        replace_block(document, "spread", "text")
+    document.write_text(SKELETON + SKELETON)
+    with pytest.raises(DocumentError, match="exactly one pair"):
+        replace_block(document, "mismatch", "text")
+    with pytest.raises(DocumentError, match="no such"):
+        replace_block(tmp_path / "absent.rst", "mismatch", "text")
+
+
+# Mismatch table
+
+def values_csv(path, sigma, count=30, skip=None):
+    rng = np.random.default_rng(3)
+    lines = ["row,where,value,unit,netlist", "bandwidth,tt,1.5,GHz,schematic"]
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        spread = sigma.get(corner, 0.2)
+        for sample in range(1, count + 1):
+            if (corner, sample) == skip:
+                continue
+            lines.append(f"gain,{corner} sample {70000 + sample},{14.0 + spread * rng.standard_normal():.3f},dB,schematic")
+            lines.append(f"found_code,{corner} sample {70000 + sample},{17 + rng.integers(-1, 2)},code,schematic")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_mismatch_table_within_the_window(document, tmp_path):
+    values = values_csv(tmp_path / "values.csv", {})
+    assert mismatch_table.main([str(values), "--command", "make mismatch", "--document", str(document)]) == 0
+    text = document.read_text()
+    assert "make mismatch" in text and "At every corner" in text and "old" in text
+
+
+def test_mismatch_table_says_when_three_sigma_leaves_the_window(document, tmp_path):
+    values = values_csv(tmp_path / "values.csv", {"slow_cold": 0.8})
+    assert mismatch_table.main([str(values), "--command", "make mismatch", "--document", str(document)]) == 1
+    assert "leaves 12.5 to 15.5 dB at slow_cold," in document.read_text()
+
+
+def test_mismatch_table_fails_on_a_missing_sample(document, tmp_path):
+    values = values_csv(tmp_path / "values.csv", {}, skip=("fast_hot", 12))
+    assert mismatch_table.main([str(values), "--command", "make mismatch", "--document", str(document)]) == 1
+    assert mismatch_table.main([str(tmp_path / "absent.csv"), "--command", "x", "--document", str(document)]) == 1
+
+
+# Rounding report
+
+def sweep_folder(folder, found, half_step=0.5, drop=None):
+    gains = 2.0 + 0.02 * np.arange(32) + 0.0004 * np.arange(32) ** 2
+    target = gains[17] + 0.55 * (gains[18] - gains[17])
+    rows = ["code,half,gain"] + [f"{code},0,{gain:.6f}" for code, gain in enumerate(gains) if code != drop]
+    rows.append(f"{found},1,{gains[found] + half_step * (gains[found + 1] - gains[found]):.6f}")
+    rows += ["threshold,,0.209900", "step,,0.100000", f"target,,{target:.6f}"]
+    (folder / "rounding.csv").write_text("\n".join(rows) + "\n")
+    trials = [(16, 0.19, 0.21, 1), (24, 0.23, 0.21, 0), (20, 0.22, 0.21, 0), (18, 0.215, 0.21, 0), (17, 0.205, 0.21, 1)]
+    (folder / "decisions.csv").write_text("trial,sampled,threshold,kept\n" + "".join(f"{a},{b},{c},{d}\n" for a, b, c, d in trials))
+    return folder
+
+
+def run_report(folder, document):
+    return rounding_report.main([str(folder), "--command", "make rounding-sweep", "--document", str(document),
+                                 "--plot", str(folder / "sweep.png")])
+
+
+def test_rounding_report_of_the_right_code(document, tmp_path):
+    assert run_report(sweep_folder(tmp_path, 17), document) == 0
+    text = document.read_text()
+    assert "Code 17 with half on is the nearest value" in text and "follows the sign" in text
+    assert (tmp_path / "sweep.png").stat().st_size < 20000
+
+
+def test_rounding_report_of_a_code_one_low(document, tmp_path):
+    assert run_report(sweep_folder(tmp_path, 16), document) == 1
+    assert "between codes 17 and 18" in document.read_text()
+
+
+def test_rounding_report_fails_on_a_missing_code(document, tmp_path):
+    assert run_report(sweep_folder(tmp_path, 17, drop=5), document) == 1
+    assert "old" in document.read_text().split(".. begin rounding")[1]
+
+
+def test_rounding_report_names_a_decision_against_the_input(document, tmp_path):
+    folder = sweep_folder(tmp_path, 17)
+    decisions = (folder / "decisions.csv").read_text().replace("17,0.205,0.21,1", "17,0.212,0.21,1")
+    (folder / "decisions.csv").write_text(decisions)
+    assert run_report(folder, document) == 0
+    assert "code 17 was kept although xp - xn was 2.00 mV above refp - refn" in document.read_text()
