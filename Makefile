@@ -54,7 +54,7 @@ bias-ramps:
 mismatch: cosim
 	mkdir -p $(MISMATCH_OUT)
 	$(MISMATCH) --out $(MISMATCH_OUT) | tee $(MISMATCH_OUT).log
-	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT)/spec/values.csv --command "make mismatch ($(MISMATCH))"
+	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT)/spec/trimmed --command "$(MISMATCH)"
 
 # Replica step gain at every code against the found code, recorded in doc/verification_mismatch.rst
 rounding-sweep: cosim

@@ -2,8 +2,8 @@
 """Mismatch spread of the trimmed gain"""
 
 import argparse
-import csv
 import datetime
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -20,36 +20,37 @@ GAIN_LIMITS = (12.5, 15.5)
 SAMPLES = 30
 
 
-def samples(values_csv, row):
-    """{corner: [value of each mismatch sample]} of one row in signoff's values.csv."""
-    found = defaultdict(list)
-    with open(values_csv, newline="") as table:
-        for entry in csv.DictReader(table):
-            corner, marker, _ = entry["where"].partition(" sample ")
-            if entry["row"] == row and marker:
-                found[corner].append(float(entry["value"]))
+def samples(folder, figures):
+    """{figure: {corner: [value of each mismatch sample]}} from the command logs of a signoff sim run."""
+    found = {figure: defaultdict(list) for figure in figures}
+    for run in sorted(Path(folder).glob("*_sample_*")):
+        corner = run.name.rpartition("_sample_")[0]
+        log = run / "command.log"
+        printed = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", log.read_text())) if log.is_file() else {}
+        for figure in figures:
+            if figure not in printed:
+                raise MeasurementError(f"{run.name} printed no {figure}; see {log}")
+            found[figure][corner].append(float(printed[figure]))
     return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bench/mismatch_table.py")
-    parser.add_argument("values", help="spec/values.csv of the signoff sim run")
-    parser.add_argument("--command", required=True, help="the command that made the run, for the document")
+    parser.add_argument("folder", help="the trimmed folder of the signoff sim run, with a folder for each sample")
+    parser.add_argument("--command", required=True, help="the signoff command that made the run, for the document")
     parser.add_argument("--document", default=DOCUMENT, type=Path, help="document with the block to replace")
     args = parser.parse_args(argv)
-    path = Path(args.values)
+    folder = Path(args.folder)
 
-    # Read the samples of each corner
-    print(f"reading {path}")
-    if not path.is_file():
-        print(f"error: {path} is missing; the run did not finish", file=sys.stderr)
-        return 1
-    gains, codes = samples(path, "gain"), samples(path, "found_code")
-    run_date = datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
-
-    # Work out each corner's spread
+    # Read the samples of each corner, then work out each corner's spread
+    print(f"reading {folder}")
     lines, outside = [], []
     try:
+        if not folder.is_dir():
+            raise MeasurementError(f"{folder} is missing; the run did not finish")
+        found = samples(folder, ["gain_db", "found_code"])
+        gains, codes = found["gain_db"], found["found_code"]
+        run_date = datetime.date.fromtimestamp(max(run.stat().st_mtime for run in folder.iterdir())).isoformat()
         for corner in CORNERS:
             if len(gains[corner]) != SAMPLES or len(codes[corner]) != SAMPLES:
                 raise MeasurementError(f"{corner} has {len(gains[corner])} gain and {len(codes[corner])} code samples, "
@@ -79,7 +80,8 @@ def main(argv=None):
         verdict = f"At every corner the mean +/-3 sigma of the gain lies within {GAIN_LIMITS[0]} to {GAIN_LIMITS[1]} dB."
     print(verdict)
     text = "\n".join([
-        f"Run on {run_date} on the schematic with ``{args.command}``, {SAMPLES} samples per corner.",
+        f"Run on {run_date} on the schematic by ``make mismatch``, which runs ``{args.command}``, "
+        f"with {SAMPLES} samples per corner.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

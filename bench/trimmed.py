@@ -309,7 +309,10 @@ def trials(settings, code):
     """What the comparator saw at each decision of the calibration run."""
     traces = read_raw(Path(settings["dir"]) / "calibrate.raw")
     time = axis(traces)
-    level = lambda node: np.real(trace(traces, f"v({node})"))  # noqa: E731
+
+    def level(node):
+        return np.real(trace(traces, f"v({node})"))
+
     edges = rising_edges(time, level("xdut.strobe"), 0.5 * float(settings["vdd"]))
     if len(edges) != 5:
         raise BenchError(f"the calibration run strobed the comparator {len(edges)} times, not 5")
@@ -317,11 +320,30 @@ def trials(settings, code):
     for index, edge in enumerate(edges):
         # Sample just before the strobe, while the sampling nodes still hold the replica's change
         moment = edge - 0.2e-9
-        at = lambda node: np.interp(moment, time, level(node))  # noqa: E731
+        sampled = np.interp(moment, time, level("xdut.xcore.xp") - level("xdut.xcore.xn"))
+        threshold = np.interp(moment, time, level("xdut.xcore.refp") - level("xdut.xcore.refn"))
         bit = 4 - index
         trial = (code >> (bit + 1) << (bit + 1)) | 1 << bit
-        seen.append((trial, at("xdut.xcore.xp") - at("xdut.xcore.xn"), at("xdut.xcore.refp") - at("xdut.xcore.refn"), code >> bit & 1))
+        seen.append((trial, sampled, threshold, code >> bit & 1))
     return seen
+
+
+def record_sweep(settings, code, found_gain):
+    """Write the rounding sweep and the decisions of the calibration run into the run folder."""
+    gains, threshold, step, target = rounding_sweep(settings)
+    table = Path(settings["dir"]) / "rounding.csv"
+    with table.open("w") as out:
+        out.write("code,half,gain\n")
+        out.writelines(f"{index},0,{gain:.6f}\n" for index, gain in enumerate(gains))
+        out.write(f"{code},1,{found_gain:.6f}\n")
+        out.write(f"threshold,,{threshold:.6f}\nstep,,{step:.6f}\ntarget,,{target:.6f}\n")
+    print(f"wrote {table}")
+    table = Path(settings["dir"]) / "decisions.csv"
+    with table.open("w") as out:
+        out.write("trial,sampled,threshold,kept\n")
+        out.writelines(f"{trial},{sampled:.6f},{level:.6f},{kept}\n" for trial, sampled, level, kept in trials(settings, code))
+    print(f"wrote {table}")
+    print(f"rounding_target_db = {20 * np.log10(target):.3f}")
 
 
 def main():
@@ -356,31 +378,18 @@ def main():
         print(f"span_low = {10 ** ((result['span_low'] - first_db) / 20):.4f}")
         print(f"span_high = {10 ** ((result['span_high'] - first_db) / 20):.4f}")
         temperature = float(settings["temp"])
-        gains = {temperature: gain_db}
+        by_temperature = {temperature: gain_db}
         for other, far_db in result["far"].items():
             print(f"gain at {other:g} C, calibrated at {temperature:g} C")
             print(f"gain_drift_db = {far_db:.3f}")
-            gains[other] = far_db
-        print(f"drift_db = {gains[HOT] - gains[COLD]:.3f}")
+            by_temperature[other] = far_db
+        print(f"drift_db = {by_temperature[HOT] - by_temperature[COLD]:.3f}")
         found_gain = replica_step(settings, code)
         replica_db = 20 * np.log10(found_gain)
         print(f"replica_step_db = {replica_db:.3f}")
         print(f"replica_vs_main_db = {replica_db - REPLICA_CORRECTION_DB - gain_db / 2:.3f}")
         if sweep:
-            gains, threshold, step, target = rounding_sweep(settings)
-            table = Path(settings["dir"]) / "rounding.csv"
-            with table.open("w") as out:
-                out.write("code,half,gain\n")
-                out.writelines(f"{index},0,{gain:.6f}\n" for index, gain in enumerate(gains))
-                out.write(f"{code},1,{found_gain:.6f}\n")
-                out.write(f"threshold,,{threshold:.6f}\nstep,,{step:.6f}\ntarget,,{target:.6f}\n")
-            print(f"wrote {table}")
-            table = Path(settings["dir"]) / "decisions.csv"
-            with table.open("w") as out:
-                out.write("trial,sampled,threshold,kept\n")
-                out.writelines(f"{trial},{sampled:.6f},{threshold:.6f},{kept}\n" for trial, sampled, threshold, kept in trials(settings, code))
-            print(f"wrote {table}")
-            print(f"rounding_target_db = {20 * np.log10(target):.3f}")
+            record_sweep(settings, code, found_gain)
         distortion_dbc, swing = distortion(settings, code, result["at_thd"])
         print(f"thd_swing_mvppd = {swing * 1e3:.1f}")
         print(f"thd_dbc = {distortion_dbc:.2f}")

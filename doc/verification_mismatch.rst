@@ -1,5 +1,5 @@
-Trim verification under mismatch
-================================
+Trim verification
+=================
 
 hunpeak finds its trim code once, at start-up. The sequencer searches the
 replica's gain across the ladder's 100 mV step, five decisions MSB first, with
@@ -25,13 +25,52 @@ The mean +/-3 sigma of the gain must lie within the specification's 12.5 to
 
    make mismatch
 
-The run takes about 90 trimmed runs of 15 s each on 2 cores, so about
-12 minutes. The command fails when a sample gives no value or when the mean
-+/-3 sigma leaves the window, after it has written the table.
+The run makes 93 trimmed runs (30 samples and one nominal run per corner),
+which take about 11 minutes on 2 cores. The command fails when a sample gives
+no value, or when the mean +/-3 sigma leaves the window after it has written
+the table.
 
 .. begin mismatch
 
-No run has been recorded yet.
+Run on 2026-12-24 on the schematic by ``make mismatch``, which runs ``signoff sim signoff/hunpeak.toml trimmed --samples 30 --seed 7 -j 2``, with 30 samples per corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain mean (dB)
+     - Gain sigma (dB)
+     - Gain mean -3 sigma (dB)
+     - Gain mean +3 sigma (dB)
+     - Code mean
+     - Code sigma
+     - Code mean +/-3 sigma
+   * - tt
+     - 14.21
+     - 0.119
+     - 13.86
+     - 14.57
+     - 16.3
+     - 0.45
+     - 14.9 to 17.6
+   * - slow_cold
+     - 13.54
+     - 0.240
+     - 12.82
+     - 14.26
+     - 17.7
+     - 0.74
+     - 15.5 to 20.0
+   * - fast_hot
+     - 14.99
+     - 0.064
+     - 14.79
+     - 15.18
+     - 16.0
+     - 0.00
+     - 16.0 to 16.0
+
+At every corner the mean +/-3 sigma of the gain lies within 12.5 to 15.5 dB.
 
 .. end mismatch
 
@@ -62,7 +101,7 @@ found code plus half an LSB is not the nearest value to the target.
 
 .. begin rounding
 
-Run on 2026-12-24 at tt on the schematic with ``make rounding-sweep``, without mismatch. The search found code 17. The target is 2.3282 (7.341 dB).
+Run on 2026-12-24 at tt on the schematic with ``make rounding-sweep``, without mismatch. The search found code 17. At the operating point the threshold (refp - refn) is 209.88 mV and the step 99.94 mV, so with the division of 0.902 the target is 2.3282 (7.341 dB).
 
 .. list-table::
    :header-rows: 1
@@ -113,16 +152,16 @@ Run on 2026-12-24 at tt on the schematic with ``make rounding-sweep``, without m
      - 7.460
      - +0.120
 
-The target lies between codes 16 and 17 with half off, so the search should have found code 16, not 17. Code 17 with half on is not the nearest value to the target: it lies +0.120 dB from it, and code 17 with half off +0.046 dB.
+The target lies between codes 16 and 17 with half off, so decisions exactly at this target would have given code 16, not 17. Code 17 with half on is not the nearest value to the target: it lies +0.120 dB from it, and code 17 with half off +0.046 dB.
 
-The comparator saw the following at each decision of the same run, just before the strobe.
+The comparator saw the following at each decision of the same run, 0.2 ns before the strobe rises.
 
 .. list-table::
    :header-rows: 1
 
    * - Trial code
-     - Sampled change (mV)
-     - Threshold (mV)
+     - xp - xn (mV)
+     - refp - refn (mV)
      - Kept
    * - 16
      - 192.10
@@ -145,6 +184,6 @@ The comparator saw the following at each decision of the same run, just before t
      - 208.19
      - yes
 
-The comparator decided against the sign of its input once or more: code 17 was kept with the sampled change +1.78 mV from the threshold.
+The comparator decided against the sign of its input at 1 of the five trials: code 17 was kept although xp - xn was 1.78 mV above refp - refn.
 
 .. end rounding

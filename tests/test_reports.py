@@ -37,37 +37,43 @@ def test_missing_or_doubled_block_fails(document, tmp_path):
 
 # Mismatch table
 
-def values_csv(path, sigma, count=30, skip=None):
+def run_folder(folder, sigma, count=30, skip=None):
+    """Command logs of 30 samples per corner, as a signoff sim run leaves them."""
     rng = np.random.default_rng(3)
-    lines = ["row,where,value,unit,netlist", "bandwidth,tt,1.5,GHz,schematic"]
+    (folder / "tt").mkdir(parents=True)
+    (folder / "tt" / "command.log").write_text("found_code = 17\ngain_db = 14.4\n")
     for corner in ("tt", "slow_cold", "fast_hot"):
-        spread = sigma.get(corner, 0.2)
         for sample in range(1, count + 1):
-            if (corner, sample) == skip:
-                continue
-            lines.append(f"gain,{corner} sample {70000 + sample},{14.0 + spread * rng.standard_normal():.3f},dB,schematic")
-            lines.append(f"found_code,{corner} sample {70000 + sample},{17 + rng.integers(-1, 2)},code,schematic")
-    path.write_text("\n".join(lines) + "\n")
-    return path
+            run = folder / f"{corner}_sample_{70000 + sample}"
+            run.mkdir()
+            gain = 14.0 + sigma.get(corner, 0.2) * rng.standard_normal()
+            lines = ["running calibrate", f"found_code = {17 + rng.integers(-1, 2)}", "running frozen"]
+            if (corner, sample) != skip:
+                lines.append(f"gain_db = {gain:.3f}")
+            (run / "command.log").write_text("\n".join(lines) + "\n")
+    return folder
 
 
 def test_mismatch_table_within_the_window(document, tmp_path):
-    values = values_csv(tmp_path / "values.csv", {})
-    assert mismatch_table.main([str(values), "--command", "make mismatch", "--document", str(document)]) == 0
+    folder = run_folder(tmp_path / "trimmed", {})
+    assert mismatch_table.main([str(folder), "--command", "make mismatch", "--document", str(document)]) == 0
     text = document.read_text()
     assert "make mismatch" in text and "At every corner" in text and "old" in text
 
 
 def test_mismatch_table_says_when_three_sigma_leaves_the_window(document, tmp_path):
-    values = values_csv(tmp_path / "values.csv", {"slow_cold": 0.8})
-    assert mismatch_table.main([str(values), "--command", "make mismatch", "--document", str(document)]) == 1
+    folder = run_folder(tmp_path / "trimmed", {"slow_cold": 0.8})
+    assert mismatch_table.main([str(folder), "--command", "make mismatch", "--document", str(document)]) == 1
     assert "leaves 12.5 to 15.5 dB at slow_cold," in document.read_text()
 
 
-def test_mismatch_table_fails_on_a_missing_sample(document, tmp_path):
-    values = values_csv(tmp_path / "values.csv", {}, skip=("fast_hot", 12))
-    assert mismatch_table.main([str(values), "--command", "make mismatch", "--document", str(document)]) == 1
-    assert mismatch_table.main([str(tmp_path / "absent.csv"), "--command", "x", "--document", str(document)]) == 1
+def test_mismatch_table_fails_on_a_missing_figure_or_run(document, tmp_path):
+    folder = run_folder(tmp_path / "trimmed", {}, skip=("fast_hot", 12))
+    assert mismatch_table.main([str(folder), "--command", "make mismatch", "--document", str(document)]) == 1
+    folder = run_folder(tmp_path / "short", {}, count=29)
+    assert mismatch_table.main([str(folder), "--command", "make mismatch", "--document", str(document)]) == 1
+    assert mismatch_table.main([str(tmp_path / "absent"), "--command", "x", "--document", str(document)]) == 1
+    assert "old" in document.read_text().split(".. begin mismatch")[1]
 
 
 # Rounding report
