@@ -152,7 +152,8 @@ def frozen(settings, code):
     drains = "\n".join(f"let tail_{index}_mv = v(xdut.xcore.{node}) * 1000" for index, node in enumerate(TAILS.values()))
     tails = " ".join(f"tail_{index}_mv" for index in range(len(TAILS)))
 
-    # Step the code with the temperature at the corner's, then move only the temperature
+    # Step the code at the corner's temperature, then move only the temperature
+    # option temp moves every device without a new parse, so the draw stays; the bias is read back at the end to show it.
     span = []
     for name, level in (("span_low", 0), ("span_high", vdd)):
         span += [f"alter vcode{bit} dc = {level}" for bit in range(4, -1, -1)]
