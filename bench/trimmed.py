@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hunpeak.measure import MeasurementError, response, thd  # noqa: E402
+from hunpeak.measure import MeasurementError, gain_at, lowest_headroom, response, rising_edges, thd  # noqa: E402
 from hunpeak.raw import RawFileError, axis, read_raw, trace  # noqa: E402
 
 COSIM = ROOT / "build/cosim/sar_cal_cosim.spice"
@@ -27,6 +27,14 @@ NOISE_FREQUENCY = 500e6
 SAME_DRAW_MV = 0.3
 # Replica step gain against the main stages' small-signal gain, as designed at tt
 REPLICA_CORRECTION_DB = 0.35
+# Charge division at the comparator, tt, from the sampler testbench
+SAMPLER_DIVISION = 0.902
+CODES = 32
+COMPARATOR_VIEW = ["xdut.strobe", "xdut.xcore.xp", "xdut.xcore.xn", "xdut.xcore.refp", "xdut.xcore.refn"]
+COLD = -40.0
+HOT = 85.0
+# Tail sinks by their drains; every source is at vss
+TAILS = {f"{stage}.xtail{side}": f"{stage}.s{side}" for stage in ("xstage1", "xstage2", "xreplica") for side in "ab"}
 
 
 class BenchError(RuntimeError):
@@ -35,7 +43,7 @@ class BenchError(RuntimeError):
 
 def environment():
     try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd")}
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "temp")}
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run this bench through signoff") from None
 
@@ -95,17 +103,21 @@ def code_sources(code):
     return "\n".join(f"vcode{bit} mc{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4, -1, -1))
 
 
-def calibrate(settings):
+def calibrate(settings, record=False):
     """Calibrate from power-up in d_cosim; return the found code and the draw's fingerprint."""
     sources = {
         "power_up": "vsupply supply 0 pwl(0 0 0.2u {vdd})",
         "clock": f"vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK / 2} 100p 100p {CLOCK / 2 - 100e-12} {CLOCK})\nrclk clk_drive clk 50",
         "reset": f"vrst rst_drive 0 pwl(0 0 {RESET} 0 {RESET + 100e-12} {{vdd}})\nrrst rst_drive rst_n 50",
     }
+    saved = "v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.nbias) v(xdut.xcore.pbias)"
+    if record:
+        saved += " " + " ".join(f"v({node})" for node in COMPARATOR_VIEW)
     body = circuit(settings, COSIM, sources) + f"""
-.save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.nbias) v(xdut.xcore.pbias)
+.save {saved}
 .control
 tran 1n {CAL_STOP} 0 0.5n
+{"write calibrate.raw" if record else ""}
 let last = length(v(done)) - 1
 let found_code = 16 * (v(code4)[last] gt 0.9) + 8 * (v(code3)[last] gt 0.9) + 4 * (v(code2)[last] gt 0.9) + 2 * (v(code1)[last] gt 0.9) + (v(code0)[last] gt 0.9)
 let done_level = v(done)[last]
@@ -119,20 +131,49 @@ print found_code done_level nbias_mv pbias_mv
     return int(round(code)), (nbias, pbias)
 
 
+def other_temperatures(temperature):
+    """The ends of the temperature range other than the corner's own."""
+    return [end for end in (COLD, HOT) if abs(end - temperature) > 1e-6]
+
+
+def raw_name(temperature):
+    return f"frozen_{'m' if temperature < 0 else ''}{abs(temperature):g}c.raw"
+
+
 def frozen(settings, code):
-    """Operating point, AC and noise at the frozen code."""
+    """Operating point, AC, noise, trim span and the far temperatures at the frozen code."""
     sources = {
         "mode": "vman man 0 {vdd}",
         "code": code_sources(code),
         "input": "vdiff diff 0 dc 0 ac 1\nein_p inp_drive cm diff 0 0.5\nein_n inn_drive cm diff 0 -0.5\nvcm cm 0 {vref}",
     }
-    body = circuit(settings, REST, sources) + """
+    vdd = float(settings["vdd"])
+    temperature = float(settings["temp"])
+    drains = "\n".join(f"let tail_{index}_mv = v(xdut.xcore.{node}) * 1000" for index, node in enumerate(TAILS.values()))
+    tails = " ".join(f"tail_{index}_mv" for index in range(len(TAILS)))
+
+    # Step the code at the corner's temperature, then move only the temperature
+    # option temp moves every device without a new parse, so the draw stays; the bias is read back at the end to show it.
+    span = []
+    for name, level in (("span_low", 0), ("span_high", vdd)):
+        span += [f"alter vcode{bit} dc = {level}" for bit in range(4, -1, -1)]
+        span += ["ac dec 10 10meg 1g", "let first = v(xdut.xcore.midp) - v(xdut.xcore.midn)", f"write {name}.raw first"]
+    span += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+    drift = []
+    for other in other_temperatures(temperature):
+        drift += [f"option temp = {other:g}", "ac dec 10 10meg 1g", "let chain = v(outp) - v(outn)", f"write {raw_name(other)} chain"]
+    drift += [f"option temp = {temperature:g}", "op", "let nbias_back_mv = v(xdut.xcore.nbias) * 1000",
+              "let pbias_back_mv = v(xdut.xcore.pbias) * 1000", "print nbias_back_mv pbias_back_mv"]
+    steps = "\n".join(span + drift)
+
+    body = circuit(settings, REST, sources) + f"""
 .options sparse
 .control
 op
 let nbias_mv = v(xdut.xcore.nbias) * 1000
 let pbias_mv = v(xdut.xcore.pbias) * 1000
-print nbias_mv pbias_mv
+{drains}
+print nbias_mv pbias_mv {tails}
 ac dec 40 10meg 30g
 let chain = v(outp) - v(outn)
 let first = v(xdut.xcore.midp) - v(xdut.xcore.midn)
@@ -140,17 +181,34 @@ write frozen_ac.raw chain first
 noise v(outp, outn) vdiff dec 10 400meg 600meg
 setplot noise1
 write frozen_noise.raw inoise_spectrum
+{steps}
 .endc"""
     values = simulate(settings, "frozen", body)
     folder = Path(settings["dir"])
+
+    # Check that ngspice moved the circuit's temperature
+    seen = {float(match) for match in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", (folder / "frozen.log").read_text())}
+    for other in other_temperatures(temperature):
+        if not any(abs(other - value) < 1e-6 for value in seen):
+            raise BenchError(f"the frozen run never analysed at {other:g} C; it saw {sorted(seen)}")
+
     traces = read_raw(folder / "frozen_ac.raw")
     freq = axis(traces)
-    gain_db, bandwidth, peaking = response(freq, trace(traces, "chain"))
-    first_db, _, _ = response(freq, trace(traces, "first"))
-    at_thd = np.interp(np.log10(THD_FREQUENCY), np.log10(freq), np.abs(trace(traces, "chain")))
+    result = {"values": values}
+    result["gain_db"], result["bandwidth"], result["peaking"] = response(freq, trace(traces, "chain"))
+    result["first_db"], _, _ = response(freq, trace(traces, "first"))
+    result["at_thd"] = np.interp(np.log10(THD_FREQUENCY), np.log10(freq), np.abs(trace(traces, "chain")))
     noise = read_raw(folder / "frozen_noise.raw")
-    density = np.interp(NOISE_FREQUENCY, axis(noise), np.real(trace(noise, "inoise_spectrum")))
-    return values, gain_db, first_db, bandwidth, peaking, at_thd, density
+    result["density"] = np.interp(NOISE_FREQUENCY, axis(noise), np.real(trace(noise, "inoise_spectrum")))
+    result["tails"] = {sink: volts / 1e3 for sink, volts in zip(TAILS, need(values, *(f"tail_{index}_mv" for index in range(len(TAILS)))))}
+    for name in ("span_low", "span_high"):
+        traces = read_raw(folder / f"{name}.raw")
+        result[name] = gain_at(axis(traces), trace(traces, "first"))
+    result["far"] = {}
+    for other in other_temperatures(temperature):
+        traces = read_raw(folder / raw_name(other))
+        result["far"][other] = gain_at(axis(traces), trace(traces, "chain"))
+    return result
 
 
 def distortion(settings, code, gain_at_thd):
@@ -177,20 +235,36 @@ write distortion.raw vod
     return thd(time, output, THD_FREQUENCY, periods=10), swing
 
 
-def replica_step(settings, code):
-    """The replica's gain across the step at the found code, from two operating points."""
+def step_fixture(settings, half=True):
+    """A copy of the table at rest in which step follows the clock pin, and half is off if asked."""
     table = REST.read_text()
-    # Let step follow the clock pin for this fixture: swap the step row of the table for the clk input bit
     match = re.search(r'table_values="([01]+)"', table)
     if not match or len(match[1]) != 5120:
         raise BenchError(f"{REST} holds no table of 5120 entries")
     rows = [match[1][index * 512:(index + 1) * 512] for index in range(10)]
+    # Swap the step row for the clk input bit, and clear the half row for a sweep with half off
     rows[6] = "".join("1" if index & 1 else "0" for index in range(512))
-    fixture = Path(settings["dir"]) / "sar_cal_step_fixture.spice"
-    fixture.write_text("* step follows clk, a testbench fixture made from the table at rest\n"
+    name = "sar_cal_step_fixture.spice"
+    if not half:
+        rows[5] = "0" * 512
+        name = "sar_cal_step_half_off_fixture.spice"
+    fixture = Path(settings["dir"]) / name
+    fixture.write_text(f"* step follows clk{'' if half else ', half off'}, a testbench fixture made from the table at rest\n"
                        + table.replace(match[1], "".join(rows)))
+    return fixture
+
+
+def step_gain(low_in, low_out, high_in, high_out):
+    step_in = (high_in - low_in) * 1e3
+    if step_in < 50:
+        raise BenchError(f"the replica's input step is {step_in:.1f} mV; the step did not follow the fixture")
+    return (high_out - low_out) / (high_in - low_in)
+
+
+def replica_step(settings, code):
+    """The replica's gain across the step at the found code, from two operating points."""
     sources = {"mode": "vman man 0 {vdd}", "code": code_sources(code), "clock": "vclk clk 0 0"}
-    body = circuit(settings, fixture, sources) + f"""
+    body = circuit(settings, step_fixture(settings), sources) + f"""
 .control
 op
 let low_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
@@ -202,12 +276,75 @@ let high_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
 let high_out = v(xdut.xcore.repp) - v(xdut.xcore.repn)
 print high_in high_out
 .endc"""
-    low_in, low_out, high_in, high_out = need(simulate(settings, "replica_step", body), "low_in", "low_out", "high_in", "high_out")
-    step_in = (high_in - low_in) * 1e3
-    gain = (high_out - low_out) / (high_in - low_in)
-    if step_in < 50:
-        raise BenchError(f"the replica's input step is {step_in:.1f} mV; the step did not follow the fixture")
-    return gain
+    return step_gain(*need(simulate(settings, "replica_step", body), "low_in", "low_out", "high_in", "high_out"))
+
+
+def rounding_sweep(settings):
+    """The replica's step gain at every code with half off, and the target that the ladder sets."""
+    vdd = float(settings["vdd"])
+    sources = {"mode": "vman man 0 {vdd}", "code": code_sources(0), "clock": "vclk clk 0 0"}
+    lines = ["op", "let threshold = v(xdut.xcore.refp) - v(xdut.xcore.refn)",
+             "let half_level = v(xdut.half)", "print threshold half_level"]
+    for code in range(CODES):
+        lines += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+        for level, name in ((0, "low"), (vdd, "high")):
+            lines += [f"alter vclk dc = {level}", "op",
+                      f"let {name}_in_{code} = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)",
+                      f"let {name}_out_{code} = v(xdut.xcore.repp) - v(xdut.xcore.repn)",
+                      f"print {name}_in_{code} {name}_out_{code}"]
+    body = circuit(settings, step_fixture(settings, half=False), sources) + "\n.control\n" + "\n".join(lines) + "\n.endc"
+    values = simulate(settings, "rounding_sweep", body)
+    threshold, half_level = need(values, "threshold", "half_level")
+    if half_level > 0.1 * vdd:
+        raise BenchError(f"half reads {half_level:.3f} V in the sweep, so the fixture did not hold it off")
+    gains, steps = [], []
+    for code in range(CODES):
+        low_in, low_out, high_in, high_out = need(values, *(f"{name}_{code}" for name in ("low_in", "low_out", "high_in", "high_out")))
+        gains.append(step_gain(low_in, low_out, high_in, high_out))
+        steps.append(high_in - low_in)
+    step = float(np.mean(steps))
+    return gains, threshold, step, threshold / (step * SAMPLER_DIVISION)
+
+
+def trials(settings, code):
+    """What the comparator saw at each decision of the calibration run."""
+    traces = read_raw(Path(settings["dir"]) / "calibrate.raw")
+    time = axis(traces)
+
+    def level(node):
+        return np.real(trace(traces, f"v({node})"))
+
+    edges = rising_edges(time, level("xdut.strobe"), 0.5 * float(settings["vdd"]))
+    if len(edges) != 5:
+        raise BenchError(f"the calibration run strobed the comparator {len(edges)} times, not 5")
+    seen = []
+    for index, edge in enumerate(edges):
+        # Sample just before the strobe, while the sampling nodes still hold the replica's change
+        moment = edge - 0.2e-9
+        sampled = np.interp(moment, time, level("xdut.xcore.xp") - level("xdut.xcore.xn"))
+        threshold = np.interp(moment, time, level("xdut.xcore.refp") - level("xdut.xcore.refn"))
+        bit = 4 - index
+        trial = (code >> (bit + 1) << (bit + 1)) | 1 << bit
+        seen.append((trial, sampled, threshold, code >> bit & 1))
+    return seen
+
+
+def record_sweep(settings, code, found_gain):
+    """Write the rounding sweep and the decisions of the calibration run into the run folder."""
+    gains, threshold, step, target = rounding_sweep(settings)
+    table = Path(settings["dir"]) / "rounding.csv"
+    with table.open("w") as out:
+        out.write("code,half,gain\n")
+        out.writelines(f"{index},0,{gain:.6f}\n" for index, gain in enumerate(gains))
+        out.write(f"{code},1,{found_gain:.6f}\n")
+        out.write(f"threshold,,{threshold:.6f}\nstep,,{step:.6f}\ntarget,,{target:.6f}\n")
+    print(f"wrote {table}")
+    table = Path(settings["dir"]) / "decisions.csv"
+    with table.open("w") as out:
+        out.write("trial,sampled,threshold,kept\n")
+        out.writelines(f"{trial},{sampled:.6f},{level:.6f},{kept}\n" for trial, sampled, level, kept in trials(settings, code))
+    print(f"wrote {table}")
+    print(f"rounding_target_db = {20 * np.log10(target):.3f}")
 
 
 def main():
@@ -216,24 +353,45 @@ def main():
         for path in (COSIM, REST):
             if not path.is_file():
                 raise BenchError(f"{path} is missing; run make cosim")
-        code, fingerprint = calibrate(settings)
+        sweep = os.environ.get("HUNPEAK_SWEEP") == "rounding"
+        code, fingerprint = calibrate(settings, record=sweep)
         print(f"found_code = {code}")
-        values, gain_db, first_db, bandwidth, peaking, at_thd, density = frozen(settings, code)
+        result = frozen(settings, code)
+        values = result["values"]
         again = need(values, "nbias_mv", "pbias_mv")
         drift = max(abs(a - b) for a, b in zip(fingerprint, again))
         print(f"draw_difference_mv = {drift:.4f}")
         if drift > SAME_DRAW_MV:
             raise BenchError(f"the frozen runs' bias differs from the calibration run's by {drift:.3f} mV, so they saw another mismatch draw")
+        back = max(abs(a - b) for a, b in zip(fingerprint, need(values, "nbias_back_mv", "pbias_back_mv")))
+        print(f"drift_draw_difference_mv = {back:.4f}")
+        if back > SAME_DRAW_MV:
+            raise BenchError(f"back at the calibration temperature the bias differs by {back:.3f} mV, so the far temperatures saw another draw")
+        gain_db, first_db = result["gain_db"], result["first_db"]
         print(f"gain_db = {gain_db:.3f}")
         print(f"stage1_db = {first_db:.3f}")
-        print(f"bw_ghz = {bandwidth / 1e9:.4f}")
-        print(f"peaking_db = {peaking:.3f}")
-        print(f"noise_nv = {density * 1e9:.3f}")
-        step_gain = replica_step(settings, code)
-        replica_db = 20 * np.log10(step_gain)
+        print(f"bw_ghz = {result['bandwidth'] / 1e9:.4f}")
+        print(f"peaking_db = {result['peaking']:.3f}")
+        print(f"noise_nv = {result['density'] * 1e9:.3f}")
+        sink, lowest = lowest_headroom(result["tails"])
+        print(f"lowest tail sink: {sink}")
+        print(f"tail_vds_mv = {lowest * 1e3:.1f}")
+        print(f"span_low = {10 ** ((result['span_low'] - first_db) / 20):.4f}")
+        print(f"span_high = {10 ** ((result['span_high'] - first_db) / 20):.4f}")
+        temperature = float(settings["temp"])
+        by_temperature = {temperature: gain_db}
+        for other, far_db in result["far"].items():
+            print(f"gain at {other:g} C, calibrated at {temperature:g} C")
+            print(f"gain_drift_db = {far_db:.3f}")
+            by_temperature[other] = far_db
+        print(f"drift_db = {by_temperature[HOT] - by_temperature[COLD]:.3f}")
+        found_gain = replica_step(settings, code)
+        replica_db = 20 * np.log10(found_gain)
         print(f"replica_step_db = {replica_db:.3f}")
         print(f"replica_vs_main_db = {replica_db - REPLICA_CORRECTION_DB - gain_db / 2:.3f}")
-        distortion_dbc, swing = distortion(settings, code, at_thd)
+        if sweep:
+            record_sweep(settings, code, found_gain)
+        distortion_dbc, swing = distortion(settings, code, result["at_thd"])
         print(f"thd_swing_mvppd = {swing * 1e3:.1f}")
         print(f"thd_dbc = {distortion_dbc:.2f}")
     except (BenchError, RawFileError, MeasurementError) as error:
