@@ -4,7 +4,11 @@
 * supplies
 vdd vdd 0 {vdd}
 vref_source vref_ideal 0 {vref}
-rref vref_ideal vref 50
+rref vref_ideal vref_ramped 50
+
+* power-up ramp, off until the last run
+.param ramp=0
+bramp vref_ramped vref v = -{vref}*{ramp}*max(0, 1 - time/0.2u)
 
 * step and stepb from a logic buffer, 100 ps edges
 vstep step_ideal 0 pwl(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0)
@@ -82,6 +86,17 @@ end
 echo "settle_rise_ns = $&settle_rise_ns"
 echo "settle_fall_ns = $&settle_fall_ns"
 echo "settle_ns = $&settle_ns"
+
+* ratio at the first decision after a power-up with vref rising with vdd
+* rst_n rises 2 us after the supply settles, and the MSB decision comes 0.35 us later.
+set settled = $&ratio
+alterparam ramp=1
+reset
+tran 2n 2.56u 0 10n
+let power_up = (v(refp) - v(refn)) / (2 * (v(rinn) - v(rinp)))
+meas tran ratio_first find power_up at=2.55u
+let settle_db = abs(20 * log10(ratio_first / $settled))
+echo "settle_db = $&settle_db"
 .endc
 
 .end

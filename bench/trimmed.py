@@ -70,7 +70,24 @@ def circuit(settings, logic, sources):
         "xdut vdd 0 inp inn outp outn vref clk rst_n man mc4 mc3 mc2 mc1 mc0 done code4 code3 code2 code1 code0 hunpeak",
         "coutp outp 0 100f",
         "coutn outn 0 100f",
+        # Start the set-reset latch cleared. At DC it can settle half way, which the
+        # bridge reads as unknown, and the table at rest then drives every code line high.
+        ".nodeset v(xdut.xcore.cmp)=0 v(xdut.xcore.cmpb)={vdd}",
     ])
+
+
+def applied(name, vdd):
+    """Lines that read the code that the sequencer drives at an operating point."""
+    levels = [f"v(xdut.l_code{bit})" for bit in range(4, -1, -1)]
+    code = " + ".join(f"{1 << bit} * ({level} gt {vdd / 2:g})" for bit, level in zip(range(4, -1, -1), levels))
+    unknown = " + ".join(f"(abs({level} - {vdd / 2:g}) lt {0.4 * vdd:g})" for level in levels)
+    return ["op", f"let applied_{name} = {code}", f"let unknown_{name} = {unknown}", f"print applied_{name} unknown_{name}"]
+
+
+def check_applied(values, name, code):
+    applied_code, unknown = need(values, f"applied_{name}", f"unknown_{name}")
+    if unknown or int(round(applied_code)) != code:
+        raise BenchError(f"the {name} run applied code {applied_code:g} with {unknown:g} unknown lines in place of code {code}")
 
 
 def simulate(settings, name, body):
@@ -154,14 +171,15 @@ def frozen(settings, code):
 
     # Step the code at the corner's temperature, then move only the temperature
     # option temp moves every device without a new parse, so the draw stays; the bias is read back at the end to show it.
-    span = []
+    span = applied("found", vdd)
     for name, level in (("span_low", 0), ("span_high", vdd)):
         span += [f"alter vcode{bit} dc = {level}" for bit in range(4, -1, -1)]
+        span += applied(name, vdd)
         span += ["ac dec 10 10meg 1g", "let first = v(xdut.xcore.midp) - v(xdut.xcore.midn)", f"write {name}.raw first"]
     span += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
     drift = []
     for other in other_temperatures(temperature):
-        drift += [f"option temp = {other:g}", "ac dec 10 10meg 1g", "let chain = v(outp) - v(outn)", f"write {raw_name(other)} chain"]
+        drift += [f"option temp = {other:g}"] + applied(raw_name(other).removesuffix(".raw"), vdd) + ["ac dec 10 10meg 1g", "let chain = v(outp) - v(outn)", f"write {raw_name(other)} chain"]
     drift += [f"option temp = {temperature:g}", "op", "let nbias_back_mv = v(xdut.xcore.nbias) * 1000",
               "let pbias_back_mv = v(xdut.xcore.pbias) * 1000", "print nbias_back_mv pbias_back_mv"]
     steps = "\n".join(span + drift)
@@ -185,6 +203,8 @@ write frozen_noise.raw inoise_spectrum
 .endc"""
     values = simulate(settings, "frozen", body)
     folder = Path(settings["dir"])
+    for name, expected in [("found", code), ("span_low", 0), ("span_high", 31)] + [(raw_name(other).removesuffix(".raw"), code) for other in other_temperatures(temperature)]:
+        check_applied(values, name, expected)
 
     # Check that ngspice moved the circuit's temperature
     seen = {float(match) for match in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", (folder / "frozen.log").read_text())}

@@ -37,7 +37,9 @@ cwire_nbias nbias vss 20f
 + man_code0 done code4 code3 code2 code1 code0
 
 * bridges with explicit 100 ps edges
-.model hunpeak_to_logic adc_bridge (in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p)
+* A single threshold leaves no unknown band, so a latch that settles half way in an operating
+* point cannot make the table at rest drive unknown codes.
+.model hunpeak_to_logic adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)
 .model hunpeak_to_analog dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 
 xcore vdd vss inp inn outp outn vref code4 code3 code2 code1 code0 half step zero strobe cmp
