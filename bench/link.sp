@@ -6,7 +6,7 @@ hunpeak link: calibration from power-up, then PRBS7 at 1.25 Gb/s
 .include ../spice/replica_stage.spice
 .include ../spice/cal_ladder.spice
 .include ../spice/cds_sampler.spice
-.include ../spice/strongarm.spice
+.include ../spice/comparator.spice
 .include ../spice/hunpeak.spice
 .include $ROOT/build/cosim/sar_cal_cosim.spice
 .include prbs7_source.inc

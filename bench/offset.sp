@@ -6,7 +6,7 @@ hunpeak input offset before trim, code frozen at 16
 .include ../spice/replica_stage.spice
 .include ../spice/cal_ladder.spice
 .include ../spice/cds_sampler.spice
-.include ../spice/strongarm.spice
+.include ../spice/comparator.spice
 .include ../spice/hunpeak.spice
 .include $ROOT/build/cosim/sar_cal_rest.spice
 

@@ -1,7 +1,7 @@
 * Sampler charge division and injection
 
 .include ../spice/cds_sampler.spice
-.include ../spice/strongarm.spice
+.include ../spice/comparator.spice
 
 * defaults for a hand run
 .param vdd=1.8 vref=0.9
@@ -40,7 +40,7 @@ xbufstrobe strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 * circuit under test
 xsampler vdd 0 zero zerob vcm inp inn xp xn cds_sampler
-xcomparator vdd 0 strobe xp xn refp refn cmp cmpb strongarm
+xcomparator vdd 0 strobe xp xn refp refn cmp cmpb comparator
 
 * logic loads
 xloadp cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1

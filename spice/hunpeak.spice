@@ -14,7 +14,7 @@ xstage2 vdd vss midp midn outp outn nbias vbleed gain_stage
 xladder vdd vss vref step stepb rinp rinn refp refn vcm cal_ladder
 xreplica vdd vss rinp rinn repp repn nbias vbleed replica_stage
 xsampler vdd vss zero zerob vcm repp repn xp xn cds_sampler
-xcomparator vdd vss strobe xp xn refp refn cmp cmpb strongarm
+xcomparator vdd vss strobe xp xn refp refn cmp cmpb comparator
 
 * complements for the switches
 xstepb step vss vss vdd vdd stepb sky130_fd_sc_hd__inv_2

@@ -1,6 +1,6 @@
-* StrongARM comparator, two input pairs
+* Two-pair comparator with static preamplifier and release latch
 
-.subckt strongarm vdd vss strobe inap inan inbp inbn cmp cmpb
+.subckt comparator vdd vss strobe inap inan inbp inbn cmp cmpb
 
 * Pair the inputs by level, (inap, inbp) on one tail and (inan, inbn) on the other. Each
 * pair then sits near balance at the 224 mV trip point, so no gain is lost to steering and a
@@ -87,4 +87,4 @@ XMBP2 cmpb cmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMBN1 cmpb sr bm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBN2 bm cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.ends strongarm
+.ends comparator

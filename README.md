@@ -13,8 +13,8 @@ process, 1.71 to 1.89 V and -40 to 85 C.
                           ^ vbleed       ^ vbleed
  bias_ref ─ nbias, pbias ─> trim_dac ─ vbleed ──────┐
                               ^ code[4:0], half     v
- vref ─> cal_ladder ─ step taps ─> replica_stage ─> cds_sampler ─> strongarm ─ cmp ─┐
-            ^ step   └─ threshold taps, vcm ────────────^ ^ zero       ^ strobe      │
+ vref ─> cal_ladder ─ step taps ─> replica_stage ─> cds_sampler ─> comparator ─ cmp ─┐
+            ^ step   └─ threshold taps, vcm ────────────^ ^ zero       ^ strobe       │
  clk, rst_n, man, man_code[4:0] ──> sar_cal (d_cosim) ─ code, half, step, zero, strobe, done
 ```
 
