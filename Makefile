@@ -1,10 +1,13 @@
 # hunpeak build and checks
 
 PYTHON ?= python3
+comma := ,
 COSIM := build/cosim
 CONFIG := signoff/hunpeak.toml
+STUDIES := bench/studies.toml
+CORNERS := tt,slow_cold,fast_hot
 
-.PHONY: all cosim test pytest signoff link-tt bias-ramps clean
+.PHONY: all cosim test pytest signoff link-tt bias-ramps bias-stability kickback-strongarm crossings clean
 
 all: cosim
 
@@ -42,8 +45,19 @@ test: cosim pytest signoff
 link-tt: cosim
 	signoff sim $(CONFIG) link --corner tt
 
+# Records outside CI, at the three corners of the sign-off configuration
 bias-ramps:
-	signoff sim $(CONFIG) bias_ramps --corner tt
+	signoff sim $(CONFIG) bias_ramps --corner $(CORNERS) -j 2
+
+bias-stability:
+	signoff sim $(STUDIES) bias_stability --corner $(CORNERS) -j 2
+	@for corner in $(subst $(comma), ,$(CORNERS)); do \
+		echo "$$corner:"; \
+		grep -h "loop gain at\|unity crossing\|stays below" build/signoff/studies.sim.bias_stability/spec/bias_stability/$$corner/run.log; \
+	done
+
+kickback-strongarm:
+	signoff sim $(STUDIES) kickback_strongarm --corner $(CORNERS) -j 2
 
 clean:
 	rm -rf build

@@ -5,9 +5,9 @@
 * Pair the inputs by level, (inap, inbp) on one tail and (inan, inbn) on the other. Each
 * pair then sits near balance at the 224 mV trip point, so no gain is lost to steering and a
 * common-mode difference between xp/xn and refp/refn cancels.
-* The pairs carry their tail current at all times, so the strobe never switches them and the
-* kickback on xp and xn stays below 0.3 mV. Their currents discharge dl and dr, and the latch
-* is released by whichever falls first.
+* The pairs carry their tail current at all times, so the strobe never switches them. Up to
+* the decision xp and xn move by under 1 mV together and xp - xn by under 0.1 mV. Their
+* currents discharge dl and dr, and the latch is released by whichever falls first.
 
 * preamplifier bias
 * source: long channel for about 2 uA without a bias input
