@@ -1,4 +1,5 @@
 hunpeak trim DAC sweep over every code
+.include ../spice/bias_ref.spice
 .include ../spice/gain_stage.spice
 .include ../spice/replica_stage.spice
 .include ../spice/trim_dac.spice
@@ -6,12 +7,8 @@ hunpeak trim DAC sweep over every code
 * supply the stages and the DAC
 Vdd vdd 0 {vdd}
 
-* bias from ideal 10 uA into unit diodes
-Vbias vddbias 0 {vdd}
-Inbias 0 nbias 10u
-Xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ipbias pbias 0 10u
-Xpbias pbias pbias vddbias vddbias sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* bias from the reference
+Xbias vdd 0 nbias pbias bias_ref
 
 * drive the bits, set by the loop below
 * The ramp on b4 is used by the settling run only, and the loop sets the DC levels.
