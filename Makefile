@@ -6,6 +6,8 @@ COSIM := build/cosim
 CONFIG := signoff/hunpeak.toml
 STUDIES := bench/studies.toml
 CORNERS := tt,slow_cold,fast_hot
+CROSSINGS := ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := bias ladder stage dac replica_cm comparator sampler load
 
 .PHONY: all cosim test pytest signoff link-tt bias-ramps bias-stability kickback-strongarm crossings clean
 
@@ -58,6 +60,23 @@ bias-stability:
 
 kickback-strongarm:
 	signoff sim $(STUDIES) kickback_strongarm --corner $(CORNERS) -j 2
+
+# Shortest bench of each block at the crossings, without mismatch. Every bench
+# runs even when an earlier one misses a row, and the target fails at the end.
+crossings:
+	mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench"; \
+		signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 > build/crossings/$$bench.log 2>&1 || status=1; \
+		cat build/crossings/$$bench.log; \
+	done; \
+	$(PYTHON) -m hunpeak.table $(foreach bench,$(CROSSING_BENCHES),build/signoff/crossings.sim.$(bench)/spec/$(bench)) \
+		--corners $(CROSSINGS) --omit 'gain_c*' > build/crossings/table.rst || status=1; \
+	grep -h '^row ' $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).log) > build/crossings/rows.txt || true; \
+	cat build/crossings/table.rst build/crossings/rows.txt; \
+	echo "crossings: table in build/crossings/table.rst, rows in build/crossings/rows.txt"; \
+	exit $$status
 
 clean:
 	rm -rf build
