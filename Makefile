@@ -1,6 +1,7 @@
 # hunpeak build and checks
 
 PYTHON ?= python3
+comma := ,
 COSIM := build/cosim
 CONFIG := signoff/hunpeak.toml
 MISMATCH_SEED ?= 7
@@ -8,8 +9,12 @@ MISMATCH := signoff sim $(CONFIG) trimmed --samples 30 --seed $(MISMATCH_SEED) -
 ROUNDING := signoff sim $(CONFIG) trimmed --corner tt --samples 0 -j 1
 MISMATCH_OUT ?= build/mismatch
 ROUNDING_OUT ?= build/rounding-sweep
+STUDIES := bench/studies.toml
+CORNERS := tt,slow_cold,fast_hot
+CROSSINGS := ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := bias ladder stage dac replica_cm comparator sampler load
 
-.PHONY: all cosim test pytest signoff link-tt bias-ramps mismatch rounding-sweep clean
+.PHONY: all cosim test pytest signoff link-tt bias-ramps bias-stability kickback-strongarm crossings mismatch rounding-sweep clean
 
 all: cosim
 
@@ -47,8 +52,36 @@ test: cosim pytest signoff
 link-tt: cosim
 	signoff sim $(CONFIG) link --corner tt
 
+# Records outside CI, at the three corners of the sign-off configuration
 bias-ramps:
-	signoff sim $(CONFIG) bias_ramps --corner tt
+	signoff sim $(CONFIG) bias_ramps --corner $(CORNERS) -j 2
+
+bias-stability:
+	signoff sim $(STUDIES) bias_stability --corner $(CORNERS) -j 2
+	@for corner in $(subst $(comma), ,$(CORNERS)); do \
+		echo "$$corner:"; \
+		grep -h "loop gain at\|unity crossing\|stays below" build/signoff/studies.sim.bias_stability/spec/bias_stability/$$corner/run.log; \
+	done
+
+kickback-strongarm:
+	signoff sim $(STUDIES) kickback_strongarm --corner $(CORNERS) -j 2
+
+# Shortest bench of each block at the crossings, without mismatch. Every bench
+# runs even when an earlier one misses a row, and the target fails at the end.
+crossings:
+	mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench"; \
+		signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 > build/crossings/$$bench.log 2>&1 || status=1; \
+		cat build/crossings/$$bench.log; \
+	done; \
+	$(PYTHON) -m hunpeak.table $(foreach bench,$(CROSSING_BENCHES),build/signoff/crossings.sim.$(bench)/spec/$(bench)) \
+		--corners $(CROSSINGS) --omit 'gain_c*' > build/crossings/table.rst || status=1; \
+	grep -h '^row ' $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).log) > build/crossings/rows.txt || true; \
+	cat build/crossings/table.rst build/crossings/rows.txt; \
+	echo "crossings: table in build/crossings/table.rst, rows in build/crossings/rows.txt"; \
+	exit $$status
 
 # Gain spread over 30 samples per corner, recorded in doc/verification_mismatch.rst
 mismatch: cosim
