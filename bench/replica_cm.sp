@@ -5,7 +5,7 @@ hunpeak replica gain across the step against its input common mode
 .include ../spice/trim_dac.spice
 
 .param code=16
-.param replica_vcm=0.842
+.param replica_vcm=0.875
 .param bit4={floor(code/16)}
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)}

@@ -58,7 +58,7 @@ def circuit(settings, logic, sources):
         ".param vref=0.9",
         sources.get("power_up", "vsupply supply 0 {vdd}"),
         "rsupply supply vdd 0.1",
-        "vref_src vref_drive 0 {vref}",
+        sources.get("reference", "vref_src vref_drive 0 {vref}"),
         "rref vref_drive vref 50",
         sources.get("clock", "vclk clk 0 0"),
         sources.get("reset", "vrst rst_n 0 {vdd}"),
@@ -120,16 +120,28 @@ def code_sources(code):
     return "\n".join(f"vcode{bit} mc{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4, -1, -1))
 
 
-def calibrate(settings, record=False):
-    """Calibrate from power-up in d_cosim; return the found code and the draw's fingerprint."""
+def calibrate(settings, record=False, name="calibrate", reference=None, first_ratio=False):
+    """Calibrate from power-up in d_cosim; return the found code and the draw's fingerprint, and the ratio at the first decision if asked."""
     sources = {
         "power_up": "vsupply supply 0 pwl(0 0 0.2u {vdd})",
         "clock": f"vclk clk_drive 0 pulse(0 {{vdd}} {CLOCK / 2} 100p 100p {CLOCK / 2 - 100e-12} {CLOCK})\nrclk clk_drive clk 50",
         "reset": f"vrst rst_drive 0 pwl(0 0 {RESET} 0 {RESET + 100e-12} {{vdd}})\nrrst rst_drive rst_n 50",
     }
+    if reference:
+        sources["reference"] = reference
     saved = "v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.nbias) v(xdut.xcore.pbias)"
     if record:
         saved += " " + " ".join(f"v({node})" for node in COMPARATOR_VIEW)
+    ratio_lines = ""
+    if first_ratio:
+        saved += " v(xdut.xcore.refp) v(xdut.xcore.refn) v(xdut.xcore.rinp) v(xdut.xcore.rinn) v(xdut.zero) v(xdut.strobe)"
+        ratio_lines = """let threshold = v(xdut.xcore.refp) - v(xdut.xcore.refn)
+let replica_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
+meas tran threshold_first find threshold when v(xdut.strobe)=0.9 rise=1
+meas tran step_high find replica_in when v(xdut.strobe)=0.9 rise=1
+meas tran step_low find replica_in when v(xdut.zero)=0.9 fall=1
+let ratio_first = threshold_first / (step_high - step_low)
+print ratio_first"""
     body = circuit(settings, COSIM, sources) + f"""
 .save {saved}
 .control
@@ -141,10 +153,14 @@ let done_level = v(done)[last]
 let nbias_mv = v(xdut.xcore.nbias)[last] * 1000
 let pbias_mv = v(xdut.xcore.pbias)[last] * 1000
 print found_code done_level nbias_mv pbias_mv
+{ratio_lines}
 .endc"""
-    code, done_level, nbias, pbias = need(simulate(settings, "calibrate", body), "found_code", "done_level", "nbias_mv", "pbias_mv")
+    values = simulate(settings, name, body)
+    code, done_level, nbias, pbias = need(values, "found_code", "done_level", "nbias_mv", "pbias_mv")
     if done_level < 0.5 * float(settings["vdd"]):
         raise BenchError("calibration did not raise done")
+    if first_ratio:
+        return int(round(code)), (nbias, pbias), need(values, "ratio_first")[0]
     return int(round(code)), (nbias, pbias)
 
 
