@@ -28,11 +28,9 @@ Xtailb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=224 l=1 nf=56 ad=64.96 as=64.9
 Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
 Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
 
-* isolate the load wells
-* Area is set near zero and the perimeter raised to give the estimated 25 fF (56 um2, 30 um) at 0.8 V reverse bias.
-* At true area the kit card puts the junction behind about 1e-11 ohm, which stops every transient.
-Xwella outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=83
-Xwellb outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=83
+* The p-well of each load sits in its own deep n-well at vdd. Its junction to the
+* deep n-well (sky130_fd_pr__model__parasitic__diode_pw2dn) is placed beside every
+* instance by the level above, because Magic extracts no such device.
 
 * bias the load gates
 * gate: four triode units of 1.6/0.5 in parallel give about 1.4 kOhm (tt)
@@ -65,11 +63,5 @@ Xsourceb1 vdd bleedb1 vss sky130_fd_pr__res_high_po_0p69 l=2
 Xsourceb2 vdd bleedb2 vss sky130_fd_pr__res_high_po_0p69 l=2
 Xsourceb3 vdd bleedb3 vss sky130_fd_pr__res_high_po_0p69 l=2
 Xsourceb4 vdd bleedb4 vss sky130_fd_pr__res_high_po_0p69 l=2
-
-* add wire estimates
-Cwireoutp outp vss 5f
-Cwireoutn outn vss 5f
-Cwiresa sa vss 3f
-Cwiresb sb vss 3f
 
 .ends gain_stage

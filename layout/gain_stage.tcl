@@ -1,0 +1,586 @@
+# gain_stage layout
+
+# Device sizes, as in spice/gain_stage.spice. Finger widths are per finger.
+set pair_w 5.0          ;# nfet_01v8_lvt, 16 fingers a side in four units of 4
+set pair_l 0.15
+set tail_w 4.0          ;# nfet_01v8, 56 fingers a side over two rows
+set tail_l 1.0
+set degres_l 1.45       ;# res_high_po_1p41, two units
+set degmos_w 1.875      ;# nfet_01v8 triode units, four of them
+set degmos_l 0.5
+set load_w 3.5          ;# nfet_01v8_lvt, 4 fingers
+set load_l 0.5
+set gatemos_w 1.6       ;# pfet_01v8 gate resistor units, four a side
+set gatemos_l 0.5
+set bleed_w 6.0         ;# pfet_01v8 bleed units, 4 fingers, four a side
+set bleed_l 1.0
+set source_l 2.0        ;# res_high_po_0p69 bleed source resistors
+
+set out_dir build/layout
+
+# Grid and painting helpers
+proc grid {v} { expr {round($v * 200.0) / 200.0} }
+proc um {v} { format %.3fum [grid $v] }
+proc ceil5 {v} { expr {ceil($v / 0.005 - 1e-6) * 0.005} }
+proc round5 {v} { expr {round($v / 0.005) * 0.005} }
+
+proc setbox {x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Horizontal and vertical wires by centre line
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# Vias; a box larger than one cut becomes an array
+proc mcon {x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; sky130::mcon_draw }
+proc via1box {x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; sky130::via1_draw }
+proc via2box {x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; sky130::via2_draw }
+proc via3box {x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; sky130::via3_draw }
+proc via1 {x y} { via1box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
+proc via2 {x y} { via2box [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
+proc via3 {x y} { via3box [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
+
+# Stack vias from metal lo up to metal hi at one point
+proc stack {x y lo hi} {
+    for {set level $lo} {$level < $hi} {incr level} {
+        via$level $x $y
+    }
+}
+
+# Tap bar of p or n diffusion with local interconnect over its contacts
+proc tapbar {kind x1 x2 y} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $diff [expr {$x1 - 0.12}] [expr {$y - 0.205}] [expr {$x2 + 0.12}] [expr {$y + 0.205}]
+    rect $cont $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+}
+
+# Connect a stretch of a tap bar to metal 1
+proc tapmetal {x1 x2 y} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
+# Place a kit device with its own origin at x y
+proc place {name type x y params} {
+    box 0 0 0 0
+    magic::gencell sky130::$type $name {*}$params
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# Place a MOSFET and record its geometry. pads is top, bottom or both.
+# Strips are the source and drain contacts, left to right; fingers are the
+# gate centres; diff is the diffusion's y range; pad is the gate contact row.
+proc mos {name type x y w l nf pads {extra {}}} {
+    global geom
+    set kind [expr {[string match *pfet* $type] ? "p" : "n"}]
+    set params [list w $w l $l nf $nf guard 0 {*}$extra]
+    switch $pads {
+        top    { lappend params topc 1 botc 0 }
+        bottom { lappend params topc 0 botc 1 }
+        both   { lappend params topc 1 botc 1 }
+    }
+    place $name $type $x $y $params
+
+    set he [expr {$l / 2.0}]
+    if {$nf > 1 && $he < 0.0925} { set he 0.0925 }
+    set he [ceil5 $he]
+    set pitch [expr {2 * $he + 0.29}]
+    set strips {}
+    set fingers {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [grid [expr {$x + ($k - $nf / 2.0) * $pitch}]]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend fingers [grid [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]]
+    }
+    set half [round5 [expr {$w / 2.0}]]
+    set gtp [expr {$kind eq "p" ? 0.32 : 0.275}]
+    set off [ceil5 [expr {($gtp + 0.035) / 2.0}]]
+    switch $pads {
+        top    { set dy [expr {-$off}] }
+        bottom { set dy $off }
+        both   { set dy 0.0 }
+    }
+    set ylo [grid [expr {$y + $dy - $half}]]
+    set yhi [grid [expr {$y + $dy + $half}]]
+    set padhalf [expr {($l - 0.04 > 0.29 ? $l - 0.04 : 0.29) / 2.0}]
+    set geom($name) [dict create strips $strips fingers $fingers ylo $ylo yhi $yhi \
+        padtop [grid [expr {$yhi + $gtp}]] padbot [grid [expr {$ylo - $gtp}]] \
+        padhalf $padhalf pitch $pitch]
+}
+
+proc g {name key} {
+    global geom
+    dict get $geom($name) $key
+}
+proc strip {name k} { lindex [g $name strips] $k }
+proc finger {name k} { lindex [g $name fingers] $k }
+
+# Place a high-resistance poly resistor centred at x y; heads are at the top and bottom
+proc polyres {name type x y l} {
+    global geom
+    place $name $type $x $y [list l $l guard 0]
+    set body [expr {($l - 0.16) / 2.0}]
+    set geom($name) [dict create x $x \
+        top [grid [expr {$y + $body + 1.0775}]] bot [grid [expr {$y - $body - 1.0775}]] \
+        headlo [grid [expr {$body + 0.025}]] headhi [grid [expr {$body + 2.13}]] \
+        edge [grid [expr {$body + 2.16}]]]
+}
+
+# Start the cell
+puts "gain_stage: drawing"
+cellname rename (UNNAMED) gain_stage
+snap internal
+file mkdir $out_dir
+cd $out_dir
+
+# Floor plan: x = 0 is the axis of symmetry, y = 0 the bottom edge
+set half_width 39.0
+set rail_height 2.0
+set nbias_x 0.0
+set vbleed_x -11.6
+set out_x 7.6            ;# pair drain columns, outn left and outp right
+set source_x 8.6         ;# source columns, sa left and sb right
+set inp_x -9.6           ;# gate columns, both on the input side
+set inn_x -10.4
+set side_out_u 14.2      ;# load and bleed output columns
+set side_vdd_u 26.5
+set edge_vdd_u 37.6
+set tail_vss_u 38.3
+
+# m4 straps across the cell
+set inp_y 22.0
+set inn_y 25.0
+set outn_y 28.0
+set outp_y 32.0
+set strap_width 0.8
+
+# Tail sinks
+puts "gain_stage: tail sinks"
+set tail_nf [expr {56 + 2}]
+set tail_half [round5 [expr {$tail_w / 2.0}]]
+set tail1_lo 1.7
+set tail1_pad [expr {$tail1_lo + 2 * $tail_half + 0.275}]
+set tail2_pad [expr {$tail1_pad + 0.625}]
+set tail2_lo [expr {$tail2_pad + 0.275}]
+set tail2_hi [expr {$tail2_lo + 2 * $tail_half}]
+set tail1_bar 1.0
+set tail2_bar [expr {$tail2_hi + 0.7}]
+mos taila sky130_fd_pr__nfet_01v8 0 [expr {$tail1_lo + 0.155 + $tail_half}] $tail_w $tail_l $tail_nf top
+mos tailb sky130_fd_pr__nfet_01v8 0 [expr {$tail2_lo - 0.155 + $tail_half}] $tail_w $tail_l $tail_nf bottom
+
+set span [expr {$half_width - 0.4}]
+foreach bar [list $tail1_bar $tail2_bar] {
+    tapbar p -$span $span $bar
+    tapmetal -$span $span $bar
+    hwire m1 -$span $span $bar 0.8
+}
+
+# drains alternate between the sides, sources go to the tap bars
+foreach row {taila tailb} flip {0 1} {
+    set lo [g $row ylo]
+    set hi [g $row yhi]
+    if {$row eq "taila"} {
+        set ya [expr {$lo + 0.3 * $tail_w}]
+        set yb [expr {$lo + 0.7 * $tail_w}]
+        set bar_edge [expr {$tail1_bar + 0.4}]
+    } else {
+        set ya [expr {$hi - 0.3 * $tail_w}]
+        set yb [expr {$hi - 0.7 * $tail_w}]
+        set bar_edge [expr {$tail2_bar - 0.4}]
+    }
+    set xs [g $row strips]
+    hwire m2 -$span $span $ya 0.5
+    hwire m2 -$span $span $yb 0.5
+    for {set k 0} {$k <= $tail_nf} {incr k} {
+        set x [lindex $xs $k]
+        if {$k % 2 == 1 || $k == 0 || $k == $tail_nf} {
+            if {$row eq "taila"} { vwire m1 $x $bar_edge $lo 0.23 } else { vwire m1 $x $hi $bar_edge 0.23 }
+        } else {
+            set side [expr {(($k - 2) / 2 + $flip) % 2}]
+            via1 $x [expr {$side == 0 ? $ya : $yb}]
+        }
+    }
+}
+
+# gates: one nbias strap over both pad rows; the end fingers are dummies on vss
+set padhalf [g taila padhalf]
+set nbias_lo [expr {$tail1_pad - 0.115}]
+set nbias_hi [expr {$tail2_pad + 0.115}]
+rect m1 [expr {[finger taila 1] - $padhalf}] $nbias_lo [expr {[finger taila [expr {$tail_nf - 2}]] + $padhalf}] $nbias_hi
+foreach k [list 0 [expr {$tail_nf - 1}]] outer [list 0 $tail_nf] {
+    set xf [finger taila $k]
+    set xo [strip taila $outer]
+    set dir [expr {$xf > $xo ? 1 : -1}]
+    vwire m1 $xo [g taila yhi] [g tailb ylo] 0.23
+    rect m1 [expr {$xo - $dir * 0.115}] $nbias_lo [expr {$xf + $dir * $padhalf}] [expr {$tail1_pad + 0.115}]
+    rect m1 [expr {$xo - $dir * 0.115}] [expr {$tail2_pad - 0.115}] [expr {$xf + $dir * $padhalf}] $nbias_hi
+}
+set nbias_y [expr {($nbias_lo + $nbias_hi) / 2.0}]
+stack $nbias_x $nbias_y 1 3
+vwire m3 $nbias_x 0 $nbias_y 0.4
+
+# vss rail over the first tap bar, tail ends tied down to it
+puts "gain_stage: supply rails"
+hwire m2 -$span $span $tail1_bar 0.8
+via1box -$span [expr {$tail1_bar - 0.13}] $span [expr {$tail1_bar + 0.13}]
+set gaps [lsort -real [list $vbleed_x $nbias_x]]
+set segments [list -$span [expr {[lindex $gaps 0] - 0.6}] \
+    [expr {[lindex $gaps 0] + 0.6}] [expr {[lindex $gaps 1] - 0.6}] \
+    [expr {[lindex $gaps 1] + 0.6}] $span]
+foreach {x1 x2} $segments {
+    hwire m3 $x1 $x2 $tail1_bar 0.8
+    via2box $x1 [expr {$tail1_bar - 0.14}] $x2 [expr {$tail1_bar + 0.14}]
+    via3box $x1 [expr {$tail1_bar - 0.16}] $x2 [expr {$tail1_bar + 0.16}]
+}
+rect m4 -$half_width 0 $half_width $rail_height
+foreach s {-1 1} {
+    set x [expr {$s * $tail_vss_u}]
+    stack $x $tail2_bar 1 3
+    vwire m3 $x $tail1_bar $tail2_bar 0.4
+}
+
+# Degeneration: triode units and poly units side by side between the source straps
+puts "gain_stage: degeneration"
+set degres_body [expr {($degres_l - 0.16) / 2.0}]
+set degres_edge [expr {$degres_body + 2.16}]
+set deg_y [grid [expr {$tail2_bar + 1.205 + $degres_edge}]]
+set degmos_half [expr {[ceil5 [expr {$degmos_l / 2.0}]] + 0.29}]
+set res_x [expr {0.5 + 0.705}]
+set mos_x1 [expr {$res_x + 0.705 + 1.0 + $degmos_half}]
+set mos_pitch [expr {2 * $degmos_half + 0.5}]
+set deg_units [list \
+    degdl  [expr {-$mos_x1 - 2 * $mos_pitch}] dummy \
+    degm1  [expr {-$mos_x1 - $mos_pitch}] mos \
+    degm2  [expr {-$mos_x1}] mos \
+    dega   [expr {-$res_x}] res \
+    degb   $res_x res \
+    degm3  $mos_x1 mos \
+    degm4  [expr {$mos_x1 + $mos_pitch}] mos \
+    degdr  [expr {$mos_x1 + 2 * $mos_pitch}] dummy]
+set deg_q [round5 [expr {[round5 [expr {$degmos_w / 2.0}]] / 2.0}]]
+set sa_deg [expr {$deg_y + $deg_q}]
+set sb_deg [expr {$deg_y - $deg_q}]
+set pair_bar [grid [expr {$deg_y + $degres_edge + 1.005}]]
+
+foreach {name x kind} $deg_units {
+    if {$kind eq "res"} {
+        polyres $name sky130_fd_pr__res_high_po_1p41 $x $deg_y $degres_l
+        set top [expr {$deg_y + $degres_body + 0.4}]
+        set bot [expr {$deg_y - $degres_body - 0.4}]
+        via1box [expr {$x - 0.45}] [expr {$top - 0.13}] [expr {$x + 0.45}] [expr {$top + 0.13}]
+        via1box [expr {$x - 0.45}] [expr {$bot - 0.13}] [expr {$x + 0.45}] [expr {$bot + 0.13}]
+        rect m2 [expr {$x - 0.5}] [expr {$sa_deg - 0.2}] [expr {$x + 0.5}] [expr {$top + 0.18}]
+        rect m2 [expr {$x - 0.5}] [expr {$sb_deg + 0.2}] [expr {$x + 0.5}] [expr {$bot - 0.18}]
+        continue
+    }
+    mos $name sky130_fd_pr__nfet_01v8 $x [expr {$deg_y + 0.155}] $degmos_w $degmos_l 1 top
+    set pad [g $name padtop]
+    if {$kind eq "mos"} {
+        via1 [strip $name 0] $sa_deg
+        via1 [strip $name 1] $sb_deg
+        stack [finger $name 0] $pad 1 3
+    } else {
+        # dummy: gate, source and drain on one patch, outer strip down to vss
+        set outer [expr {$x < 0 ? [strip $name 0] : [strip $name 1]}]
+        rect m1 [expr {[strip $name 0] - 0.115}] [expr {[g $name yhi] - 0.3}] [expr {[strip $name 1] + 0.115}] [expr {$pad + 0.115}]
+        vwire m1 $outer $tail2_bar $pair_bar 0.23
+    }
+}
+hwire m3 [finger degm1 0] [finger degm4 0] [g degm1 padtop] 0.4
+hwire m2 -$source_x [strip degm4 0] $sa_deg 0.4
+hwire m2 [strip degm1 1] $source_x $sb_deg 0.4
+
+# Input pair: ABBA over BAAB, a dummy at each row end
+puts "gain_stage: input pair"
+set pair_row2 [grid [expr {$pair_bar + 4.6}]]
+set pair_row1 [grid [expr {$pair_row2 + 7.35}]]
+set unit_pitch [expr {4 * 0.48 + 0.29 + 0.5}]
+set unit_x [list [expr {-1.5 * $unit_pitch}] [expr {-0.5 * $unit_pitch}] \
+    [expr {0.5 * $unit_pitch}] [expr {1.5 * $unit_pitch}]]
+set dummy_x [expr {1.5 * $unit_pitch + 1.105 + 0.5 + 0.365}]
+set pair_vss_x [expr {$dummy_x + 0.815}]
+set strap_out [expr {0.33 * $pair_w}]
+set strap_src [expr {0.11 * $pair_w}]
+
+tapbar p [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_bar
+tapmetal [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_bar
+hwire m1 [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_bar 0.4
+
+set tracks {}
+foreach row {1 2} order {{a b b a} {b a a b}} {
+    set yc [set pair_row$row]
+    set n 0
+    foreach side $order x $unit_x {
+        set name pair$row$side$n
+        incr n
+        mos $name sky130_fd_pr__nfet_01v8_lvt $x $yc $pair_w $pair_l 4 both
+        if {$side eq "a"} { set ys [expr {$yc + $strap_src}]; set yd [expr {$yc + $strap_out}] } else { set ys [expr {$yc - $strap_src}]; set yd [expr {$yc - $strap_out}] }
+        foreach k {0 2 4} { via1 [strip $name $k] $ys }
+        foreach k {1 3} { via1 [strip $name $k] $yd }
+
+        # gate bars above and below, each with a stub to its input track
+        set ph [g $name padhalf]
+        set top [g $name padtop]
+        set bot [g $name padbot]
+        hwire m1 [expr {[finger $name 1] - $ph}] [expr {[finger $name 3] + $ph}] $top 0.23
+        hwire m1 [expr {[finger $name 0] - $ph}] [expr {[finger $name 2] + $ph}] $bot 0.23
+        set net [expr {$side eq "a" ? "inp" : "inn"}]
+        if {$row == 1} {
+            set ytop [expr {$top + ($net eq "inp" ? 0.6 : 1.2)}]
+            set ybot [expr {$bot - ($net eq "inp" ? 0.6 : 1.2)}]
+        } else {
+            set ytop [expr {$top + ($net eq "inp" ? 1.2 : 0.6)}]
+            set ybot [expr {$bot - ($net eq "inp" ? 0.6 : 1.2)}]
+        }
+        set xtop [expr {[finger $name 3] - 0.12}]
+        set xbot [expr {[finger $name 0] + 0.12}]
+        vwire m1 $xtop $top $ytop 0.26
+        vwire m1 $xbot $ybot $bot 0.26
+        via1 $xtop $ytop
+        via1 $xbot $ybot
+        lappend tracks $net $ytop $xtop $net $ybot $xbot
+    }
+
+    # row straps, each reaching its own column
+    set reach [expr {[lindex $unit_x 3] + 1.0}]
+    hwire m2 -$out_x $reach [expr {$yc + $strap_out}] 0.4
+    hwire m2 -$source_x $reach [expr {$yc + $strap_src}] 0.4
+    hwire m2 -$reach $source_x [expr {$yc - $strap_src}] 0.4
+    hwire m2 -$reach $out_x [expr {$yc - $strap_out}] 0.4
+    foreach column [list -$out_x -$source_x $source_x $out_x] y [list [expr {$yc + $strap_out}] [expr {$yc + $strap_src}] [expr {$yc - $strap_src}] [expr {$yc - $strap_out}]] {
+        via2 $column $y
+    }
+
+    # dummies, shorted and tied to the vss column
+    foreach s {-1 1} {
+        set name pair${row}d[expr {$s < 0 ? "l" : "r"}]
+        set x [expr {$s * $dummy_x}]
+        mos $name sky130_fd_pr__nfet_01v8_lvt $x $yc $pair_w $pair_l 1 both
+        set xo [expr {$s * ($pair_vss_x + 0.15)}]
+        rect m1 [expr {$x - $s * 0.335}] [expr {[g $name yhi] - 0.2}] $xo [expr {[g $name padtop] + 0.115}]
+        rect m1 [expr {$x - $s * 0.335}] [expr {[g $name ylo] + 0.2}] $xo [expr {[g $name padbot] - 0.115}]
+    }
+}
+foreach s {-1 1} {
+    vwire m1 [expr {$s * $pair_vss_x}] $pair_bar [expr {[g pair1dr padtop] + 0.115}] 0.3
+}
+
+# input tracks, each merged with its neighbours and run out to its column
+set track_rows {}
+foreach {net y x} $tracks {
+    set key $net,[grid $y]
+    if {![info exists span_lo($key)]} { set span_lo($key) $x; set span_hi($key) $x; lappend track_rows $net $y }
+    if {$x < $span_lo($key)} { set span_lo($key) $x }
+    if {$x > $span_hi($key)} { set span_hi($key) $x }
+}
+foreach {net y} $track_rows {
+    set key $net,[grid $y]
+    hwire m2 [set ${net}_x] $span_hi($key) $y 0.36
+    via2 [set ${net}_x] $y
+}
+
+# Source and drain columns of the core
+puts "gain_stage: core columns"
+set pair_top [expr {$pair_row1 + 2.775 + 1.2}]
+set pair_bottom [expr {$pair_row2 - 2.775 - 1.2}]
+foreach s {-1 1} {
+    set ytail1 [expr {$s < 0 ? [g taila ylo] + 0.3 * $tail_w : [g taila ylo] + 0.7 * $tail_w}]
+    set ytail2 [expr {$s < 0 ? [g tailb yhi] - 0.3 * $tail_w : [g tailb yhi] - 0.7 * $tail_w}]
+    set ydeg [expr {$s < 0 ? $sa_deg : $sb_deg}]
+    set x [expr {$s * $source_x}]
+    foreach y [list $ytail1 $ytail2 $ydeg] { via2 $x $y }
+    vwire m3 $x $ytail1 [expr {$pair_row1 - $s * $strap_src}] 0.4
+    set ys [lsort -real [list [expr {$pair_row2 - $s * $strap_out}] [expr {$pair_row1 - $s * $strap_out}] [expr {$s < 0 ? $outn_y : $outp_y}]]]
+    vwire m3 [expr {$s * $out_x}] [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.4
+}
+
+foreach x [list $inp_x $inn_x] {
+    vwire m3 $x $pair_bottom $pair_top 0.4
+}
+
+# degeneration gates to vdd through the centre column
+set top_y [expr {$pair_top + 2.5}]
+set vdd_rail [expr {$top_y - $rail_height}]
+vwire m3 0 [g degm1 padtop] $top_y 0.4
+
+# Load sides, drawn for side b and mirrored for side a
+puts "gain_stage: loads, gate resistors and bleeds"
+set well_u0 12.4
+set well_y0 [expr {$tail2_bar + 1.225}]
+set bleed_half [expr {2 * [ceil5 [expr {$bleed_l / 2.0}]] + 0.29}]
+set bleed_half [expr {(4 * $bleed_half + 0.29) / 2.0}]
+set bleed_pitch [expr {2 * $bleed_half + 0.6}]
+set bleed_u0 [expr {13.2 + $bleed_half}]
+set well_u1 [expr {$bleed_u0 + 3 * $bleed_pitch + $bleed_half + 1.2}]
+
+foreach s {1 -1} side {b a} out {outp outn} {
+    # p-well of the load: the load's own guard ring taps it
+    set ul [expr {$well_u0 + 3.7}]
+    set yl [expr {$well_y0 + 3.9}]
+    mos load$side sky130_fd_pr__nfet_01v8_lvt [expr {$s * $ul}] $yl $load_w $load_l 4 bottom {guard 1 viagt 100}
+    select cell load$side
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set hole [list [expr {$bx1 / 200.0 - 0.1}] [expr {$by1 / 200.0 - 0.1}] [expr {$bx2 / 200.0 + 0.1}] [expr {$by2 / 200.0 + 0.1}]]
+    set ring_top [expr {$by2 / 200.0 - 0.265}]
+
+    # bleed units above
+    set pad_bleed [expr {[lindex $hole 3] + 0.455}]
+    set bleed_y [expr {$pad_bleed + 0.32 - 0.18 + [round5 [expr {$bleed_w / 2.0}]]}]
+    for {set n 1} {$n <= 4} {incr n} {
+        set u [expr {$bleed_u0 + ($n - 1) * $bleed_pitch}]
+        mos bleed$side$n sky130_fd_pr__pfet_01v8 [expr {$s * $u}] $bleed_y $bleed_w $bleed_l 4 bottom
+    }
+    set bleed_lo [g bleed${side}1 ylo]
+    set bleed_hi [g bleed${side}1 yhi]
+    set well_y1 [expr {$bleed_hi + 0.7}]
+
+    # deep n-well, its n-well everywhere but over the load's p-well, taps at vdd
+    set well [list [expr {$s * $well_u0}] $well_y0 [expr {$s * $well_u1}] $well_y1]
+    rect dnwell {*}$well
+    rect nwell [expr {$s * ($well_u0 - 0.4)}] [expr {$well_y0 - 0.4}] [expr {$s * ($well_u1 + 0.4)}] [expr {$well_y1 + 0.4}]
+    setbox {*}$hole
+    erase nwell
+    set tap_lo [expr {$well_y0 + 0.5}]
+    set tap_hi [expr {$bleed_hi + 0.6}]
+    foreach y [list $tap_lo $tap_hi] {
+        tapbar n [expr {$s * $well_u0}] [expr {$s * $well_u1}] $y
+        tapmetal [expr {$s * ($edge_vdd_u - 0.2)}] [expr {$s * ($edge_vdd_u + 0.2)}] $y
+        stack [expr {$s * $edge_vdd_u}] $y 1 3
+    }
+
+    # gate resistor units beside the load
+    set pad_load [g load$side padbot]
+    set gate_y [expr {$pad_load + 0.4 - 0.18}]
+    set gate_u0 [expr {abs([lindex $hole [expr {$s > 0 ? 2 : 0}]]) + 0.8 + 0.54}]
+    for {set n 1} {$n <= 4} {incr n} {
+        set u [expr {$gate_u0 + ($n - 1) * 1.68}]
+        mos gate$side$n sky130_fd_pr__pfet_01v8 [expr {$s * $u}] $gate_y $gatemos_w $gatemos_l 1 bottom
+        set inner [expr {$s > 0 ? [strip gate$side$n 0] : [strip gate$side$n 1]}]
+        set outer [expr {$s > 0 ? [strip gate$side$n 1] : [strip gate$side$n 0]}]
+        via1 $inner $pad_load
+        via1 $outer [expr {$pad_load + 0.8}]
+    }
+    set gate_pad [g gate${side}1 padbot]
+    set gh [g gate${side}1 padhalf]
+    hwire m1 [expr {[finger gate${side}1 0] - $s * $gh}] [expr {[finger gate${side}4 0] + $s * $gh}] $gate_pad 0.23
+    vwire m1 [finger gate${side}1 0] $tail2_bar $gate_pad 0.3
+
+    # load: sources up to its tap ring, drains to vdd, gate bar to the gate resistors
+    foreach k {0 2 4} { vwire m1 [strip load$side $k] [g load$side yhi] $ring_top 0.23 }
+    foreach k {1 3} { via1 [strip load$side $k] [expr {$pad_load + 0.8}] }
+    set lh [g load$side padhalf]
+    hwire m1 [expr {[finger load$side 0] - $lh}] [expr {[finger load$side 3] + $lh}] $pad_load 0.23
+    set gate_via [expr {$s > 0 ? [finger load$side 3] : [finger load$side 0]}]
+    via1 $gate_via $pad_load
+    hwire m2 $gate_via [expr {$s > 0 ? [strip gate${side}4 0] : [strip gate${side}4 1]}] $pad_load 0.36
+    hwire m2 [expr {$s > 0 ? [strip load$side 1] : [strip load$side 3]}] [expr {$s * $side_vdd_u}] [expr {$pad_load + 0.8}] 0.36
+    stack [expr {$s * $side_vdd_u}] [expr {$pad_load + 0.8}] 2 3
+
+    # bleed drains to the output, gates on the vbleed bar, sources up to their resistors
+    set out_y [expr {$bleed_lo + 0.8}]
+    set last [expr {$s > 0 ? [strip bleed${side}4 3] : [strip bleed${side}4 1]}]
+    hwire m2 [expr {$s * $side_out_u}] $last $out_y 0.4
+    set bh [g bleed${side}1 padhalf]
+    set pad [g bleed${side}1 padbot]
+    hwire m1 [expr {$s * (abs($vbleed_x) - 0.3)}] [expr {[finger bleed${side}4 [expr {$s > 0 ? 3 : 0}]] + $s * $bh}] $pad 0.23
+    set source_body [expr {($source_l - 0.16) / 2.0}]
+    set res_y [grid [expr {$well_y1 + 0.4 + 0.6 + $source_body + 2.16}]]
+    for {set n 1} {$n <= 4} {incr n} {
+        set name bleed$side$n
+        foreach k {1 3} { via1 [strip $name $k] $out_y }
+        foreach k {0 2 4} { vwire m1 [strip $name $k] [g $name yhi] [expr {$bleed_hi + 0.53}] 0.23 }
+        set xc [lindex [g $name strips] 2]
+        hwire m1 [strip $name 0] [strip $name 4] [expr {$bleed_hi + 0.38}] 0.3
+        polyres source$side$n sky130_fd_pr__res_high_po_0p69 $xc $res_y $source_l
+        vwire m1 $xc [expr {$bleed_hi + 0.38}] [expr {$res_y - $source_body - 1.0}] 0.3
+        set head [expr {$res_y + $source_body + 2.13 - 0.4}]
+        via1box [expr {$xc - 0.2}] [expr {$head - 0.13}] [expr {$xc + 0.2}] [expr {$head + 0.13}]
+    }
+    set vdd_bar [expr {$res_y + $source_body + 2.13 - 0.4}]
+    hwire m2 [expr {[g source${side}1 x] - $s * 0.3}] [expr {$s * $edge_vdd_u}] $vdd_bar 0.4
+    foreach u [list $side_vdd_u $edge_vdd_u] {
+        via2 [expr {$s * $u}] $vdd_bar
+        vwire m3 [expr {$s * $u}] [expr {$u == $side_vdd_u ? $pad_load + 0.8 : $tap_lo}] $top_y 0.4
+    }
+
+    # output column: load tap ring, bleed drains and the output strap
+    set xo [expr {$s * $side_out_u}]
+    # keep the via's metal 1 flush with the bottom of the ring's metal 1
+    stack $xo [expr {$ring_top + 0.015}] 1 3
+    via2 $xo $out_y
+    vwire m3 $xo $ring_top [set ${out}_y] 0.4
+    set vbleed_y $pad
+    stack [expr {$s * abs($vbleed_x)}] $vbleed_y 1 4
+    vwire m3 [expr {$s * abs($vbleed_x)}] [expr {$vbleed_y - 0.4}] [expr {$vbleed_y + 0.4}] 0.4
+}
+
+# Straps on m4: supplies, inputs from the left, outputs to the right
+puts "gain_stage: straps and ports"
+rect m4 -$half_width $vdd_rail $half_width $top_y
+foreach x [list 0 -$side_vdd_u $side_vdd_u -$edge_vdd_u $edge_vdd_u] {
+    via3box [expr {$x - 0.16}] [expr {$vdd_rail + 0.3}] [expr {$x + 0.16}] [expr {$top_y - 0.3}]
+}
+vwire m3 $vbleed_x 0 $vbleed_y 0.4
+hwire m4 $vbleed_x [expr {abs($vbleed_x)}] $vbleed_y 0.6
+
+hwire m4 -$half_width $inp_x $inp_y $strap_width
+hwire m4 -$half_width $inn_x $inn_y $strap_width
+via3 $inp_x $inp_y
+via3 $inn_x $inn_y
+hwire m4 [expr {-$side_out_u - 0.4}] $half_width $outn_y $strap_width
+hwire m4 [expr {$out_x - 0.4}] $half_width $outp_y $strap_width
+via3 -$out_x $outn_y
+via3 -$side_out_u $outn_y
+via3 $out_x $outp_y
+via3 $side_out_u $outp_y
+
+# Port labels in the schematic's order
+set edge [expr {$half_width - 0.5}]
+set ports [list \
+    vdd    m4 -$half_width $vdd_rail -$edge $top_y \
+    vss    m4 -$half_width 0 -$edge $rail_height \
+    inp    m4 -$half_width [expr {$inp_y - 0.4}] -$edge [expr {$inp_y + 0.4}] \
+    inn    m4 -$half_width [expr {$inn_y - 0.4}] -$edge [expr {$inn_y + 0.4}] \
+    outp   m4 $edge [expr {$outp_y - 0.4}] $half_width [expr {$outp_y + 0.4}] \
+    outn   m4 $edge [expr {$outn_y - 0.4}] $half_width [expr {$outn_y + 0.4}] \
+    nbias  m3 [expr {$nbias_x - 0.2}] 0 [expr {$nbias_x + 0.2}] 0.5 \
+    vbleed m3 [expr {$vbleed_x - 0.2}] 0 [expr {$vbleed_x + 0.2}] 0.5]
+set index 1
+foreach {name layer x1 y1 x2 y2} $ports {
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+    incr index
+}
+
+# Write the cell, its devices and the GDS
+puts "gain_stage: writing [pwd]"
+select top cell
+writeall force
+gds write gain_stage.gds
+puts "gain_stage: done"
+quit -noprompt
