@@ -160,11 +160,11 @@ cd $out_dir
 set half_width 39.0
 set rail_height 2.0
 set nbias_x 0.0
-set vbleed_x -11.6
+set vbleed_x -12.4
 set out_x 7.6            ;# pair drain columns, outn left and outp right
 set source_x 8.6         ;# source columns, sa left and sb right
 set inp_x -9.6           ;# gate columns, both on the input side
-set inn_x -10.4
+set inn_x -11.0
 set side_out_u 14.2      ;# load and bleed output columns
 set side_vdd_u 26.5
 set edge_vdd_u 37.6
@@ -315,15 +315,18 @@ hwire m2 [strip degm1 1] $source_x $sb_deg 0.4
 
 # Input pair: ABBA over BAAB, a dummy at each row end
 puts "gain_stage: input pair"
-set pair_row2 [grid [expr {$pair_bar + 4.6}]]
-set pair_row1 [grid [expr {$pair_row2 + 7.35}]]
+set track_near 0.6
+set track_pitch 1.2
+set pair_pad [expr {[round5 [expr {$pair_w / 2.0}]] + 0.275}]
+set pair_row2 [grid [expr {$pair_bar + 0.53 + $pair_pad + $track_near + $track_pitch}]]
+set pair_row1 [grid [expr {$pair_row2 + 2 * ($pair_pad + $track_near) + $track_pitch}]]
 set unit_pitch [expr {4 * 0.48 + 0.29 + 0.5}]
 set unit_x [list [expr {-1.5 * $unit_pitch}] [expr {-0.5 * $unit_pitch}] \
     [expr {0.5 * $unit_pitch}] [expr {1.5 * $unit_pitch}]]
 set dummy_x [expr {1.5 * $unit_pitch + 1.105 + 0.5 + 0.365}]
 set pair_vss_x [expr {$dummy_x + 0.815}]
-set strap_out [expr {0.33 * $pair_w}]
-set strap_src [expr {0.11 * $pair_w}]
+set strap_out [expr {0.21 * $pair_w}]
+set strap_src [expr {0.07 * $pair_w}]
 
 tapbar p [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_bar
 tapmetal [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_bar
@@ -336,7 +339,7 @@ foreach row {1 2} order {{a b b a} {b a a b}} {
     foreach side $order x $unit_x {
         set name pair$row$side$n
         incr n
-        mos $name sky130_fd_pr__nfet_01v8_lvt $x $yc $pair_w $pair_l 4 both
+        mos $name sky130_fd_pr__nfet_01v8_lvt $x $yc $pair_w $pair_l 4 both {viasrc 60}
         if {$side eq "a"} { set ys [expr {$yc + $strap_src}]; set yd [expr {$yc + $strap_out}] } else { set ys [expr {$yc - $strap_src}]; set yd [expr {$yc - $strap_out}] }
         foreach k {0 2 4} { via1 [strip $name $k] $ys }
         foreach k {1 3} { via1 [strip $name $k] $yd }
@@ -348,13 +351,13 @@ foreach row {1 2} order {{a b b a} {b a a b}} {
         hwire m1 [expr {[finger $name 1] - $ph}] [expr {[finger $name 3] + $ph}] $top 0.23
         hwire m1 [expr {[finger $name 0] - $ph}] [expr {[finger $name 2] + $ph}] $bot 0.23
         set net [expr {$side eq "a" ? "inp" : "inn"}]
+        set far [expr {$track_near + $track_pitch}]
         if {$row == 1} {
-            set ytop [expr {$top + ($net eq "inp" ? 0.6 : 1.2)}]
-            set ybot [expr {$bot - ($net eq "inp" ? 0.6 : 1.2)}]
+            set ytop [expr {$top + ($net eq "inp" ? $track_near : $far)}]
         } else {
-            set ytop [expr {$top + ($net eq "inp" ? 1.2 : 0.6)}]
-            set ybot [expr {$bot - ($net eq "inp" ? 0.6 : 1.2)}]
+            set ytop [expr {$top + ($net eq "inp" ? $far : $track_near)}]
         }
+        set ybot [expr {$bot - ($net eq "inp" ? $track_near : $far)}]
         set xtop [expr {[finger $name 3] - 0.12}]
         set xbot [expr {[finger $name 0] + 0.12}]
         vwire m1 $xtop $top $ytop 0.26
@@ -384,8 +387,14 @@ foreach row {1 2} order {{a b b a} {b a a b}} {
         rect m1 [expr {$x - $s * 0.335}] [expr {[g $name ylo] + 0.2}] $xo [expr {[g $name padbot] - 0.115}]
     }
 }
+
+# tap bar above the pair, so every finger lies within reach of a substrate tap
+set pair_cap [expr {[g pair1dr padtop] + $track_near + $track_pitch + 0.6}]
+tapbar p [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_cap
+tapmetal [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_cap
+hwire m1 [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_cap 0.4
 foreach s {-1 1} {
-    vwire m1 [expr {$s * $pair_vss_x}] $pair_bar [expr {[g pair1dr padtop] + 0.115}] 0.3
+    vwire m1 [expr {$s * $pair_vss_x}] $pair_bar $pair_cap 0.3
 }
 
 # input tracks, each merged with its neighbours and run out to its column
@@ -404,8 +413,8 @@ foreach {net y} $track_rows {
 
 # Source and drain columns of the core
 puts "gain_stage: core columns"
-set pair_top [expr {$pair_row1 + 2.775 + 1.2}]
-set pair_bottom [expr {$pair_row2 - 2.775 - 1.2}]
+set pair_top [expr {$pair_row1 + $pair_pad + $track_near + $track_pitch}]
+set pair_bottom [expr {$pair_row2 - $pair_pad - $track_near - $track_pitch}]
 foreach s {-1 1} {
     set ytail1 [expr {$s < 0 ? [g taila ylo] + 0.3 * $tail_w : [g taila ylo] + 0.7 * $tail_w}]
     set ytail2 [expr {$s < 0 ? [g tailb yhi] - 0.3 * $tail_w : [g tailb yhi] - 0.7 * $tail_w}]
@@ -452,7 +461,7 @@ foreach s {1 -1} side {b a} out {outp outn} {
     set bleed_y [expr {$pad_bleed + 0.32 - 0.18 + [round5 [expr {$bleed_w / 2.0}]]}]
     for {set n 1} {$n <= 4} {incr n} {
         set u [expr {$bleed_u0 + ($n - 1) * $bleed_pitch}]
-        mos bleed$side$n sky130_fd_pr__pfet_01v8 [expr {$s * $u}] $bleed_y $bleed_w $bleed_l 4 bottom
+        mos bleed$side$n sky130_fd_pr__pfet_01v8 [expr {$s * $u}] $bleed_y $bleed_w $bleed_l 4 bottom {viasrc 60}
     }
     set bleed_lo [g bleed${side}1 ylo]
     set bleed_hi [g bleed${side}1 yhi]
@@ -501,7 +510,7 @@ foreach s {1 -1} side {b a} out {outp outn} {
     stack [expr {$s * $side_vdd_u}] [expr {$pad_load + 0.8}] 2 3
 
     # bleed drains to the output, gates on the vbleed bar, sources up to their resistors
-    set out_y [expr {$bleed_lo + 0.8}]
+    set out_y [expr {($bleed_lo + $bleed_hi) / 2.0}]
     set last [expr {$s > 0 ? [strip bleed${side}4 3] : [strip bleed${side}4 1]}]
     hwire m2 [expr {$s * $side_out_u}] $last $out_y 0.4
     set bh [g bleed${side}1 padhalf]
