@@ -3,8 +3,11 @@
 PYTHON ?= python3
 COSIM := build/cosim
 CONFIG := signoff/hunpeak.toml
+LAYOUT := build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all cosim test pytest signoff link-tt bias-ramps clean
+.PHONY: all cosim layout layout-png test pytest signoff link-tt bias-ramps clean
 
 all: cosim
 
@@ -30,13 +33,26 @@ $(COSIM)/sar_cal_table: rtl/sar_cal_table.sv rtl/sar_cal.sv
 $(COSIM)/sar_cal_rest.spice: $(COSIM)/sar_cal_table
 	$< | head -1 | $(PYTHON) -c 'import sys; t = sys.stdin.read().strip(); assert len(t) == 5120 and set(t) <= set("01"), "bad table"; print("* sar_cal at rest, generated from rtl/sar_cal.sv by rtl/sar_cal_table.sv\n.model sar_cal_logic d_genlut (rise_delay=[100p] fall_delay=[100p] input_load=[1f]\n+ table_values=\"" + t + "\")")' > $@
 
+# gain_stage drawn in Magic; the script takes a second, so it always runs
+layout:
+	rm -f $(LAYOUT)/gain_stage.gds
+	mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gain_stage.tcl > $(LAYOUT)/magic.log 2>&1 || (cat $(LAYOUT)/magic.log; false)
+	grep -q '^gain_stage: done' $(LAYOUT)/magic.log || (cat $(LAYOUT)/magic.log; false)
+	test -f $(LAYOUT)/gain_stage.gds
+
+# Plot of the drawn stage for the documents
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(LAYOUT)/gain_stage.gds doc/gain_stage_layout.png
+
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run -v $(CONFIG)
+	signoff run -v signoff/gain_stage.toml
 
-test: cosim pytest signoff
+test: cosim layout pytest signoff
 
 # Main job on the link bench at tt
 link-tt: cosim
