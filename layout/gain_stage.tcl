@@ -18,7 +18,7 @@ set source_l 2.0        ;# res_high_po_0p69 bleed source resistors
 
 set out_dir build/layout
 
-# Grid and painting helpers
+# round to the 5 nm grid
 proc grid {v} { expr {round($v * 200.0) / 200.0} }
 proc um {v} { format %.3fum [grid $v] }
 proc ceil5 {v} { expr {ceil($v / 0.005 - 1e-6) * 0.005} }
@@ -35,7 +35,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Horizontal and vertical wires by centre line
+# draw wires by their centre lines
 proc hwire {layer x1 x2 y width} {
     set h [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
@@ -45,7 +45,7 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
 
-# Vias; a box larger than one cut becomes an array
+# draw vias; a box larger than one cut becomes an array
 proc mcon {x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; sky130::mcon_draw }
 proc via1box {x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; sky130::via1_draw }
 proc via2box {x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; sky130::via2_draw }
@@ -54,14 +54,14 @@ proc via1 {x y} { via1box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13
 proc via2 {x y} { via2box [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
 proc via3 {x y} { via3box [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
 
-# Stack vias from metal lo up to metal hi at one point
+# stack vias from metal lo up to metal hi
 proc stack {x y lo hi} {
     for {set level $lo} {$level < $hi} {incr level} {
         via$level $x $y
     }
 }
 
-# Tap bar of p or n diffusion with local interconnect over its contacts
+# draw a p or n tap bar with local interconnect over its contacts
 proc tapbar {kind x1 x2 y} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
@@ -70,13 +70,13 @@ proc tapbar {kind x1 x2 y} {
     rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
 }
 
-# Connect a stretch of a tap bar to metal 1
+# connect a stretch of a tap bar to metal 1
 proc tapmetal {x1 x2 y} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
 }
 
-# Place a kit device with its own origin at x y
+# place a kit device with its own origin at x y
 proc place {name type x y params} {
     box 0 0 0 0
     magic::gencell sky130::$type $name {*}$params
@@ -89,9 +89,18 @@ proc place {name type x y params} {
     select clear
 }
 
-# Place a MOSFET and record its geometry. pads is top, bottom or both.
-# Strips are the source and drain contacts, left to right; fingers are the
-# gate centres; diff is the diffusion's y range; pad is the gate contact row.
+# contact pitch and half width of a generated MOSFET
+# The generator stretches the finger pitch of short multi-finger devices to a 0.185 um gate.
+proc pitch {l nf} {
+    set he [expr {$l / 2.0}]
+    if {$nf > 1 && $he < 0.0925} { set he 0.0925 }
+    expr {2 * [ceil5 $he] + 0.29}
+}
+proc halfwidth {l nf} { expr {($nf * [pitch $l $nf] + 0.29) / 2.0} }
+
+# place a MOSFET and record where its contacts are
+# pads is top, bottom or both. Strips are the source and drain contacts from
+# left to right, fingers the gate centres, ylo and yhi the diffusion's edges.
 proc mos {name type x y w l nf pads {extra {}}} {
     global geom
     set kind [expr {[string match *pfet* $type] ? "p" : "n"}]
@@ -103,10 +112,7 @@ proc mos {name type x y w l nf pads {extra {}}} {
     }
     place $name $type $x $y $params
 
-    set he [expr {$l / 2.0}]
-    if {$nf > 1 && $he < 0.0925} { set he 0.0925 }
-    set he [ceil5 $he]
-    set pitch [expr {2 * $he + 0.29}]
+    set pitch [pitch $l $nf]
     set strips {}
     set fingers {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -128,7 +134,7 @@ proc mos {name type x y w l nf pads {extra {}}} {
     set padhalf [expr {($l - 0.04 > 0.29 ? $l - 0.04 : 0.29) / 2.0}]
     set geom($name) [dict create strips $strips fingers $fingers ylo $ylo yhi $yhi \
         padtop [grid [expr {$yhi + $gtp}]] padbot [grid [expr {$ylo - $gtp}]] \
-        padhalf $padhalf pitch $pitch]
+        padhalf $padhalf]
 }
 
 proc g {name key} {
@@ -138,25 +144,23 @@ proc g {name key} {
 proc strip {name k} { lindex [g $name strips] $k }
 proc finger {name k} { lindex [g $name fingers] $k }
 
-# Place a high-resistance poly resistor centred at x y; heads are at the top and bottom
+# place a high-resistance poly resistor centred at x y, its heads at the top and bottom
+# The drawn body is 0.16 um shorter than l; each head reaches 2.16 um beyond it.
 proc polyres {name type x y l} {
-    global geom
     place $name $type $x $y [list l $l guard 0]
-    set body [expr {($l - 0.16) / 2.0}]
-    set geom($name) [dict create x $x \
-        top [grid [expr {$y + $body + 1.0775}]] bot [grid [expr {$y - $body - 1.0775}]] \
-        headlo [grid [expr {$body + 0.025}]] headhi [grid [expr {$body + 2.13}]] \
-        edge [grid [expr {$body + 2.16}]]]
 }
+proc resbody {l} { expr {($l - 0.16) / 2.0} }
+proc resedge {l} { expr {[resbody $l] + 2.16} }
 
-# Start the cell
+# start the cell
 puts "gain_stage: drawing"
 cellname rename (UNNAMED) gain_stage
+units internal
 snap internal
 file mkdir $out_dir
 cd $out_dir
 
-# Floor plan: x = 0 is the axis of symmetry, y = 0 the bottom edge
+# lay out the floor plan: x = 0 is the axis of symmetry, y = 0 the bottom edge
 set half_width 39.0
 set rail_height 2.0
 set nbias_x 0.0
@@ -170,14 +174,14 @@ set side_vdd_u 26.5
 set edge_vdd_u 37.6
 set tail_vss_u 38.3
 
-# m4 straps across the cell
+# place the m4 straps across the cell
 set inp_y 22.0
 set inn_y 25.0
 set outn_y 28.0
 set outp_y 32.0
 set strap_width 0.8
 
-# Tail sinks
+# sink the tails
 puts "gain_stage: tail sinks"
 set tail_nf [expr {56 + 2}]
 set tail_half [round5 [expr {$tail_w / 2.0}]]
@@ -198,7 +202,7 @@ foreach bar [list $tail1_bar $tail2_bar] {
     hwire m1 -$span $span $bar 0.8
 }
 
-# drains alternate between the sides, sources go to the tap bars
+# alternate the drains between the sides, take the sources to the tap bars
 foreach row {taila tailb} flip {0 1} {
     set lo [g $row ylo]
     set hi [g $row yhi]
@@ -225,7 +229,7 @@ foreach row {taila tailb} flip {0 1} {
     }
 }
 
-# gates: one nbias strap over both pad rows; the end fingers are dummies on vss
+# strap nbias over both pad rows and tie the dummy end fingers to vss
 set padhalf [g taila padhalf]
 set nbias_lo [expr {$tail1_pad - 0.115}]
 set nbias_hi [expr {$tail2_pad + 0.115}]
@@ -242,7 +246,7 @@ set nbias_y [expr {($nbias_lo + $nbias_hi) / 2.0}]
 stack $nbias_x $nbias_y 1 3
 vwire m3 $nbias_x 0 $nbias_y 0.4
 
-# vss rail over the first tap bar, tail ends tied down to it
+# run the vss rail over the first tap bar and tie the tail ends down to it
 puts "gain_stage: supply rails"
 hwire m2 -$span $span $tail1_bar 0.8
 via1box -$span [expr {$tail1_bar - 0.13}] $span [expr {$tail1_bar + 0.13}]
@@ -262,12 +266,12 @@ foreach s {-1 1} {
     vwire m3 $x $tail1_bar $tail2_bar 0.4
 }
 
-# Degeneration: triode units and poly units side by side between the source straps
+# degenerate the pair: triode and poly units side by side between the source straps
 puts "gain_stage: degeneration"
-set degres_body [expr {($degres_l - 0.16) / 2.0}]
-set degres_edge [expr {$degres_body + 2.16}]
+set degres_body [resbody $degres_l]
+set degres_edge [resedge $degres_l]
 set deg_y [grid [expr {$tail2_bar + 1.205 + $degres_edge}]]
-set degmos_half [expr {[ceil5 [expr {$degmos_l / 2.0}]] + 0.29}]
+set degmos_half [halfwidth $degmos_l 1]
 set res_x [expr {0.5 + 0.705}]
 set mos_x1 [expr {$res_x + 0.705 + 1.0 + $degmos_half}]
 set mos_pitch [expr {2 * $degmos_half + 0.5}]
@@ -303,7 +307,7 @@ foreach {name x kind} $deg_units {
         via1 [strip $name 1] $sb_deg
         stack [finger $name 0] $pad 1 3
     } else {
-        # dummy: gate, source and drain on one patch, outer strip down to vss
+        # short the dummy on one patch and take its outer strip down to vss
         set outer [expr {$x < 0 ? [strip $name 0] : [strip $name 1]}]
         rect m1 [expr {[strip $name 0] - 0.115}] [expr {[g $name yhi] - 0.3}] [expr {[strip $name 1] + 0.115}] [expr {$pad + 0.115}]
         vwire m1 $outer $tail2_bar $pair_bar 0.23
@@ -313,18 +317,20 @@ hwire m3 [finger degm1 0] [finger degm4 0] [g degm1 padtop] 0.4
 hwire m2 -$source_x [strip degm4 0] $sa_deg 0.4
 hwire m2 [strip degm1 1] $source_x $sb_deg 0.4
 
-# Input pair: ABBA over BAAB, a dummy at each row end
+# amplify the input: ABBA over BAAB, a dummy at each row end
 puts "gain_stage: input pair"
 set track_near 0.6
 set track_pitch 1.2
 set pair_pad [expr {[round5 [expr {$pair_w / 2.0}]] + 0.275}]
 set pair_row2 [grid [expr {$pair_bar + 0.53 + $pair_pad + $track_near + $track_pitch}]]
 set pair_row1 [grid [expr {$pair_row2 + 2 * ($pair_pad + $track_near) + $track_pitch}]]
-set unit_pitch [expr {4 * 0.48 + 0.29 + 0.5}]
+set unit_half [halfwidth $pair_l 4]
+set unit_pitch [expr {2 * $unit_half + 0.5}]
 set unit_x [list [expr {-1.5 * $unit_pitch}] [expr {-0.5 * $unit_pitch}] \
     [expr {0.5 * $unit_pitch}] [expr {1.5 * $unit_pitch}]]
-set dummy_x [expr {1.5 * $unit_pitch + 1.105 + 0.5 + 0.365}]
-set pair_vss_x [expr {$dummy_x + 0.815}]
+set dummy_half [halfwidth $pair_l 1]
+set dummy_x [expr {1.5 * $unit_pitch + $unit_half + 0.5 + $dummy_half}]
+set pair_vss_x [expr {$dummy_x + $dummy_half + 0.45}]
 set strap_out [expr {0.21 * $pair_w}]
 set strap_src [expr {0.07 * $pair_w}]
 
@@ -344,7 +350,7 @@ foreach row {1 2} order {{a b b a} {b a a b}} {
         foreach k {0 2 4} { via1 [strip $name $k] $ys }
         foreach k {1 3} { via1 [strip $name $k] $yd }
 
-        # gate bars above and below, each with a stub to its input track
+        # join the gate pads above and below, each bar with a stub to its input track
         set ph [g $name padhalf]
         set top [g $name padtop]
         set bot [g $name padbot]
@@ -367,8 +373,8 @@ foreach row {1 2} order {{a b b a} {b a a b}} {
         lappend tracks $net $ytop $xtop $net $ybot $xbot
     }
 
-    # row straps, each reaching its own column
-    set reach [expr {[lindex $unit_x 3] + 1.0}]
+    # strap the row, each strap reaching its own column
+    set reach [expr {[lindex $unit_x 3] + $unit_half}]
     hwire m2 -$out_x $reach [expr {$yc + $strap_out}] 0.4
     hwire m2 -$source_x $reach [expr {$yc + $strap_src}] 0.4
     hwire m2 -$reach $source_x [expr {$yc - $strap_src}] 0.4
@@ -377,18 +383,19 @@ foreach row {1 2} order {{a b b a} {b a a b}} {
         via2 $column $y
     }
 
-    # dummies, shorted and tied to the vss column
+    # short the dummies and tie them to the vss column
     foreach s {-1 1} {
         set name pair${row}d[expr {$s < 0 ? "l" : "r"}]
         set x [expr {$s * $dummy_x}]
         mos $name sky130_fd_pr__nfet_01v8_lvt $x $yc $pair_w $pair_l 1 both
         set xo [expr {$s * ($pair_vss_x + 0.15)}]
-        rect m1 [expr {$x - $s * 0.335}] [expr {[g $name yhi] - 0.2}] $xo [expr {[g $name padtop] + 0.115}]
-        rect m1 [expr {$x - $s * 0.335}] [expr {[g $name ylo] + 0.2}] $xo [expr {[g $name padbot] - 0.115}]
+        set inner [expr {$x - $s * ($dummy_half - 0.03)}]
+        rect m1 $inner [expr {[g $name yhi] - 0.2}] $xo [expr {[g $name padtop] + 0.115}]
+        rect m1 $inner [expr {[g $name ylo] + 0.2}] $xo [expr {[g $name padbot] - 0.115}]
     }
 }
 
-# tap bar above the pair, so every finger lies within reach of a substrate tap
+# tap the substrate above the pair too, so every finger is within 15 um of a tap
 set pair_cap [expr {[g pair1dr padtop] + $track_near + $track_pitch + 0.6}]
 tapbar p [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_cap
 tapmetal [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_cap
@@ -397,21 +404,19 @@ foreach s {-1 1} {
     vwire m1 [expr {$s * $pair_vss_x}] $pair_bar $pair_cap 0.3
 }
 
-# input tracks, each merged with its neighbours and run out to its column
+# run each input track from its column to its last stub
 set track_rows {}
 foreach {net y x} $tracks {
     set key $net,[grid $y]
-    if {![info exists span_lo($key)]} { set span_lo($key) $x; set span_hi($key) $x; lappend track_rows $net $y }
-    if {$x < $span_lo($key)} { set span_lo($key) $x }
-    if {$x > $span_hi($key)} { set span_hi($key) $x }
+    if {![info exists track_end($key)]} { set track_end($key) $x; lappend track_rows $net $y }
+    if {$x > $track_end($key)} { set track_end($key) $x }
 }
 foreach {net y} $track_rows {
-    set key $net,[grid $y]
-    hwire m2 [set ${net}_x] $span_hi($key) $y 0.36
+    hwire m2 [set ${net}_x] $track_end($net,[grid $y]) $y 0.36
     via2 [set ${net}_x] $y
 }
 
-# Source and drain columns of the core
+# join the rows, the degeneration and the tails on the core columns
 puts "gain_stage: core columns"
 set pair_top [expr {$pair_row1 + $pair_pad + $track_near + $track_pitch}]
 set pair_bottom [expr {$pair_row2 - $pair_pad - $track_near - $track_pitch}]
@@ -430,23 +435,24 @@ foreach x [list $inp_x $inn_x] {
     vwire m3 $x $pair_bottom $pair_top 0.4
 }
 
-# degeneration gates to vdd through the centre column
+# take the degeneration gates to vdd through the centre column
 set top_y [expr {$pair_top + 2.5}]
 set vdd_rail [expr {$top_y - $rail_height}]
 vwire m3 0 [g degm1 padtop] $top_y 0.4
 
-# Load sides, drawn for side b and mirrored for side a
+# load each side, drawn for side b and mirrored for side a
 puts "gain_stage: loads, gate resistors and bleeds"
 set well_u0 12.4
 set well_y0 [expr {$tail2_bar + 1.225}]
-set bleed_half [expr {2 * [ceil5 [expr {$bleed_l / 2.0}]] + 0.29}]
-set bleed_half [expr {(4 * $bleed_half + 0.29) / 2.0}]
+set bleed_half [halfwidth $bleed_l 4]
+set gate_half [halfwidth $gatemos_l 1]
 set bleed_pitch [expr {2 * $bleed_half + 0.6}]
 set bleed_u0 [expr {13.2 + $bleed_half}]
 set well_u1 [expr {$bleed_u0 + 3 * $bleed_pitch + $bleed_half + 1.2}]
 
 foreach s {1 -1} side {b a} out {outp outn} {
-    # p-well of the load: the load's own guard ring taps it
+    # place the load so that its p-well lies over 1.03 um inside the deep n-well
+    # Its guard ring taps the p-well, and the hole in the n-well clears the ring by 0.28 um.
     set ul [expr {$well_u0 + 3.7}]
     set yl [expr {$well_y0 + 3.9}]
     mos load$side sky130_fd_pr__nfet_01v8_lvt [expr {$s * $ul}] $yl $load_w $load_l 4 bottom {guard 1 viagt 100}
@@ -456,7 +462,7 @@ foreach s {1 -1} side {b a} out {outp outn} {
     set hole [list [expr {$bx1 / 200.0 - 0.1}] [expr {$by1 / 200.0 - 0.1}] [expr {$bx2 / 200.0 + 0.1}] [expr {$by2 / 200.0 + 0.1}]]
     set ring_top [expr {$by2 / 200.0 - 0.265}]
 
-    # bleed units above
+    # place the bleed units above
     set pad_bleed [expr {[lindex $hole 3] + 0.455}]
     set bleed_y [expr {$pad_bleed + 0.32 - 0.18 + [round5 [expr {$bleed_w / 2.0}]]}]
     for {set n 1} {$n <= 4} {incr n} {
@@ -467,7 +473,7 @@ foreach s {1 -1} side {b a} out {outp outn} {
     set bleed_hi [g bleed${side}1 yhi]
     set well_y1 [expr {$bleed_hi + 0.7}]
 
-    # deep n-well, its n-well everywhere but over the load's p-well, taps at vdd
+    # isolate the load's p-well in a deep n-well, its n-well and taps at vdd
     set well [list [expr {$s * $well_u0}] $well_y0 [expr {$s * $well_u1}] $well_y1]
     rect dnwell {*}$well
     rect nwell [expr {$s * ($well_u0 - 0.4)}] [expr {$well_y0 - 0.4}] [expr {$s * ($well_u1 + 0.4)}] [expr {$well_y1 + 0.4}]
@@ -481,12 +487,12 @@ foreach s {1 -1} side {b a} out {outp outn} {
         stack [expr {$s * $edge_vdd_u}] $y 1 3
     }
 
-    # gate resistor units beside the load
+    # bias the load gate: four triode units beside the load
     set pad_load [g load$side padbot]
     set gate_y [expr {$pad_load + 0.4 - 0.18}]
-    set gate_u0 [expr {abs([lindex $hole [expr {$s > 0 ? 2 : 0}]]) + 0.8 + 0.54}]
+    set gate_u0 [expr {abs([lindex $hole [expr {$s > 0 ? 2 : 0}]]) + 0.8 + $gate_half}]
     for {set n 1} {$n <= 4} {incr n} {
-        set u [expr {$gate_u0 + ($n - 1) * 1.68}]
+        set u [expr {$gate_u0 + ($n - 1) * (2 * $gate_half + 0.6)}]
         mos gate$side$n sky130_fd_pr__pfet_01v8 [expr {$s * $u}] $gate_y $gatemos_w $gatemos_l 1 bottom
         set inner [expr {$s > 0 ? [strip gate$side$n 0] : [strip gate$side$n 1]}]
         set outer [expr {$s > 0 ? [strip gate$side$n 1] : [strip gate$side$n 0]}]
@@ -498,7 +504,7 @@ foreach s {1 -1} side {b a} out {outp outn} {
     hwire m1 [expr {[finger gate${side}1 0] - $s * $gh}] [expr {[finger gate${side}4 0] + $s * $gh}] $gate_pad 0.23
     vwire m1 [finger gate${side}1 0] $tail2_bar $gate_pad 0.3
 
-    # load: sources up to its tap ring, drains to vdd, gate bar to the gate resistors
+    # take the load's sources up to its ring, drains to vdd, gates to the triode units
     foreach k {0 2 4} { vwire m1 [strip load$side $k] [g load$side yhi] $ring_top 0.23 }
     foreach k {1 3} { via1 [strip load$side $k] [expr {$pad_load + 0.8}] }
     set lh [g load$side padhalf]
@@ -509,7 +515,7 @@ foreach s {1 -1} side {b a} out {outp outn} {
     hwire m2 [expr {$s > 0 ? [strip load$side 1] : [strip load$side 3]}] [expr {$s * $side_vdd_u}] [expr {$pad_load + 0.8}] 0.36
     stack [expr {$s * $side_vdd_u}] [expr {$pad_load + 0.8}] 2 3
 
-    # bleed drains to the output, gates on the vbleed bar, sources up to their resistors
+    # bleed the output: drains on the output strap, gates on vbleed, sources to their resistors
     set out_y [expr {($bleed_lo + $bleed_hi) / 2.0}]
     set last [expr {$s > 0 ? [strip bleed${side}4 3] : [strip bleed${side}4 1]}]
     hwire m2 [expr {$s * $side_out_u}] $last $out_y 0.4
@@ -530,24 +536,24 @@ foreach s {1 -1} side {b a} out {outp outn} {
         via1box [expr {$xc - 0.2}] [expr {$head - 0.13}] [expr {$xc + 0.2}] [expr {$head + 0.13}]
     }
     set vdd_bar [expr {$res_y + $source_body + 2.13 - 0.4}]
-    hwire m2 [expr {[g source${side}1 x] - $s * 0.3}] [expr {$s * $edge_vdd_u}] $vdd_bar 0.4
+    hwire m2 [expr {$s * ($bleed_u0 - 0.3)}] [expr {$s * $edge_vdd_u}] $vdd_bar 0.4
     foreach u [list $side_vdd_u $edge_vdd_u] {
         via2 [expr {$s * $u}] $vdd_bar
         vwire m3 [expr {$s * $u}] [expr {$u == $side_vdd_u ? $pad_load + 0.8 : $tap_lo}] $top_y 0.4
     }
 
-    # output column: load tap ring, bleed drains and the output strap
+    # join the load's ring, the bleed drains and the output strap on one column
     set xo [expr {$s * $side_out_u}]
     # keep the via's metal 1 flush with the bottom of the ring's metal 1
     stack $xo [expr {$ring_top + 0.015}] 1 3
     via2 $xo $out_y
     vwire m3 $xo $ring_top [set ${out}_y] 0.4
-    set vbleed_y $pad
-    stack [expr {$s * abs($vbleed_x)}] $vbleed_y 1 4
-    vwire m3 [expr {$s * abs($vbleed_x)}] [expr {$vbleed_y - 0.4}] [expr {$vbleed_y + 0.4}] 0.4
+    stack [expr {$s * abs($vbleed_x)}] $pad 1 4
+    vwire m3 [expr {$s * abs($vbleed_x)}] [expr {$pad - 0.4}] [expr {$pad + 0.4}] 0.4
 }
+set vbleed_y [g bleedb1 padbot]
 
-# Straps on m4: supplies, inputs from the left, outputs to the right
+# strap on m4: supplies, inputs from the left, outputs to the right
 puts "gain_stage: straps and ports"
 rect m4 -$half_width $vdd_rail $half_width $top_y
 foreach x [list 0 -$side_vdd_u $side_vdd_u -$edge_vdd_u $edge_vdd_u] {
@@ -567,7 +573,7 @@ via3 -$side_out_u $outn_y
 via3 $out_x $outp_y
 via3 $side_out_u $outp_y
 
-# Port labels in the schematic's order
+# label the ports in the schematic's order
 set edge [expr {$half_width - 0.5}]
 set ports [list \
     vdd    m4 -$half_width $vdd_rail -$edge $top_y \
@@ -586,7 +592,7 @@ foreach {name layer x1 y1 x2 y2} $ports {
     incr index
 }
 
-# Write the cell, its devices and the GDS
+# write the cell, its devices and the GDS
 puts "gain_stage: writing [pwd]"
 select top cell
 writeall force
