@@ -46,7 +46,7 @@ Cloadp outp 0 100f
 Cloadn outn 0 100f
 
 * add the load wells' junctions, which the stage leaves to its instance
-* The drawn p-well is 27.6 um2 with 21.0 um of edge, 14 fF at 0.8 V reverse bias.
+* The drawn p-well is 27.6 um2 with 21.0 um of edge, 14.2 fF at 0.8 V reverse bias (tt).
 * Area is near zero and the perimeter raised to give that, because at true area
 * the kit card puts the junction behind about 1e-11 ohm, which stops every transient.
 Xwell1a midn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48

@@ -175,10 +175,12 @@ set edge_vdd_u 37.6
 set tail_vss_u 38.3
 
 # place the m4 straps across the cell
+# Each output sits at the height of the input it drives, so two stages abut.
 set inp_y 22.0
 set inn_y 25.0
-set outn_y 28.0
-set outp_y 32.0
+set outp_y $inp_y
+set outn_y $inn_y
+set outn_link_y 28.0
 set strap_width 0.8
 
 # sink the tails
@@ -427,7 +429,8 @@ foreach s {-1 1} {
     set x [expr {$s * $source_x}]
     foreach y [list $ytail1 $ytail2 $ydeg] { via2 $x $y }
     vwire m3 $x $ytail1 [expr {$pair_row1 - $s * $strap_src}] 0.4
-    set ys [lsort -real [list [expr {$pair_row2 - $s * $strap_out}] [expr {$pair_row1 - $s * $strap_out}] [expr {$s < 0 ? $outn_y : $outp_y}]]]
+    set ys [lsort -real [list [expr {$pair_row2 - $s * $strap_out}] [expr {$pair_row1 - $s * $strap_out}] \
+        [expr {$s < 0 ? $outn_y : $outp_y}] [expr {$s < 0 ? $outn_link_y : $outp_y}]]]
     vwire m3 [expr {$s * $out_x}] [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.4
 }
 
@@ -547,7 +550,8 @@ foreach s {1 -1} side {b a} out {outp outn} {
     # keep the via's metal 1 flush with the bottom of the ring's metal 1
     stack $xo [expr {$ring_top + 0.015}] 1 3
     via2 $xo $out_y
-    vwire m3 $xo $ring_top [set ${out}_y] 0.4
+    set strap_y [expr {$s < 0 ? $outn_link_y : $outp_y}]
+    vwire m3 $xo $ring_top [expr {max($strap_y, $out_y) + 0.2}] 0.4
     stack [expr {$s * abs($vbleed_x)}] $pad 1 4
     vwire m3 [expr {$s * abs($vbleed_x)}] [expr {$pad - 0.4}] [expr {$pad + 0.4}] 0.4
 }
@@ -566,10 +570,12 @@ hwire m4 -$half_width $inp_x $inp_y $strap_width
 hwire m4 -$half_width $inn_x $inn_y $strap_width
 via3 $inp_x $inp_y
 via3 $inn_x $inn_y
-hwire m4 [expr {-$side_out_u - 0.4}] $half_width $outn_y $strap_width
+hwire m4 [expr {-$side_out_u - 0.4}] [expr {-$out_x + 0.4}] $outn_link_y $strap_width
+hwire m4 [expr {-$out_x - 0.4}] $half_width $outn_y $strap_width
 hwire m4 [expr {$out_x - 0.4}] $half_width $outp_y $strap_width
+via3 -$side_out_u $outn_link_y
+via3 -$out_x $outn_link_y
 via3 -$out_x $outn_y
-via3 -$side_out_u $outn_y
 via3 $out_x $outp_y
 via3 $side_out_u $outp_y
 
