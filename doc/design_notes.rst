@@ -91,17 +91,56 @@ Pair VGS and tail headroom at slow_cold
 
 The lvt threshold is about 0.6 V at ss and -40 C, so the pair's VGS of at most
 0.60 V in the headroom table cannot be met. Wider and longer pairs gained only
-15 to 30 mV. Some load overdrive was given up to keep the tail VDS of stage 2
-near 0.14 V at slow_cold, which is still below the specification's 150 mV. This
-stays open (``tail_headroom`` at slow_cold).
+15 to 30 mV, and the first build left the replica's tail sinks at 114 mV at
+slow_cold (stage testbench, code 16), against the specification's 150 mV.
+
+Two changes close it. The replica taps now span the top two units of a string
+of their own, vref and vref - 50 mV, so the replica's input CM is 0.875 V in
+place of 0.835 V (+40 mV). Each side of every pair now sits in a p-well of its
+own, tied to its source inside a deep n-well at vdd, which removes the pair's
+body effect (+19 mV on the replica, +20 mV on stage 1). ``trimmed.tail_vds_mv``
+reads 167.7 mV at slow_cold and 160.6 mV in the worst of 8 samples, on the
+schematic (``signoff sim signoff/hunpeak.toml trimmed --corner
+tt,slow_cold,fast_hot -j 6``). Pair fingers of 6, 6.5 and 7.5 um in place of
+5 um were tried first. They gained 9 to 17 mV but cost 10 to 25 % of the
+bandwidth at slow_cold and pulled the fixed-code gain at 85 C down by up to
+0.5 dB, so they were not kept.
 
 Trim span
 ---------
 
-A square-law load with a linear binary DAC cannot span -30 % to +30 %: with
-the top at +30 % the bottom only reaches about -17 %. The present sizing spans
--17 % to +39 % at tt, and the corners calibrate to codes 13 to 21, inside the
-4 to 26 window.
+The DAC must take code 0 to at most 0.70 and code 31 to at least 1.30 of the
+stage gain at the tt found code. The circuit reaches 0.817 and 1.375 at tt
+(``trimmed.span_low`` and ``span_high``, found code 17, schematic), and the
+low end stays open. The stage gain varies as the load current to a power of
+only 0.26 to 0.35, because the pair's output conductance and the moderate
+inversion of the load dilute the load's gm. A linear binary DAC that takes the
+load current from the found code to 2.6 times as much at code 0 must then put
+the found code near 22 to 24 at tt, or starve the load before code 31, while
+the found codes at every corner and sample must stay within 4 to 26. Three
+sizings were simulated code by code at tt, slow_cold and fast_hot, with the
+core at DC (scratch runs, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Result at tt
+     - Why it was not kept
+   * - DAC offset cell of 6 units in place of 1, degeneration 22 % higher
+     - found code 15, code 0 at 0.83
+     - the offset moved the found code down, not up
+   * - load 8/0.5 in place of 14/0.5
+     - 0.79 at a found code of 20 once re-centred, gain exponent 0.26
+     - velocity saturation of the short load lowered the exponent further
+   * - load 28/1 and an offset cell of 6 units
+     - 0.72 at a found code of 20 and 0.68 at 22
+     - 4.4 dB of peaking from the fourfold Cgs, and the bleed at 74 % of a
+       side's current at the found code, which multiplies tail mismatch by 3.8
+
+The row stays in ``signoff/pending`` with its best figure. The high end is
+met at tt and slow_cold (1.375 and 1.503) and reads 1.276 at fast_hot.
 
 Comparator kickback and offset
 ------------------------------
@@ -155,3 +194,169 @@ truncation error control refine the edges. The supply ramp is 0.2 us and
 reset rises 2 us after it, so the link run takes about 15 s and a trimmed run
 about 18 s at one thread. With a 0.1 ns step limit the eye reads the same
 14.19 dB at tt.
+
+Gain at a fixed code rose with temperature
+------------------------------------------
+
+At a fixed code 16 the chain gain rose from 13.07 dB at -40 C to 14.70 dB at
+85 C (tt), and by 1.5 to 1.7 dB at the other process corners, so a part
+calibrated at one end of the range left the gain window at the other. The
+reference current is not the cause. With the reference replaced by an ideal
+current whose temperature coefficient was 0, +0.30, +0.45, +0.60 and
++0.90 %/K, the drift stayed between 1.6 and 2.8 dB, because the pair's
+degenerated Gm and the load's gm follow the common current almost equally.
+The cause is the degeneration resistor. 1/gm of the pair and of the load rise
+by about 30 % from -40 C to 85 C, while the high-poly degeneration rises by
+6 %, so the pair's Gm falls less than the load's gm and the gain rises. An
+ideal degeneration resistor of +2.5e-3/K held the gain within 0.25 dB.
+
+About half the degeneration is now four triode nfet units of 1.875/0.5 with
+their gates at vdd, beside two high-poly units. Their resistance rises with
+temperature about as 1/gm does. ``trimmed.drift_db`` (gain at 85 C less gain
+at -40 C, at the found code) reads -0.02, -0.05 and +0.17 dB at tt,
+slow_cold and fast_hot on the schematic, and gain_tempco holds -0.4 to 0.4 dB
+over 8 samples per corner. The drift still depends on the code (+0.23 dB at
+code 12 and -0.56 dB at code 24 at tt), because the load moves towards weak
+inversion as the bleed grows.
+
+Threshold pulled down by the reset charge
+-----------------------------------------
+
+Every trial code moves the replica's output CM, and the sampling capacitors
+carried that step into vcm, which was a node of the threshold string. The
+charge spread along the string, more towards refn (26 units above vss) than
+refp (one unit below vref), so refp - refn sat 2 to 4 mV below 210 mV during
+the search. The sampling nodes now reset to a divider of their own (seven
+0.69 um high-poly units at 10 uA, with the 22 pF of vcm decoupling), and
+refp - refn stays within 0.5 mV of its DC value.
+
+Comparator kick shortened the replica step
+------------------------------------------
+
+The precharge at the end of each strobe kicks refp by about +5 mV. With the
+replica taps on the threshold string, rn followed refp, so when the next
+decision sampled the replica the step input was still recovering. It read
+-48.2 mV at the sample and -49.6 mV at the step, and every decision saw a
+step about 1.5 % short. The calibration set tt one code high (it found 19
+where the replica's step gain at DC calls for 18). The replica taps now sit on
+a string of their own (36 units at 20 uA, no decoupling), which nothing but
+the replica gates loads.
+
+Calibration decisions depended on the time step
+-----------------------------------------------
+
+With ``tran 1n`` and no step limit the calibration found code 17 at tt. With
+a 0.5 ns or a 0.2 ns limit it found 18, the code that the replica's step gain
+at DC calls for. The last decision had 1.9 mV of margin against a 210 mV
+threshold. The calibration run now limits the step to 0.5 ns, which takes a
+run from 6.3 s to 8.9 s. After this and the two fixes above, the found code at
+tt, slow_cold and fast_hot is the one that the DC step gains call for, with
+margins down to 0.1 %. Longer reset switches in the sampler (lvt 2/0.6 in
+place of 2/0.15) were tried for leakage at fast_hot first and moved the code
+there by one. They were not kept once the decisions matched the DC sweep.
+
+Unknown code lines after a half-settled latch
+---------------------------------------------
+
+In one mismatch sample at fast_hot the operating point at -40 C left the
+comparator's set-reset latch half way. The adc_bridge read cmp as unknown,
+and the sequencer's table at rest then drove every code line unknown, which
+the dac_bridge put out at vdd/2 and the kit buffers turned into code 31. The
+gain at -40 C read 19.3 dB. The logic inputs now have a single threshold at
+vdd/2, so a half-settled latch reads as a level, the frozen runs start from a
+cleared latch, and trimmed reads the code that the sequencer drives at every
+frozen operating point and fails when it is not the intended one.
+
+Ladder settling at power-up
+---------------------------
+
+With vref rising together with vdd and rst_n at its stated minimum of 2 us
+after vdd, the threshold string at 10 uA had settled to within 0.011 dB of its
+ratio by the MSB decision at tt and 0.023 dB at slow_cold. At 20 uA it settles
+to within 0.001 dB, and with the replica taps and the reset node on strings
+of their own ``ladder.settle_db`` reads 0.0006 to 0.006 dB. vref now sources
+about 50 uA (20 uA for each string and 10 uA for the reset divider).
+
+In the whole circuit, ``power_up.ratio_shift_db`` compares the ratio at the
+first decision with vref ramped and with vref held, in the same sample, and
+reads at most 0.0024 dB over 8 samples at tt and slow_cold. One slow_cold
+sample still found code 16 with the ramp against 15 held. Its MSB decision
+sat 1.0 mV from the threshold and the two runs differed by 0.1 mV, so the code
+moved at a boundary that any small difference can cross.
+
+Temperature inside one run
+--------------------------
+
+``option temp=85`` between analyses in ``.control`` reproduced, to every
+printed digit, the bias of a run whose header was written at 85 C, and going
+back restored the first values exactly, so a temperature change keeps the
+mismatch draw. trimmed moves the temperature this way for the far-temperature
+gain and reads the bias back at the calibration temperature.
+
+Rows with samples are judged at tt alone
+----------------------------------------
+
+A row with ``samples`` and no ``corners`` list is judged with mismatch at tt
+only. The first 30-sample runs judged gain_drift, gain_tempco and found_code
+at tt alone, so those rows now list all three corners.
+
+Replica gain against its input CM
+---------------------------------
+
+replica_cm_shift compares the replica's step gain at its own input CM with the
+same at stage 2's input CM, and misses its 0.05 dB at every corner. The first
+build read -0.19 to -0.32 dB with the taps at 0.835 V. With the taps at
+0.875 V and the pair in p-wells of its own it reads -0.17 to -0.44 dB, because
+stage 2's CM is now 0.92 to 1.04 V and the output conductance of the tails and
+the pair moves the load current, which the bleed multiplies. Tails of 448/2 in
+place of 224/1 halved it (-0.05 to -0.29 dB, scratch run) but doubled the
+tails' area and the capacitance on the source nodes, so they were not kept.
+The nominal part is folded into the ladder ratio, and the whole-circuit figure
+that it feeds, replica_match (replica against the mean stage gain), holds
+within -0.07 to -0.05 dB at the three corners.
+
+Kickback figures read zero
+--------------------------
+
+The first kickback measurement subtracted every trace from itself, because
+ngspice took ``trace$index[start]`` as an element of the list variable
+``index``. The testbench now copies the trace into a plain vector before it
+indexes it. A vector made with ``let`` after one ``tran`` is also gone after
+the next, so the search's vectors are declared in the const plot before the
+first analysis.
+
+Kickback of the comparator late in the strobe
+---------------------------------------------
+
+The comparator's netlist said that its kickback on xp and xn stays below
+0.3 mV. Up to the decision, xp - xn moves by less than 0.1 mV, but later in
+the strobe xp moves by 11 to 44 mV, because the precharged nodes keep
+discharging and the pair drains fall into triode. The sampler resets xp and xn
+before every decision, so no decision sees it. The comparator testbench prints
+both windows, and the comment says what was measured.
+
+Layout: floating pair strips and rule errors
+--------------------------------------------
+
+The first extraction found 8 lvt groups in place of 4, because the row straps
+of the input pair stopped at the outer units' centres and left their outer
+strips floating. The straps now run to the unit edges. A via stack on a load
+ring hung 15 nm below the ring's metal 1 beside a source strip (met1.2), the
+tap bars of the mirrored side were drawn with reversed x (li.5, licon.7), and
+via3 without a column under them left metal-3 islands below the minimum area
+(met3.6). The top pair row was more than 15 um from a substrate tap (LU.2),
+so a tap bar sits above the pair.
+
+Layout: bandwidth of the drawn chain
+------------------------------------
+
+The first extraction gave 0.897 GHz at slow_cold against the chain row's
+0.9 GHz. About 50 fF of wiring sat on each output, mostly contact-to-contact
+coupling inside the pair and bleed devices, with 8.3 fF from inp to inn
+between adjacent gate tracks and 7.3 fF from outn to outp between parallel
+metal-4 straps. Shorter and separated output straps (2.4 fF), input columns
+on the input side at 1.2 um pitch (4.9 fF), and drain metal over 60 % of each
+finger of the pair and the bleeds brought it to 0.919 GHz. Note that
+``gencell`` places a cell by the lower-left corner of its bounding box, and
+that gates shorter than 0.26 um get contacts alternately at top and bottom,
+so each pair unit needs gate bars and input tracks on both sides.
