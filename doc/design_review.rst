@@ -120,6 +120,53 @@ breaks a binding row and *margin* where it costs part of a budget.
        the R1 correction, and C/Cp is kept above a minimum.
      - ``sampler``: ``division`` at every corner; ``trimmed``: ``gain_db``
 
+A review of the circuit as first built added cases S1 to S4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At a fixed code 16 the chain gain rose from 13.07 dB at -40 C to
+       14.70 dB at 85 C (tt), so a part calibrated at 85 C read 12.66 dB once
+       cooled to -40 C, and one calibrated at -40 C read 15.30 dB at 85 C.
+     - blocking
+     - The cause is the high-poly degeneration, whose resistance rises far
+       less with temperature than 1/gm of the pair and the loads. About half
+       of it is now triode nfet units with their gates at vdd.
+     - ``trimmed``: gain_drift (calibrated at the corner's temperature,
+       measured at the other end) and gain_tempco (gain at 85 C less gain at
+       -40 C at the found code, within 0.4 dB), 8 samples per corner
+   * - S2
+     - The ladder's decoupling settled with a time constant near 0.6 us,
+       while the MSB decision comes 0.35 us after rst_n, and every testbench
+       held vref at DC from t = 0.
+     - margin
+     - The threshold string runs at 20 uA, and the replica taps and the
+       sampler's reset node sit on strings of their own, so the ratio is
+       within 0.006 dB at the first decision.
+     - ``ladder``: settle_db; ``power_up``: ratio at the first decision with
+       vref ramped against vref held, 8 samples at tt and slow_cold
+   * - S3
+     - The string runs from vref to vss, so vref sources the ladder current.
+       The plan and the README said that it sinks it.
+     - minor
+     - The datasheet and README state that vref sources about 50 uA.
+     - ``ladder``: i_string_ua
+   * - S4
+     - The stage, dac, load and replica_cm testbenches biased their blocks
+       from an ideal 10 uA, while the reference gives 6.7 to 14.9 uA over
+       the corners.
+     - margin
+     - Every block testbench takes its bias from bias_ref.
+     - those testbenches at every corner; the figures before and after are in
+       the verification record
+
 Checked and found not faulty at the review: the cycle count, vbleed settling,
 metastability with 50 ns to resolve, the power total, the bandwidth of two
 identical stages and the CI time.
@@ -127,7 +174,7 @@ identical stages and the CI time.
 Changes after the review
 ------------------------
 
-Three changes to the plan were made during design. Each was checked by
+Seven changes to the plan were made during design. Each was checked by
 simulation rather than by a second reading.
 
 .. list-table::
@@ -155,3 +202,44 @@ simulation rather than by a second reading.
        division of 0.80 to 0.84. The ratio holds the division (0.90) and the
        replica's 0.35 dB excess over the main stages.
      - ``sampler``, ``ladder_ratio``, ``gain``
+   * - Each side of every pair sits in a p-well of its own tied to its
+       source, so the input pair of a drawn stage is a cross-coupled quad of
+       four wells in place of a finger-level common centroid.
+     - With the pair's body effect the replica's tail sinks had 149 mV at
+       slow_cold against 150 mV.
+     - ``trimmed``: tail_headroom at slow_cold, 8 samples
+   * - About half the degeneration is four triode nfet units beside two
+       high-poly units.
+     - The fixed-code gain rose by 1.6 dB from -40 C to 85 C (S1).
+     - ``trimmed``: gain_drift and gain_tempco
+   * - The replica taps (vref and vref - 50 mV) and the sampler's reset node
+       sit on strings of their own, apart from the threshold string.
+     - The comparator's kick and the reset charge reached the replica taps
+       and refn through the shared string and set tt one code high.
+     - ``trimmed``: gain and found_code; ``ladder``: ratio and settle_db
+   * - The comparator is named for what it is, a two-pair comparator with a
+       static preamplifier and a release latch.
+     - It was named a StrongARM, which it is not. A plain clocked-tail
+       two-pair StrongARM lost 82 to 84 mV of xp - xn to kickback before it
+       resolved.
+     - ``comparator``: kickback_mv at every corner; ``make kickback-strongarm``
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a
+copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``ladder_unit_length``
+     - one threshold unit of the ladder typed as l=2.75 in place of l=20.75
+     - ``ladder``: the ladder_ratio row
+   * - ``pair_b_straps``
+     - the B units of the drawn input pair take the A units' strap offsets
+     - LVS of the drawn gain_stage
