@@ -101,7 +101,7 @@ found code plus half an LSB is not the nearest value to the target.
 
 .. begin rounding
 
-Run on 2026-12-24 at tt on the schematic with ``make rounding-sweep``, without mismatch. The search found code 17. At the operating point the threshold (refp - refn) is 209.88 mV and the step 99.94 mV, so with the division of 0.902 the target is 2.3282 (7.341 dB).
+Run on 2026-12-24 at tt on the schematic with ``make rounding-sweep``, without mismatch. The search found code 17. At the operating point the threshold (refp - refn) is 209.41 mV and the step 99.72 mV, so with the division of 0.902 the target is 2.3282 (7.340 dB).
 
 .. list-table::
    :header-rows: 1
@@ -113,46 +113,46 @@ Run on 2026-12-24 at tt on the schematic with ``make rounding-sweep``, without m
      - From target (dB)
    * - 14
      - off
-     - 2.2255
-     - 6.949
-     - -0.392
+     - 2.2215
+     - 6.933
+     - -0.407
    * - 15
      - off
-     - 2.2616
-     - 7.088
-     - -0.252
+     - 2.2558
+     - 7.066
+     - -0.274
    * - 16
      - off
-     - 2.2996
-     - 7.233
-     - -0.108
+     - 2.2918
+     - 7.203
+     - -0.137
    * - 17
      - off
-     - 2.3406
-     - 7.387
-     - +0.046
+     - 2.3305
+     - 7.349
+     - +0.009
    * - 18
      - off
-     - 2.3846
-     - 7.548
-     - +0.208
+     - 2.3718
+     - 7.501
+     - +0.161
    * - 19
      - off
-     - 2.4321
-     - 7.720
-     - +0.379
+     - 2.4162
+     - 7.663
+     - +0.322
    * - 20
      - off
-     - 2.4825
-     - 7.898
-     - +0.557
+     - 2.4632
+     - 7.830
+     - +0.489
    * - 17
      - on
-     - 2.3605
-     - 7.460
-     - +0.120
+     - 2.3492
+     - 7.418
+     - +0.078
 
-The target lies between codes 16 and 17 with half off, so decisions exactly at this target would have given code 16, not 17. Code 17 with half on is not the nearest value to the target: it lies +0.120 dB from it, and code 17 with half off +0.046 dB.
+The target lies between codes 16 and 17 with half off, so decisions exactly at this target would have given code 16, not 17. Code 17 with half on is not the nearest value to the target: it lies +0.078 dB from it, and code 17 with half off +0.009 dB.
 
 The comparator saw the following at each decision of the same run, 0.2 ns before the strobe rises.
 
@@ -164,26 +164,26 @@ The comparator saw the following at each decision of the same run, 0.2 ns before
      - refp - refn (mV)
      - Kept
    * - 16
-     - 192.10
-     - 208.17
+     - 206.62
+     - 209.80
      - yes
    * - 24
-     - 226.63
-     - 206.20
+     - 243.30
+     - 209.72
      - no
    * - 20
-     - 218.46
-     - 206.33
+     - 221.60
+     - 209.57
      - no
    * - 18
-     - 213.00
-     - 207.34
+     - 213.20
+     - 209.48
      - no
    * - 17
-     - 209.98
-     - 208.19
+     - 209.43
+     - 209.43
      - yes
 
-The comparator decided against the sign of its input at 1 of the five trials: code 17 was kept although xp - xn was 1.78 mV above refp - refn.
+Every decision follows the sign of the sampled change less the threshold.
 
 .. end rounding
