@@ -224,6 +224,79 @@ simulation rather than by a second reading.
        resolved.
      - ``comparator``: kickback_mv at every corner; ``make kickback-strongarm``
 
+Review of the changes
+---------------------
+
+The seven changes above were reviewed in the same way, by reading the
+specification, the plan and the circuit and by short decks at single corners.
+The cases found are F1 to F7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The drawn gain_stage still had its pair in the substrate, while the
+       schematic had the pair in p-wells of its own, so LVS failed.
+     - blocking
+     - The pair is redrawn in four isolated p-wells, and the wells'
+       junctions sit beside each instance in the level above.
+     - LVS of the drawn gain_stage
+   * - F2
+     - The triode units' overdrive is vdd less the stage's source voltage.
+       The replica's source follows vref and stage 2's follows vdd, so the
+       calibrated gain at tt reads 14.37 dB at 1.71 V and 13.87 dB at 1.89 V,
+       and more than half of replica_cm_shift comes from the triode units.
+     - margin
+     - Not fixed yet. Referring the triode gates to each stage's source
+       voltage would remove it, at the cost of a bias branch in every stage
+       and a new drift balance. The three sign-off corners stay within
+       14 +/- 0.5 dB.
+     - ``trimmed``: gain at every corner; replica_cm_shift stays open
+   * - F3
+     - The reset divider (about 11 kohm on 22 pF) recovers slowly from the
+       reset charge of each trial code, so pair A sits 10 to 15 mV above
+       pair B at the first decisions. The trip moves by 0.08 to 0.13 mV per mV,
+       about 0.05 dB per stage at a decision on its boundary.
+     - margin
+     - Accepted inside the budget line for the replica's offset after the
+       capacitors (0.05 dB). A divider at 40 uA cut the difference to 9 mV
+       only, for 30 uA more from vref, and was not kept.
+     - ``trimmed``: found_code; ``make rounding-sweep``
+   * - F4
+     - hunpeak_core had lost the load wells' junctions and the stage's wire
+       estimates, so trimmed, link and power_up ran without about 30 fF on
+       each stage output.
+     - margin
+     - The junctions sit beside each stage instance in hunpeak_core, and the
+       extracted stage brings its wiring.
+     - every testbench of ``signoff/hunpeak.toml`` on the extracted stage
+   * - F5
+     - The README said that vref sinks about 10 uA, while the ladder sources
+       45 to 56 uA from it.
+     - minor
+     - The README states that vref sources about 50 uA.
+     - ``ladder``: i_string_ua
+   * - F6
+     - The specification asks for a two-pair StrongARM, and the comparator is
+       a two-pair comparator with a static preamplifier.
+     - minor
+     - Kept, because a plain StrongARM lost 82 to 84 mV of xp - xn to
+       kickback. The deviation stands in ``signoff/pending``.
+     - ``comparator``: kickback_mv; ``make kickback-strongarm``
+   * - F7
+     - The step switches' on-resistance reads up to 15 kohm at slow_cold at
+       the taps' level, against the 0.7 kohm that the netlist stated.
+     - minor
+     - The comment now says so. The step settles within 15 ns of the 25 ns
+       before the strobe.
+     - ``ladder``: settle_rise_ns
+
 Planted faults
 --------------
 
