@@ -1,7 +1,7 @@
 # gain_stage layout
 
 # Device sizes, as in spice/gain_stage.spice. Finger widths are per finger.
-set pair_w 5.0          ;# nfet_01v8_lvt, 16 fingers a side in four units of 4
+set pair_w 5.0          ;# nfet_01v8_lvt, 16 fingers a side in two islands of 8
 set pair_l 0.15
 set tail_w 4.0          ;# nfet_01v8, 56 fingers a side over two rows
 set tail_l 1.0
@@ -173,6 +173,7 @@ set side_out_u 14.2      ;# load and bleed output columns
 set side_vdd_u 26.5
 set edge_vdd_u 37.6
 set tail_vss_u 38.3
+set well_u0 12.4          ;# inner edge of the load wells
 
 # place the m4 straps across the cell
 # Each output sits at the height of the input it drives, so two stages abut.
@@ -289,7 +290,6 @@ set deg_units [list \
 set deg_q [round5 [expr {[round5 [expr {$degmos_w / 2.0}]] / 2.0}]]
 set sa_deg [expr {$deg_y + $deg_q}]
 set sb_deg [expr {$deg_y - $deg_q}]
-set pair_bar [grid [expr {$deg_y + $degres_edge + 1.005}]]
 
 foreach {name x kind} $deg_units {
     if {$kind eq "res"} {
@@ -312,116 +312,125 @@ foreach {name x kind} $deg_units {
         # short the dummy on one patch and take its outer strip down to vss
         set outer [expr {$x < 0 ? [strip $name 0] : [strip $name 1]}]
         rect m1 [expr {[strip $name 0] - 0.115}] [expr {[g $name yhi] - 0.3}] [expr {[strip $name 1] + 0.115}] [expr {$pad + 0.115}]
-        vwire m1 $outer $tail2_bar $pair_bar 0.23
+        vwire m1 $outer $tail2_bar [g $name yhi] 0.23
     }
 }
 hwire m3 [finger degm1 0] [finger degm4 0] [g degm1 padtop] 0.4
 hwire m2 -$source_x [strip degm4 0] $sa_deg 0.4
 hwire m2 [strip degm1 1] $source_x $sb_deg 0.4
 
-# amplify the input: ABBA over BAAB, a dummy at each row end
+# amplify the input: four p-well islands, A and B above, B and A below
+# Each island holds a ten-finger device whose end fingers are shorted dummies, in a
+# p-tap ring at the side's source. The islands sit in one deep n-well with the loads.
 puts "gain_stage: input pair"
-set track_near 0.6
-set track_pitch 1.2
-set pair_pad [expr {[round5 [expr {$pair_w / 2.0}]] + 0.275}]
-set pair_row2 [grid [expr {$pair_bar + 0.53 + $pair_pad + $track_near + $track_pitch}]]
-set pair_row1 [grid [expr {$pair_row2 + 2 * ($pair_pad + $track_near) + $track_pitch}]]
-set unit_half [halfwidth $pair_l 4]
-set unit_pitch [expr {2 * $unit_half + 0.5}]
-set unit_x [list [expr {-1.5 * $unit_pitch}] [expr {-0.5 * $unit_pitch}] \
-    [expr {0.5 * $unit_pitch}] [expr {1.5 * $unit_pitch}]]
-set dummy_half [halfwidth $pair_l 1]
-set dummy_x [expr {1.5 * $unit_pitch + $unit_half + 0.5 + $dummy_half}]
-set pair_vss_x [expr {$dummy_x + $dummy_half + 0.45}]
+set pair_nf 10
+set well_strip 1.0       ;# n-well between the islands
+set hole_margin 0.1      ;# hole in the n-well beyond the device's own box
+set well_enclosure 1.03
+set ring_reach 0.425     ;# ring centre beyond the diffusion's side
+
+# space the islands by the generator's box, 0.69 um beyond the diffusion at the sides and 1.05 um above and below
+set island_hw [expr {[halfwidth $pair_l $pair_nf] + 0.69 + $hole_margin}]
+set island_hh [expr {[round5 [expr {$pair_w / 2.0}]] + 1.05 + $hole_margin}]
+set island_x [grid [expr {$well_strip / 2.0 + $island_hw}]]
+set pair_well_lo [grid [expr {$deg_y + $degres_edge + 1.0}]]
+set pair_row2 [grid [expr {$pair_well_lo + $well_enclosure + $island_hh}]]
+set pair_row1 [grid [expr {$pair_row2 + 2 * $island_hh + $well_strip}]]
 set strap_out [expr {0.21 * $pair_w}]
 set strap_src [expr {0.07 * $pair_w}]
-
-tapbar p [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_bar
-tapmetal [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_bar
-hwire m1 [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_bar 0.4
+set track_step 0.51      ;# a far track runs over the ring, beside the near one
 
 set tracks {}
-foreach row {1 2} order {{a b b a} {b a a b}} {
+set holes {}
+foreach {name row side s} {pair1a 1 a -1 pair1b 1 b 1 pair2b 2 b -1 pair2a 2 a 1} {
+    set x [expr {$s * $island_x}]
     set yc [set pair_row$row]
-    set n 0
-    foreach side $order x $unit_x {
-        set name pair$row$side$n
-        incr n
-        mos $name sky130_fd_pr__nfet_01v8_lvt $x $yc $pair_w $pair_l 4 both {viasrc 60}
-        if {$side eq "a"} { set ys [expr {$yc + $strap_src}]; set yd [expr {$yc + $strap_out}] } else { set ys [expr {$yc - $strap_src}]; set yd [expr {$yc - $strap_out}] }
-        foreach k {0 2 4} { via1 [strip $name $k] $ys }
-        foreach k {1 3} { via1 [strip $name $k] $yd }
+    mos $name sky130_fd_pr__nfet_01v8_lvt $x $yc $pair_w $pair_l $pair_nf both {guard 1 viadrn 60 viagl 100 viagr 100}
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    lappend holes [list [expr {$bx1 / 200.0 - $hole_margin}] [expr {$by1 / 200.0 - $hole_margin}] \
+        [expr {$bx2 / 200.0 + $hole_margin}] [expr {$by2 / 200.0 + $hole_margin}]]
 
-        # join the gate pads above and below, each bar with a stub to its input track
-        set ph [g $name padhalf]
-        set top [g $name padtop]
-        set bot [g $name padbot]
-        hwire m1 [expr {[finger $name 1] - $ph}] [expr {[finger $name 3] + $ph}] $top 0.23
-        hwire m1 [expr {[finger $name 0] - $ph}] [expr {[finger $name 2] + $ph}] $bot 0.23
-        set net [expr {$side eq "a" ? "inp" : "inn"}]
-        set far [expr {$track_near + $track_pitch}]
-        if {$row == 1} {
-            set ytop [expr {$top + ($net eq "inp" ? $track_near : $far)}]
-        } else {
-            set ytop [expr {$top + ($net eq "inp" ? $far : $track_near)}]
-        }
-        set ybot [expr {$bot - ($net eq "inp" ? $track_near : $far)}]
-        set xtop [expr {[finger $name 3] - 0.12}]
-        set xbot [expr {[finger $name 0] + 0.12}]
+    # tie the sources and drains to the side's straps
+    if {$side eq "a"} { set ys [expr {$yc + $strap_src}]; set yd [expr {$yc + $strap_out}] } else { set ys [expr {$yc - $strap_src}]; set yd [expr {$yc - $strap_out}] }
+    foreach k {1 3 5 7 9} { via1 [strip $name $k] $ys }
+    foreach k {2 4 6 8} { via1 [strip $name $k] $yd }
+    set ring_half [expr {[halfwidth $pair_l $pair_nf] + $ring_reach}]
+    foreach ring [list [expr {$x - $ring_half}] [expr {$x + $ring_half}]] { via1 $ring $ys }
+
+    # run the straps from the side's columns to the island's far end
+    set dir [expr {$side eq "a" ? 1 : -1}]
+    set far_ring [expr {$x + $dir * $ring_half + $dir * 0.13}]
+    set far_drain [expr {[strip $name [expr {$side eq "a" ? 8 : 2}]] + $dir * 0.13}]
+    hwire m2 [expr {-$dir * $source_x}] $far_ring $ys 0.4
+    hwire m2 [expr {-$dir * $out_x}] $far_drain $yd 0.4
+    via2 [expr {-$dir * $source_x}] $ys
+    via2 [expr {-$dir * $out_x}] $yd
+
+    # join the gate pads above and below
+    set ph [g $name padhalf]
+    set top [g $name padtop]
+    set bot [g $name padbot]
+    hwire m1 [expr {[finger $name 1] - $ph}] [expr {[finger $name 7] + $ph}] $top 0.23
+    hwire m1 [expr {[finger $name 2] - $ph}] [expr {[finger $name 8] + $ph}] $bot 0.23
+
+    # short each end finger to its neighbouring source strip
+    rect m1 [expr {[strip $name 0] - 0.115}] [expr {$bot - 0.115}] [expr {[strip $name 1] + 0.115}] [expr {[g $name ylo] + 1.2}]
+    rect m1 [expr {[strip $name 9] - 0.115}] [expr {[g $name yhi] - 1.2}] [expr {[strip $name 10] + 0.115}] [expr {$top + 0.115}]
+
+    # take the gates to a track on the bar itself, or over the ring for the island away from the columns
+    set net [expr {$side eq "a" ? "inp" : "inn"}]
+    set xtop [finger $name 4]
+    set xbot [finger $name 5]
+    if {$s < 0} {
+        set ytop $top
+        set ybot $bot
+    } else {
+        set ytop [expr {$top + $track_step}]
+        set ybot [expr {$bot - $track_step}]
         vwire m1 $xtop $top $ytop 0.26
         vwire m1 $xbot $ybot $bot 0.26
-        via1 $xtop $ytop
-        via1 $xbot $ybot
-        lappend tracks $net $ytop $xtop $net $ybot $xbot
     }
-
-    # strap the row, each strap reaching its own column
-    set reach [expr {[lindex $unit_x 3] + $unit_half}]
-    hwire m2 -$out_x $reach [expr {$yc + $strap_out}] 0.4
-    hwire m2 -$source_x $reach [expr {$yc + $strap_src}] 0.4
-    hwire m2 -$reach $source_x [expr {$yc - $strap_src}] 0.4
-    hwire m2 -$reach $out_x [expr {$yc - $strap_out}] 0.4
-    foreach column [list -$out_x -$source_x $source_x $out_x] y [list [expr {$yc + $strap_out}] [expr {$yc + $strap_src}] [expr {$yc - $strap_src}] [expr {$yc - $strap_out}]] {
-        via2 $column $y
-    }
-
-    # short the dummies and tie them to the vss column
-    foreach s {-1 1} {
-        set name pair${row}d[expr {$s < 0 ? "l" : "r"}]
-        set x [expr {$s * $dummy_x}]
-        mos $name sky130_fd_pr__nfet_01v8_lvt $x $yc $pair_w $pair_l 1 both
-        set xo [expr {$s * ($pair_vss_x + 0.15)}]
-        set inner [expr {$x - $s * ($dummy_half - 0.03)}]
-        rect m1 $inner [expr {[g $name yhi] - 0.2}] $xo [expr {[g $name padtop] + 0.115}]
-        rect m1 $inner [expr {[g $name ylo] + 0.2}] $xo [expr {[g $name padbot] - 0.115}]
-    }
+    via1 $xtop $ytop
+    via1 $xbot $ybot
+    lappend tracks $net $ytop $xtop $net $ybot $xbot
 }
 
-# tap the substrate above the pair too, so every finger is within 15 um of a tap
-set pair_cap [expr {[g pair1dr padtop] + $track_near + $track_pitch + 0.6}]
-tapbar p [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_cap
-tapmetal [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_cap
-hwire m1 [expr {-$pair_vss_x - 0.27}] [expr {$pair_vss_x + 0.27}] $pair_cap 0.4
-foreach s {-1 1} {
-    vwire m1 [expr {$s * $pair_vss_x}] $pair_bar $pair_cap 0.3
-}
-
-# run each input track from its column to its last stub
-set track_rows {}
+# run each input track from its column to its island
+set track_ys {}
 foreach {net y x} $tracks {
-    set key $net,[grid $y]
-    if {![info exists track_end($key)]} { set track_end($key) $x; lappend track_rows $net $y }
-    if {$x > $track_end($key)} { set track_end($key) $x }
-}
-foreach {net y} $track_rows {
-    hwire m2 [set ${net}_x] $track_end($net,[grid $y]) $y 0.36
+    hwire m2 [set ${net}_x] [expr {$x + 0.13}] $y 0.36
     via2 [set ${net}_x] $y
+    lappend track_ys $y
+}
+set track_ys [lsort -real $track_ys]
+set pair_bottom [expr {[lindex $track_ys 0] - 0.2}]
+set pair_top [expr {[lindex $track_ys end] + 0.2}]
+
+# isolate the islands in a deep n-well that reaches the loads' own
+set hole_lo [lindex [lsort -real [lmap hole $holes { lindex $hole 1 }]] 0]
+set hole_hi [lindex [lsort -real [lmap hole $holes { lindex $hole 3 }]] end]
+set hole_edge [lindex [lsort -real [lmap hole $holes { lindex $hole 2 }]] end]
+set pair_well_hi [expr {$hole_hi + $well_enclosure}]
+rect dnwell -$well_u0 $pair_well_lo $well_u0 $pair_well_hi
+rect nwell [expr {-$well_u0 - 0.4}] [expr {$pair_well_lo - 0.4}] [expr {$well_u0 + 0.4}] [expr {$pair_well_hi + 0.4}]
+foreach hole $holes {
+    setbox {*}$hole
+    erase nwell
+}
+lassign [lindex $holes 0] hx1 hy1 hx2 hy2
+puts [format "gain_stage: pair p-well %.3f x %.3f um, four of them" [expr {$hx2 - $hx1}] [expr {$hy2 - $hy1}]]
+
+# tap the n-well above and below the islands, on the centre column
+foreach y [list [expr {$hole_lo - 0.485}] [expr {$hole_hi + 0.485}]] {
+    tapbar n -$hole_edge $hole_edge $y
+    tapmetal -0.3 0.3 $y
+    stack 0 $y 1 3
 }
 
 # join the rows, the degeneration and the tails on the core columns
 puts "gain_stage: core columns"
-set pair_top [expr {$pair_row1 + $pair_pad + $track_near + $track_pitch}]
-set pair_bottom [expr {$pair_row2 - $pair_pad - $track_near - $track_pitch}]
 foreach s {-1 1} {
     set ytail1 [expr {$s < 0 ? [g taila ylo] + 0.3 * $tail_w : [g taila ylo] + 0.7 * $tail_w}]
     set ytail2 [expr {$s < 0 ? [g tailb yhi] - 0.3 * $tail_w : [g tailb yhi] - 0.7 * $tail_w}]
@@ -438,14 +447,13 @@ foreach x [list $inp_x $inn_x] {
     vwire m3 $x $pair_bottom $pair_top 0.4
 }
 
-# take the degeneration gates to vdd through the centre column
-set top_y [expr {$pair_top + 2.5}]
+# take the degeneration gates and the pair's n-well taps to vdd through the centre column
+set top_y [grid [expr {$pair_well_hi + 0.45}]]
 set vdd_rail [expr {$top_y - $rail_height}]
 vwire m3 0 [g degm1 padtop] $top_y 0.4
 
 # load each side, drawn for side b and mirrored for side a
 puts "gain_stage: loads, gate resistors and bleeds"
-set well_u0 12.4
 set well_y0 [expr {$tail2_bar + 1.225}]
 set bleed_half [halfwidth $bleed_l 4]
 set gate_half [halfwidth $gatemos_l 1]

@@ -7,11 +7,9 @@
 Xpaira outn inp sa sa sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 Xpairb outp inn sb sb sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
-* isolate the pair wells
-* Each side of the pair sits in p-well of its own, tied to its source, so the pair has no
-* body effect and the replica's tails keep 150 mV at slow_cold. Same junction model as the loads, about 73 fF at zero bias, two wells of about 63 um2.
-Xpwella sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=200
-Xpwellb sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=200
+* The p-well of each pair side sits in the deep n-well at vdd, tied to its source, so
+* the pair has no body effect and the tails keep their headroom. Its junction to the
+* deep n-well is placed on sa and sb by the level above, as for the loads.
 
 * degenerate the pair
 * degeneration: two 610 ohm units in parallel with four triode units of 1.875/0.5
