@@ -45,14 +45,21 @@ Xstage2 vdd 0 midp midn outp outn nbias vbleed gain_stage
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 
-* add the load wells' junctions, which the stage leaves to its instance
-* The drawn p-well is 27.6 um2 with 21.0 um of edge, 14.2 fF at 0.8 V reverse bias (tt).
-* Area is near zero and the perimeter raised to give that, because at true area
+* add the well junctions, which the stage leaves to its instance
+* Each load p-well is 27.6 um2 with 21.0 um of edge, 14.2 fF at 0.8 V reverse bias (tt).
+* Each pair side has two p-wells, 97.4 um2 with 55.9 um of edge in all, 40.1 fF at 1.4 V
+* (tt). Area is near zero and the perimeter raised to give that, because at true area
 * the kit card puts the junction behind about 1e-11 ohm, which stops every transient.
+* The pair wells sit on the stage's inner nets sa and sb, which the schematic and the
+* extracted stage both carry, so they are reached by their flattened names.
 Xwell1a midn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
 Xwell1b midp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
 Xwell2a outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
 Xwell2b outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xpwell1a xstage1.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell1b xstage1.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell2a xstage2.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell2b xstage2.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
 
 * add wiring between and after the stages, estimated as in hunpeak_core
 Cwiremidp midp 0 8f
@@ -62,6 +69,7 @@ Cwireoutn outn 0 10f
 
 .control
 save v(nbias) v(vbleed) v(midp) v(midn) v(outp) v(outn) i(Vdd)
+save v(vdd) v(xstage1.sa) v(xstage1.sb) v(xstage2.sa) v(xstage2.sb)
 
 * check the operating point
 op
@@ -76,6 +84,15 @@ echo "idd_ma = $&idd_ma"
 * A dead reference leaves nbias near 0 V; print no figure then, so the row fails.
 if nbias_v < 0.4
   echo "chain: the bias reference did not start"
+  quit 1
+end
+
+* A junction on a net that the stage does not have makes a new node of its own, which
+* floats up to vdd. Print no figure then either.
+let half_vdd = v(vdd)/2
+let wells_high = (v(xstage1.sa) gt half_vdd) + (v(xstage1.sb) gt half_vdd) + (v(xstage2.sa) gt half_vdd) + (v(xstage2.sb) gt half_vdd)
+if wells_high > 0
+  echo "chain: a pair well junction is not on the stage's source"
   quit 1
 end
 

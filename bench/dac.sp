@@ -39,6 +39,16 @@ Xstage2 vdd 0 midp midn outp outn nbias vbleed gain_stage
 Cloadp outp 0 110f
 Cloadn outn 0 110f
 
+* add the well junctions, which the stage leaves to its instance, as in hunpeak_core
+Xwell1a midn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xwell1b midp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xwell2a outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xwell2b outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xpwell1a xstage1.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell1b xstage1.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell2a xstage2.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell2b xstage2.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+
 * keep the replica on vbleed
 Vvcm vcm 0 0.842
 Rrinp vcm rinp 1k

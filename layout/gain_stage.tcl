@@ -606,6 +606,12 @@ foreach {name layer x1 y1 x2 y2} $ports {
     incr index
 }
 
+# name the pair's sources, on which the level above places the pair wells' junctions
+foreach name {sa sb} s {-1 1} {
+    setbox [expr {$s * $source_x - 0.2}] [expr {$pair_row2 - 0.2}] [expr {$s * $source_x + 0.2}] [expr {$pair_row2 + 0.2}]
+    label $name c m3
+}
+
 # write the cell, its devices and the GDS
 puts "gain_stage: writing [pwd]"
 select top cell
