@@ -10,8 +10,9 @@ hunpeak active-inductor load impedance at one output
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit0={code-2*floor(code/2)}
 
-* supply the stages and the DAC
+* supply the DAC and stage 2, and stage 1 on its own, so its current can be read
 Vdd vdd 0 {vdd}
+Vdd1 vdd1 0 {vdd}
 
 * bias from the reference
 Xbias vdd 0 nbias pbias bias_ref
@@ -37,22 +38,51 @@ Rinp cm inp 50
 Rinn cm inn 50
 
 * load stage 1 with stage 2 as in the chain
-Xstage1 vdd 0 inp inn midp midn nbias vbleed gain_stage
+Xstage1 vdd1 0 inp inn midp midn nbias vbleed gain_stage
 Xstage2 vdd 0 midp midn outp outn nbias vbleed gain_stage
 Cloadp outp 0 110f
 Cloadn outn 0 110f
 
+* add the well junctions, which the stage leaves to its instance, as in hunpeak_core
+Xwell1a midn vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xwell1b midp vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xwell2a outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xwell2b outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xpwell1a xstage1.sa vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell1b xstage1.sb vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell2a xstage2.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell2b xstage2.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+
 * copy one load of gain_stage as a fixture, so that its own Zin can be probed
-* The devices repeat xloada, xgatea1 to xgatea4 and xwella of spice/gain_stage.spice.
-* copy_vgs_mv below checks that the copy still matches the block.
+* The devices repeat xloada and xgatea1 to xgatea4 of spice/gain_stage.spice, with the
+* well junction that the level above gives the load. copy_vgs_mv below checks that the
+* copy still matches the block.
 .subckt load_copy vdd vss out
 Xload vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
-Xwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=83
+Xwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
 Xgate1 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgate2 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgate3 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgate4 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 .ends load_copy
+
+* copy one side's bleed, so that the stage 1 load current follows from the stage's supply current
+* The devices repeat xbleedb1 to xbleedb4 and xsourceb1 to xsourceb4 of spice/gain_stage.spice.
+.subckt bleed_copy vdd vss out vbleed
+Xbleed1 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xbleed2 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xbleed3 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xbleed4 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xsource1 vdd source1 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xsource2 vdd source2 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xsource3 vdd source3 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xsource4 vdd source4 vss sky130_fd_pr__res_high_po_0p69 l=2
+.ends bleed_copy
+
+* hold the bleed copy's drain at the stage 1 output, set once that is known
+Vddcopy vddcopy 0 {vdd}
+Vbleeddrain bleeddrain 0 {vref}
+Xbleedcopy vddcopy 0 bleeddrain vbleed bleed_copy
 
 * probe the copy at the stage 1 load current
 Xprobe vdd 0 probe load_copy
@@ -60,20 +90,30 @@ Iprobe probe 0 dc 300u ac 1 180
 
 .control
 
-* bias the probe load at the stage 1 load current
+* take the stage 1 load current as half the stage's current less one side's bleed
 op
-let loadcurrent = @m.xstage1.xloadb.msky130_fd_pr__nfet_01v8_lvt[id]
+let outputb = v(midp)
+set outputb = "$&outputb"
+alter Vbleeddrain dc = $outputb
+op
+let loadcurrent = -i(Vdd1)/2 - i(Vbleeddrain)
 set loadvalue = "$&loadcurrent"
 let load_current_ua = 1e6*loadcurrent
 echo "load_current_ua = $&load_current_ua"
 
-* evaluate the gyrator of the stage 1 load at 500 MHz
-let gm = @m.xstage1.xloadb.msky130_fd_pr__nfet_01v8_lvt[gm]
-let cgs = abs(@m.xstage1.xloadb.msky130_fd_pr__nfet_01v8_lvt[cgs])
-let gds1 = @m.xstage1.xgateb1.msky130_fd_pr__pfet_01v8[gds]
-let gds2 = @m.xstage1.xgateb2.msky130_fd_pr__pfet_01v8[gds]
-let gds3 = @m.xstage1.xgateb3.msky130_fd_pr__pfet_01v8[gds]
-let gds4 = @m.xstage1.xgateb4.msky130_fd_pr__pfet_01v8[gds]
+* bias the probe load at that current
+alter Iprobe dc = $loadvalue
+op
+let copy_vgs_mv = 1000 * abs((v(vdd) - v(probe)) - (v(vdd1) - v(midp)))
+echo "copy_vgs_mv = $&copy_vgs_mv"
+
+* evaluate the gyrator of the copy at 500 MHz
+let gm = @m.xprobe.xload.msky130_fd_pr__nfet_01v8_lvt[gm]
+let cgs = abs(@m.xprobe.xload.msky130_fd_pr__nfet_01v8_lvt[cgs])
+let gds1 = @m.xprobe.xgate1.msky130_fd_pr__pfet_01v8[gds]
+let gds2 = @m.xprobe.xgate2.msky130_fd_pr__pfet_01v8[gds]
+let gds3 = @m.xprobe.xgate3.msky130_fd_pr__pfet_01v8[gds]
+let gds4 = @m.xprobe.xgate4.msky130_fd_pr__pfet_01v8[gds]
 let gate_r_ohm = 1/(gds1 + gds2 + gds3 + gds4)
 let load_cgs_ff = 1e15*cgs
 let omega = 2*pi*5e8
@@ -84,10 +124,6 @@ echo "gate_r_ohm = $&gate_r_ohm"
 echo "load_cgs_ff = $&load_cgs_ff"
 echo "load_l_nh = $&load_l_nh"
 echo "load_q = $&load_q"
-alter Iprobe dc = $loadvalue
-op
-let copy_vgs_mv = 1000 * abs((v(vdd) - v(probe)) - (v(vdd) - v(midp)))
-echo "copy_vgs_mv = $&copy_vgs_mv"
 
 * sweep the probe impedance
 ac dec 50 1e7 2e10

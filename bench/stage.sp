@@ -11,8 +11,11 @@ hunpeak two-stage chain at a frozen trim code
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit0={code-2*floor(code/2)}
 
-* supply the stages and the DAC
+* supply the DAC, and each stage and the replica on its own, so their currents can be read
 Vdd vdd 0 {vdd}
+Vdd1 vdd1 0 {vdd}
+Vdd2 vdd2 0 {vdd}
+Vddrep vddrep 0 {vdd}
 
 * bias from the reference
 * Its own supply keeps its current out of idd_ma.
@@ -42,20 +45,43 @@ Rinp inpdrive inp 50
 Rinn inndrive inn 50
 
 * chain two stages into the output load
-Xstage1 vdd 0 inp inn midp midn nbias vbleed gain_stage
-Xstage2 vdd 0 midp midn outp outn nbias vbleed gain_stage
+Xstage1 vdd1 0 inp inn midp midn nbias vbleed gain_stage
+Xstage2 vdd2 0 midp midn outp outn nbias vbleed gain_stage
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 * add output wiring, estimated
 Cwirep outp 0 10f
 Cwiren outn 0 10f
 
+* add the well junctions, which the stage leaves to its instance, as in hunpeak_core
+Xwell1a midn vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xwell1b midp vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xwell2a outn vdd2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xwell2b outp vdd2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
+Xpwell1a xstage1.sa vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell1b xstage1.sb vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell2a xstage2.sa vdd2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xpwell2b xstage2.sb vdd2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+
+* copy each load at its own bias, so that its threshold can be read
+* The extracted stage keeps no device names. Drain and gate sit at vdd as in the stage at DC,
+* and each source is set to its output once the operating point is known.
+Vddcopy vddcopy 0 {vdd}
+Vcopy1a copy1a 0 {vref}
+Vcopy1b copy1b 0 {vref}
+Vcopy2a copy2a 0 {vref}
+Vcopy2b copy2b 0 {vref}
+Xcopy1a vddcopy vddcopy copy1a copy1a sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+Xcopy1b vddcopy vddcopy copy1b copy1b sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+Xcopy2a vddcopy vddcopy copy2a copy2a sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+Xcopy2b vddcopy vddcopy copy2b copy2b sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+
 * run the replica from the ladder's replica taps (0.842 V)
 * The 70 fF load stands for 50 fF of wiring plus the 1 pF sampling capacitor in series with the comparator input.
 Vvcm vcm 0 0.842
 Rrinp vcm rinp 1k
 Rrinn vcm rinn 1k
-Xreplica vdd 0 rinp rinn repp repn nbias vbleed replica_stage
+Xreplica vddrep 0 rinp rinn repp repn nbias vbleed replica_stage
 Crepp repp 0 70f
 Crepn repn 0 70f
 
@@ -63,24 +89,39 @@ Crepn repn 0 70f
 * check the operating point
 op
 echo "stage: operating point done"
+
+* set each load copy to its load's output, then read the operating point again
+let output1a = v(midn)
+let output1b = v(midp)
+let output2a = v(outn)
+let output2b = v(outp)
+set output1a = "$&output1a"
+set output1b = "$&output1b"
+set output2a = "$&output2a"
+set output2b = "$&output2b"
+alter Vcopy1a dc = $output1a
+alter Vcopy1b dc = $output1b
+alter Vcopy2a dc = $output2a
+alter Vcopy2b dc = $output2b
+op
 let tailstage = (v(xstage2.sa) + v(xstage2.sb) - abs(v(xstage2.sa) - v(xstage2.sb)))/2
 let tailreplica = (v(xreplica.sa) + v(xreplica.sb) - abs(v(xreplica.sa) - v(xreplica.sb)))/2
 let tail_vds_mv = 500*(tailstage + tailreplica - abs(tailstage - tailreplica))
 let cm1 = (v(midp) + v(midn))/2
 let cm2 = (v(outp) + v(outn))/2
 let out_cm_v = (cm1 + cm2 - abs(cm1 - cm2))/2
-let vov1a = v(vdd) - v(midn) - @m.xstage1.xloada.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vov1b = v(vdd) - v(midp) - @m.xstage1.xloadb.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vov2a = v(vdd) - v(outn) - @m.xstage2.xloada.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vov2b = v(vdd) - v(outp) - @m.xstage2.xloadb.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov1a = v(vdd) - v(midn) - @m.xcopy1a.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov1b = v(vdd) - v(midp) - @m.xcopy1b.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov2a = v(vdd) - v(outn) - @m.xcopy2a.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov2b = v(vdd) - v(outp) - @m.xcopy2b.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vov1 = (vov1a + vov1b - abs(vov1a - vov1b))/2
 let vov2 = (vov2a + vov2b - abs(vov2a - vov2b))/2
 let load_vov_mv = 500*(vov1 + vov2 - abs(vov1 - vov2))
-let idd_ma = -1000*i(Vdd)
-let stage1_ma = 1000*(@m.xstage1.xtaila.msky130_fd_pr__nfet_01v8[id] + @m.xstage1.xtailb.msky130_fd_pr__nfet_01v8[id])
-let stage2_ma = 1000*(@m.xstage2.xtaila.msky130_fd_pr__nfet_01v8[id] + @m.xstage2.xtailb.msky130_fd_pr__nfet_01v8[id])
-let replica_ma = 1000*(@m.xreplica.xtaila.msky130_fd_pr__nfet_01v8[id] + @m.xreplica.xtailb.msky130_fd_pr__nfet_01v8[id])
-let dac_ma = idd_ma - stage1_ma - stage2_ma - replica_ma
+let stage1_ma = -1000*i(Vdd1)
+let stage2_ma = -1000*i(Vdd2)
+let replica_ma = -1000*i(Vddrep)
+let dac_ma = -1000*i(Vdd)
+let idd_ma = dac_ma + stage1_ma + stage2_ma + replica_ma
 let replica_cm_v = (v(repp) + v(repn))/2
 let vbleed_v = v(vbleed)
 
