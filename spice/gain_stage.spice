@@ -7,9 +7,9 @@
 Xpaira outn inp sa sa sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 Xpairb outp inn sb sb sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
-* The p-well of each pair side sits in the deep n-well at vdd, tied to its source, so
-* the pair has no body effect and the tails keep their headroom. Its junction to the
-* deep n-well is placed on sa and sb by the level above, as for the loads.
+* Each pair side sits in two p-wells of its own inside the deep n-well at vdd, tied to
+* the side's source, so the pair has no body effect and the tails keep their headroom.
+* Their junction is placed on sa and sb by the level above, as for the loads.
 
 * degenerate the pair
 * degeneration: two 610 ohm units in parallel with four triode units of 1.875/0.5
@@ -32,8 +32,8 @@ Xtailb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=224 l=1 nf=56 ad=64.96 as=64.9
 Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
 Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
 
-* The p-well of each load sits in its own deep n-well at vdd. Its junction to the
-* deep n-well (sky130_fd_pr__model__parasitic__diode_pw2dn) is placed beside every
+* The p-well of each load sits in the deep n-well at vdd, tied to the output. Its junction
+* to the deep n-well (sky130_fd_pr__model__parasitic__diode_pw2dn) is placed beside every
 * instance by the level above, because Magic extracts no such device.
 
 * bias the load gates
