@@ -51,7 +51,8 @@ Cloadn outn 0 100f
 * (tt). Area is near zero and the perimeter raised to give that, because at true area
 * the kit card puts the junction behind about 1e-11 ohm, which stops every transient.
 * The pair wells sit on the stage's inner nets sa and sb, which the schematic and the
-* extracted stage both carry, so they are reached by their flattened names.
+* extracted stage both carry, so they are reached by their flattened names. The extracted
+* stage also holds Magic's own 0.12 fF/um2 of each well, so it counts that part twice.
 Xwell1a midn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
 Xwell1b midp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
 Xwell2a outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48

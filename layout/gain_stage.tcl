@@ -206,6 +206,8 @@ foreach bar [list $tail1_bar $tail2_bar] {
 }
 
 # alternate the drains between the sides, take the sources to the tap bars
+# Side a takes the strap beside the tap bar in the lower row and the one beside the gate
+# pads in the upper row, so that sa and sb see the same wiring.
 foreach row {taila tailb} flip {0 1} {
     set lo [g $row ylo]
     set hi [g $row yhi]
@@ -214,8 +216,8 @@ foreach row {taila tailb} flip {0 1} {
         set yb [expr {$lo + 0.7 * $tail_w}]
         set bar_edge [expr {$tail1_bar + 0.4}]
     } else {
-        set ya [expr {$hi - 0.3 * $tail_w}]
-        set yb [expr {$hi - 0.7 * $tail_w}]
+        set ya [expr {$hi - 0.7 * $tail_w}]
+        set yb [expr {$hi - 0.3 * $tail_w}]
         set bar_edge [expr {$tail2_bar - 0.4}]
     }
     set xs [g $row strips]
@@ -433,7 +435,7 @@ foreach y [list [expr {$hole_lo - 0.485}] [expr {$hole_hi + 0.485}]] {
 puts "gain_stage: core columns"
 foreach s {-1 1} {
     set ytail1 [expr {$s < 0 ? [g taila ylo] + 0.3 * $tail_w : [g taila ylo] + 0.7 * $tail_w}]
-    set ytail2 [expr {$s < 0 ? [g tailb yhi] - 0.3 * $tail_w : [g tailb yhi] - 0.7 * $tail_w}]
+    set ytail2 [expr {$s < 0 ? [g tailb yhi] - 0.7 * $tail_w : [g tailb yhi] - 0.3 * $tail_w}]
     set ydeg [expr {$s < 0 ? $sa_deg : $sb_deg}]
     set x [expr {$s * $source_x}]
     foreach y [list $ytail1 $ytail2 $ydeg] { via2 $x $y }
