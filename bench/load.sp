@@ -56,9 +56,14 @@ Xpwell2b xstage2.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 pe
 * copy one load of gain_stage as a fixture, so that its own Zin can be probed
 * The devices repeat xloada and xgatea1 to xgatea4 of spice/gain_stage.spice, with the
 * well junction that the level above gives the load. copy_vgs_mv below checks that the
-* copy still matches the block.
+* copy still matches the block. The load and the bleeds are written finger by finger,
+* as the drawn stage extracts, because the kit's corner shifts scale with an instance's
+* finger count.
 .subckt load_copy vdd vss out
-Xload vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+Xload1 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xload2 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xload3 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xload4 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
 Xgate1 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgate2 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
@@ -69,10 +74,22 @@ Xgate4 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.4
 * copy one side's bleed, so that the stage 1 load current follows from the stage's supply current
 * The devices repeat xbleedb1 to xbleedb4 and xsourceb1 to xsourceb4 of spice/gain_stage.spice.
 .subckt bleed_copy vdd vss out vbleed
-Xbleed1 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xbleed2 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xbleed3 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xbleed4 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+Xbleed11 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed12 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed13 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed14 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed21 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed22 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed23 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed24 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed31 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed32 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed33 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed34 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed41 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed42 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed43 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbleed44 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsource1 vdd source1 vss sky130_fd_pr__res_high_po_0p69 l=2
 Xsource2 vdd source2 vss sky130_fd_pr__res_high_po_0p69 l=2
 Xsource3 vdd source3 vss sky130_fd_pr__res_high_po_0p69 l=2
@@ -108,8 +125,8 @@ let copy_vgs_mv = 1000 * abs((v(vdd) - v(probe)) - (v(vdd1) - v(midp)))
 echo "copy_vgs_mv = $&copy_vgs_mv"
 
 * evaluate the gyrator of the copy at 500 MHz
-let gm = @m.xprobe.xload.msky130_fd_pr__nfet_01v8_lvt[gm]
-let cgs = abs(@m.xprobe.xload.msky130_fd_pr__nfet_01v8_lvt[cgs])
+let gm = @m.xprobe.xload1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xprobe.xload2.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xprobe.xload3.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xprobe.xload4.msky130_fd_pr__nfet_01v8_lvt[gm]
+let cgs = abs(@m.xprobe.xload1.msky130_fd_pr__nfet_01v8_lvt[cgs]) + abs(@m.xprobe.xload2.msky130_fd_pr__nfet_01v8_lvt[cgs]) + abs(@m.xprobe.xload3.msky130_fd_pr__nfet_01v8_lvt[cgs]) + abs(@m.xprobe.xload4.msky130_fd_pr__nfet_01v8_lvt[cgs])
 let gds1 = @m.xprobe.xgate1.msky130_fd_pr__pfet_01v8[gds]
 let gds2 = @m.xprobe.xgate2.msky130_fd_pr__pfet_01v8[gds]
 let gds3 = @m.xprobe.xgate3.msky130_fd_pr__pfet_01v8[gds]

@@ -360,3 +360,18 @@ finger of the pair and the bleeds brought it to 0.919 GHz. Note that
 ``gencell`` places a cell by the lower-left corner of its bounding box, and
 that gates shorter than 0.26 um get contacts alternately at top and bottom,
 so each pair unit needs gate bars and input tracks on both sides.
+
+Extracted fingers against one multi-finger instance
+---------------------------------------------------
+
+The kit's nfet and pfet models scale their corner shifts with an instance's
+width and finger count. Magic extracts every finger of the drawn stage as an
+instance of its own, while the schematic had one instance with nf=56 for each
+tail. At slow_cold a lone finger carries 2 to 3 % less current, so the
+extracted stage drew 0.691 mA against 0.705 mA, and replica_match, which sets
+the extracted main stages against the replica's schematic, read -0.117 dB.
+The load testbench's copy of a load likewise read 1.2 mV of VGS away from the
+extracted load at slow_cold and fast_hot. The replica's tail units and the
+load testbench's copies of the load and the bleeds are now written finger by
+finger, which brings replica_match to -0.063 dB and the copy to within
+0.001 mV.
