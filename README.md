@@ -20,31 +20,33 @@ process, 1.71 to 1.89 V and -40 to 85 C.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction
-areas, well diodes and estimated wire loads; no layout is extracted yet),
-simulated by `signoff run signoff/hunpeak.toml` on 2026-12-24 with `sar_cal`
-in ngspice's `d_cosim`. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V,
--40 C, high R and C) and fast_hot (ff, 1.89 V, 85 C, low R and C). Mismatch
-rows use signoff's fixed seeds. The netlist of every row is `spice/hunpeak.spice`
-with the leaf blocks of `spice/`.
+The figures below come from `signoff run signoff/hunpeak.toml` and
+`signoff run signoff/gain_stage.toml` on 2026-12-24, with `sar_cal` in
+ngspice's `d_cosim`. Both gain stages are the extracted layout of
+`layout/gain_stage.tcl` (Magic, capacitance only), and every other block is
+its transistor schematic with junction areas, well junctions and estimated
+wire loads. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, high R
+and C) and fast_hot (ff, 1.89 V, 85 C, low R and C). Mismatch rows use
+signoff's fixed seeds.
 
 | Row | Limit | Figure | Status | Testbench |
 |---|---|---|---|---|
-| gain | 12.5 to 15.5 dB, 8 samples per corner | 13.26 to 15.06 dB | met | `trimmed` |
-| bandwidth | at least 0.9 GHz | 1.35 GHz (slow_cold) | met on the schematic, extracted stages open | `trimmed` |
-| peaking | at most 2.0 dB | 0.06 dB (fast_hot) | met on the schematic, extracted stages open | `trimmed` |
-| thd | at most -30 dBc | -34.6 dBc (slow_cold) | met | `trimmed` |
-| noise | at most 12 nV/rtHz | 5.30 nV/rtHz (tt) | met | `trimmed` |
-| noise_typ (stretch) | at most 8 nV/rtHz at tt | 5.30 nV/rtHz | met | `trimmed` |
+| gain | 12.5 to 15.5 dB, 8 samples per corner | 13.52 to 14.43 dB | met, extracted stages | `trimmed` |
+| bandwidth | at least 0.9 GHz | 1.50 GHz (slow_cold) | met, extracted stages | `trimmed` |
+| peaking | at most 2.0 dB | 0.30 dB (slow_cold) | met, extracted stages | `trimmed` |
+| thd | at most -30 dBc | -37.0 dBc (slow_cold) | met, extracted stages | `trimmed` |
+| noise | at most 12 nV/rtHz | 5.51 nV/rtHz (fast_hot) | met, extracted stages | `trimmed` |
+| noise_typ (stretch) | at most 8 nV/rtHz at tt | 5.25 nV/rtHz | met | `trimmed` |
+| tail_headroom | at least 150 mV at slow_cold, 8 samples | 166.5 mV | met, extracted stages | `trimmed` |
 | calibration | at most 40 cycles | 19.5 cycles | met | `link` |
-| power | at most 11 mW at tt | 4.96 mW | met | `link` |
-| function_tt | eye at least 11.5 dB at tt | 14.19 dB | met | `link` |
-| function | eye at least 11.5 dB | 13.79 dB (slow_cold) | met | `link` |
-| comparator_offset | sigma at most 2 mV, 30 samples | 0.88 mV | met | `comparator` |
-| bias_startup | at most 2 us | 0.79 us (slow_cold) | met | `bias` |
-| bias_stability | at least 60 deg | 180 deg (loop gain below 1) | met | `bias` |
-| input_offset (stretch) | reported, 30 samples | 2.52 mV sigma | reported | `offset` |
-| stage_area (stretch) | reported | none | not drawn yet | layout |
+| power | at most 11 mW at tt | 5.00 mW | met | `link` |
+| function_tt | eye at least 11.5 dB at tt | 14.30 dB | met | `link` |
+| function | eye at least 11.5 dB | 14.02 dB (slow_cold) | met | `link` |
+| comparator_offset | sigma at most 2 mV, 30 samples | 0.88 mV | met, schematic | `comparator` |
+| bias_startup | at most 2 us | 0.79 us (slow_cold) | met, schematic | `bias` |
+| bias_stability | at least 60 deg | 180 deg (loop gain at most 0.64) | met, schematic | `bias` |
+| input_offset (stretch) | reported, 30 samples | 2.80 mV sigma | reported | `offset` |
+| stage_area (stretch) | reported | 2925 um2 (78.0 x 37.5 um) | reported | layout |
 | model_agreement | at most 0.5 dB | none | not built yet | model |
 | p1db (stretch) | at least 500 mVppd | none | not built yet | model |
 | logic_bench | 0 failures | none | not built yet | logic |
@@ -52,27 +54,45 @@ with the leaf blocks of `spice/`.
 | flow_setup, flow_hold | slack at least 0 ns | none | not built yet | flow |
 | flow_route | 0 violations | none | not built yet | flow |
 
-The project's own rows cover the runs of the design review:
+The drawn gain stage has a configuration of its own, `signoff/gain_stage.toml`:
 
 | Row | Limit | Figure | Status | Testbench |
 |---|---|---|---|---|
-| found_code | 4 to 26 | 16 to 18 at tt | met | `trimmed` |
-| replica_match | -0.1 to 0.1 dB | -0.12 to 0.20 dB | open | `trimmed` |
-| ladder_step | 99 to 101 mV | 99.93 to 99.94 mV | met | `ladder` |
-| ladder_ratio | 2.10 within 0.5 % | 2.100 to 2.1003 | met | `ladder` |
-| tail_headroom | at least 150 mV | 114 mV (slow_cold) | open | `stage` |
+| drc | no violation | none in the kit's deck and in Magic's rules | met | layout |
+| lvs | match | 36 devices and 8 ports | met | layout |
+| bandwidth | at least 0.9 GHz, two drawn stages at code 26 | 0.987 GHz (slow_cold) | met, extracted | `chain` |
+
+The project's own rows cover the runs of the design reviews:
+
+| Row | Limit | Figure | Status | Testbench |
+|---|---|---|---|---|
+| found_code | 4 to 26, 8 samples per corner | 14 to 19 | met | `trimmed` |
+| replica_match | -0.1 to 0.1 dB | -0.063 to -0.031 dB | met | `trimmed` |
+| gain_drift | 12.5 to 15.5 dB at the far temperature, 8 samples | 13.47 to 14.30 dB | met | `trimmed` |
+| gain_tempco | -0.4 to 0.4 dB from -40 C to 85 C at the found code | -0.16 to 0.22 dB | met | `trimmed` |
+| span_low | code 0 at most 0.70 of the tt stage gain | 0.817 | open | `trimmed` |
+| span_high | code 31 at least 1.30 of the tt stage gain | 1.374 | met | `trimmed` |
+| ladder_step | 99 to 101 mV | 99.69 to 99.75 mV | met | `ladder` |
+| ladder_ratio | 2.10 within 0.5 % | 2.0999 to 2.1002 | met | `ladder` |
+| ladder_settling | at most 0.02 dB at the first decision | 0.006 dB | met | `ladder` |
+| power_up_ratio | -0.02 to 0.02 dB, 8 samples at tt and slow_cold | at most 0.0025 dB | met | `power_up` |
 | dac_monotonic | monotonic | monotonic at every corner | met | `dac` |
-| replica_cm_shift | -0.05 to 0.05 dB | -0.32 to -0.19 dB | open | `replica_cm` |
+| replica_cm_shift | -0.05 to 0.05 dB | -0.44 to -0.18 dB | open | `replica_cm` |
 | sampler_division | 0.88 to 0.92 | 0.890 to 0.911 | met | `sampler` |
 | bias_current | 5 to 20 uA | 6.7 to 14.9 uA | met | `bias` |
+| load_copy | at most 1 mV | 0.0003 mV | met | `load` |
 
 Every row that is not met, and every part of the specification that is not
 built yet, is listed with its reason in `signoff/pending`, which CI prints.
+The runs outside CI (mismatch over 30 samples, the rounding sweep, the corner
+crossings, the reference's supply ramps and loop gain, and the comparator's
+kickback against a plain StrongARM) are recorded in `doc/verification.rst`
+and `doc/verification_mismatch.rst`.
 
 ## Getting started
 
-The project needs ngspice 45 with XSPICE `d_cosim`, Verilator 5, GNU make, a
-C++ compiler, Python 3 with the packages in `requirements.txt`, the SKY130A
+The project needs ngspice 45 with XSPICE `d_cosim`, Verilator 5, Magic 8.3
+(which draws the gain stage), GNU make, a C++ compiler, Python 3 with the packages in `requirements.txt`, the SKY130A
 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
 run whose last line is `SIGNOFF PASS` is signed off. While items stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
@@ -90,6 +110,18 @@ Run the tests and the whole sign-off, as CI does:
 make test
 ```
 
+The runs outside CI are make targets, each of which rewrites its record:
+
+| Target | What it runs |
+|---|---|
+| `make layout` | draws the gain stage into `build/layout/gain_stage.gds` |
+| `make layout-png` | plots the drawn stage into `doc/gain_stage_layout.png` with KLayout's Python module |
+| `make mismatch` | trimmed with 30 samples at every corner on seed 7 |
+| `make rounding-sweep` | the replica's step gain at every code against the found code at tt |
+| `make crossings` | each block's shortest testbench at the four corner crossings |
+| `make bias-ramps`, `make bias-stability` | the reference's start-up over supply ramps of 1 us to 10 ms, and its loop gain and phase |
+| `make kickback-strongarm` | the kickback of a plain StrongARM on the sampling nodes, for comparison |
+
 ## Ports
 
 | Port | Direction | Description |
@@ -97,7 +129,7 @@ make test
 | vdd, vss | supply | 1.71 to 1.89 V |
 | inp, inn | input | differential input, common mode at vref |
 | outp, outn | output | differential output, up to 100 fF each |
-| vref | input | 0.9 V reference; it sinks the ladder current of about 10 uA |
+| vref | input | 0.9 V reference; it sources about 50 uA into the calibration ladder (45 to 56 uA over the corners) |
 | clk | input | 20 MHz calibration clock |
 | rst_n | input | active-low reset; must rise at least 2 us after vdd settles |
 | man | input | high: the code is man_code and no calibration runs |
@@ -119,17 +151,28 @@ adds half an LSB, and raises done. Calibration takes 20 cycles, 1 us at 20 MHz.
 
 A higher code draws more bleed current beside each load, which lowers the
 load's gm and raises the gain. The threshold-to-step ratio of the ladder is
-2.10 (see doc/design_notes.rst, "Ladder ratio correction"), so the main stages
-settle at 7 dB each.
+2.10 (design notes, section Ladder ratio correction), so the main stages
+settle at 7 dB each. Calibration runs at start-up only. About half of each
+stage's degeneration is triode devices, whose resistance rises with
+temperature as the transistors' 1/gm does, so the gain at the found code
+changes by less than 0.25 dB between -40 C and 85 C.
+
+The ladder divides vref with three strings: the threshold string (refp and
+refn about its centre), the step string whose top two units give the
+replica's taps (vref and vref - 50 mV), and the divider to which the sampling
+nodes reset (vcm). rst_n must rise at least 2 us after vdd and vref have
+reached their final values. With vref rising together with vdd, the ladder's
+ratio is within 0.01 dB of its final value at the first decision.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block; `cal_ladder.spice` is typed out by `cal_ladder.py` |
+| `layout/` | `gain_stage.tcl`, which draws the gain stage in Magic from the kit's device generators, and the script that plots it |
 | `rtl/` | `sar_cal.sv`, its `d_cosim` wrapper and the generator of its table at rest |
-| `bench/` | ngspice testbenches and the `trimmed` command testbench |
+| `bench/` | ngspice testbenches, the `trimmed` and `power_up` command testbenches, and the configurations of the runs outside CI |
 | `hunpeak/` | Python measurements: L and Q from Zin, bandwidth and peaking, THD, eye height |
-| `tests/` | tests of the measurements, with the inputs they use in `tests/cases/` |
+| `tests/` | tests of the measurements, with the inputs they use in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `doc/` | the design review, the design notes, the records of the runs outside CI, and the plots with the README that names their scripts |
