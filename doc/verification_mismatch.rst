@@ -32,7 +32,7 @@ the table.
 
 .. begin mismatch
 
-Run on 2026-12-24 on the schematic by ``make mismatch``, which runs ``signoff sim signoff/hunpeak.toml trimmed --samples 30 --seed 7 -j 2``, with 30 samples per corner.
+Run on 2026-12-24 on the schematic by ``make mismatch``, which runs ``signoff sim signoff/hunpeak.toml trimmed --samples 30 --seed 7 -j 7``, with 30 samples per corner.
 
 .. list-table::
    :header-rows: 1
@@ -46,29 +46,29 @@ Run on 2026-12-24 on the schematic by ``make mismatch``, which runs ``signoff si
      - Code sigma
      - Code mean +/-3 sigma
    * - tt
-     - 14.21
-     - 0.119
-     - 13.86
-     - 14.57
-     - 16.3
-     - 0.45
-     - 14.9 to 17.6
+     - 14.10
+     - 0.147
+     - 13.66
+     - 14.54
+     - 16.4
+     - 0.63
+     - 14.6 to 18.3
    * - slow_cold
-     - 13.54
-     - 0.240
-     - 12.82
-     - 14.26
-     - 17.7
-     - 0.74
-     - 15.5 to 20.0
+     - 13.88
+     - 0.079
+     - 13.65
+     - 14.12
+     - 15.0
+     - 0.18
+     - 14.4 to 15.5
    * - fast_hot
-     - 14.99
-     - 0.064
-     - 14.79
-     - 15.18
-     - 16.0
-     - 0.00
-     - 16.0 to 16.0
+     - 14.30
+     - 0.087
+     - 14.04
+     - 14.56
+     - 17.8
+     - 0.38
+     - 16.7 to 19.0
 
 At every corner the mean +/-3 sigma of the gain lies within 12.5 to 15.5 dB.
 
