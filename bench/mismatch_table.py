@@ -80,7 +80,7 @@ def main(argv=None):
         verdict = f"At every corner the mean +/-3 sigma of the gain lies within {GAIN_LIMITS[0]} to {GAIN_LIMITS[1]} dB."
     print(verdict)
     text = "\n".join([
-        f"Run on {run_date} on the schematic by ``make mismatch``, which runs ``{args.command}``, "
+        f"Run on {run_date} with the drawn gain stages extracted and the other blocks on their schematics, by ``make mismatch``, which runs ``{args.command}``, "
         f"with {SAMPLES} samples per corner.",
         "",
         ".. list-table::",

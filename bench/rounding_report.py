@@ -155,7 +155,7 @@ def main(argv=None):
         trials += [f"   * - {trial}", f"     - {sampled * 1e3:.2f}", f"     - {threshold * 1e3:.2f}",
                    f"     - {'yes' if kept else 'no'}"]
     text = "\n".join([
-        f"Run on {run_date} at tt on the schematic with ``{args.command}``, without mismatch. "
+        f"Run on {run_date} at tt, with the drawn gain stages extracted and the other blocks on their schematics, by ``{args.command}``, without mismatch. "
         f"The search found code {found}. At the operating point the threshold (refp - refn) is "
         f"{ladder['threshold'] * 1e3:.2f} mV and the step {ladder['step'] * 1e3:.2f} mV, so with the division of "
         f"{ladder['threshold'] / (ladder['step'] * target):.3f} the target is {target:.4f} ({target_db:.3f} dB).",

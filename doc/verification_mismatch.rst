@@ -8,8 +8,8 @@ the half-LSB cell on. The runs below check the two things that the sign-off
 rows cannot show in their few samples: how far the calibrated gain spreads
 under mismatch, and whether the applied value, the found code plus half an
 LSB, is the nearest value to the target that the ladder sets. Both are make
-targets outside CI, and each run writes its own section below. Every figure
-comes from the schematic.
+targets outside CI, and each run writes its own section below. The gain stages
+are the extracted layout, and every other block is its schematic.
 
 Gain spread under mismatch
 --------------------------
@@ -26,13 +26,13 @@ The mean +/-3 sigma of the gain must lie within the specification's 12.5 to
    make mismatch
 
 The run makes 93 trimmed runs (30 samples and one nominal run per corner),
-which take about 11 minutes on 2 cores. The command fails when a sample gives
+which took about 19 minutes on 7 cores. The command fails when a sample gives
 no value, or when the mean +/-3 sigma leaves the window after it has written
 the table.
 
 .. begin mismatch
 
-Run on 2026-12-24 on the schematic by ``make mismatch``, which runs ``signoff sim signoff/hunpeak.toml trimmed --samples 30 --seed 7 -j 7``, with 30 samples per corner.
+Run on 2026-12-24 with the drawn gain stages extracted and the other blocks on their schematics, by ``make mismatch``, which runs ``signoff sim signoff/hunpeak.toml trimmed --samples 30 --seed 7 -j 7``, with 30 samples per corner.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ found code plus half an LSB is not the nearest value to the target.
 
 .. begin rounding
 
-Run on 2026-12-24 at tt on the schematic with ``make rounding-sweep``, without mismatch. The search found code 17. At the operating point the threshold (refp - refn) is 209.41 mV and the step 99.72 mV, so with the division of 0.902 the target is 2.3282 (7.340 dB).
+Run on 2026-12-24 at tt, with the drawn gain stages extracted and the other blocks on their schematics, by ``make rounding-sweep``, without mismatch. The search found code 17. At the operating point the threshold (refp - refn) is 209.41 mV and the step 99.72 mV, so with the division of 0.902 the target is 2.3282 (7.340 dB).
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +168,11 @@ The comparator saw the following at each decision of the same run, 0.2 ns before
      - 209.80
      - yes
    * - 24
-     - 243.30
+     - 243.27
      - 209.72
      - no
    * - 20
-     - 221.60
+     - 221.61
      - 209.57
      - no
    * - 18
@@ -187,3 +187,9 @@ The comparator saw the following at each decision of the same run, 0.2 ns before
 Every decision follows the sign of the sampled change less the threshold.
 
 .. end rounding
+
+In the run above the target sits 0.009 dB below the replica's gain at code 17
+with half off, and at that decision the sampled change equalled the threshold
+to 0.01 mV, so the search kept code 17 on its boundary. The applied value then
+lies 0.078 dB per stage above the target, where code 16 with half on would lie
+about 0.064 dB below it. The miss stays listed in ``signoff/pending``.
