@@ -3,10 +3,9 @@ Verification outside CI
 
 CI holds every row of the sign-off configuration at tt, slow_cold and
 fast_hot. The records here come from make targets that you run by hand,
-because they carry no row or take more corners than CI runs. Every figure is
-from the schematic (transistor netlists with junction areas and estimated wire
-loads, no extracted layout), and every target reruns in one command after a
-circuit changes.
+because they carry no row or take more corners than CI runs. Each section says
+which netlists it used, and every target reruns in one command after a circuit
+changes.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +150,12 @@ Run these commands to reproduce the table::
      - 230.6
      - 270.3
 
+The table was taken before the replica taps and the reset node moved to
+strings of their own. The same two commands on the present ladder give the
+comparator's figures within 0.02 mV of those above, and the StrongARM's
+within 6 % (xp - xn loses 82.3 to 83.2 mV, and its trip lies 282 to 305 mV
+from the threshold).
+
 Note that the comparator's trip offset comes from its offset circuit at the
 224 mV threshold, and the StrongARM's from the kickback fixture at the
 ladder's 210 mV threshold.
@@ -176,7 +181,7 @@ switch, so up to its decision the strobe moves xp - xn by less than 0.1 mV.
 Reference start-up over supply ramps
 ------------------------------------
 
-``bench/bias_ramps.sp`` raises the supply from 0 V over each ramp time after
+These runs hold bias_ref alone, on its schematic. ``bench/bias_ramps.sp`` raises the supply from 0 V over each ramp time after
 0.2 us, and reads the start time as the ``bias_startup`` row defines it. A
 start time of 0 means that the reference current reached 90 % of its value
 before the supply reached 90 % of its own, so the reference follows the ramp.
@@ -266,7 +271,9 @@ records 180 degrees for this case.
 Bias of the block testbenches
 -----------------------------
 
-The stage, dac, load and replica_cm testbenches take nbias and pbias from an
+These figures were taken on the circuit as first built, before the changes of
+the corner closure, because they compare the two bias sources and nothing
+else. The stage, dac, load and replica_cm testbenches take nbias and pbias from an
 instance of ``bias_ref``, so each sees the reference's current at its corner
 (10.0 uA at tt, 6.7 uA at slow_cold and 14.9 uA at fast_hot) instead of an
 ideal 10 uA into unit diodes. At tt the figures move by under 1 %, apart from
@@ -432,220 +439,264 @@ without a locked limits file of its own name (``signoff validate`` and
 sampler and load testbenches at the four corners, with ``--samples 0`` and two
 jobs, and writes every figure to ``build/crossings/table.rst`` and signoff's
 verdict on every row to ``build/crossings/rows.txt``. The target fails when a
-run fails or a row is missed. The table below gives the main figures of each
-block and every row that these testbenches carry.
+run fails or a row is missed. The run below was made on 2026-12-24 with the
+drawn gain stages extracted and every other block on its schematic. Every
+block works at every crossing, and the only block row that is missed is
+replica_cm_shift, which is open at the sign-off corners too. The rows, as
+signoff printed them:
 
-.. list-table:: Block figures at the crossings
+.. code-block:: text
+
+   row bias_startup, met on the schematic: 0.878314 us (at most 2) at ss_cold; 4 values from 0.33599 to 0.87831
+   row bias_stability, met on the schematic: 180 deg (at least 60) at ss_cold; 4 values from 180 to 180
+   row bias_current, met on the schematic: 7.93021 uA (at least 5, at most 20) at ff_rc_high; 4 values from 7.9302 to 13.507
+   row ladder_step, met on the schematic: 99.6735 mV (at least 99, at most 101) at ss_rc_low; 4 values from 99.674 to 99.757
+   row ladder_ratio, met on the schematic: 2.09952 (at least 2.0895, at most 2.1105) at ff_hot_low_vdd; 4 values from 2.0995 to 2.1003
+   row ladder_settling, met on the schematic: 0.00443552 dB (at most 0.02) at ff_rc_high; 4 values from 0.0010505 to 0.0044355
+   row dac_monotonic, met on the schematic: 1 (at least 1) at ss_cold; 4 values from 1 to 1
+   row replica_cm_shift, missed on the schematic: -0.510477 dB (at least -0.05, at most 0.05) at ff_rc_high; 4 values from -0.51048 to -0.11336, 4 outside
+   row sampler_division, met on the schematic: 0.911348 (at least 0.88, at most 0.92) at ff_rc_high; 4 values from 0.89119 to 0.91135
+   row load_copy, met on the schematic: 0.000242269 mV (at most 1) at ff_hot_low_vdd; 4 values from 0.00010387 to 0.00024227
+
+The figures of each testbench:
+
+==============  =========  ==============  =========  ==========
+bias            ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high
+==============  =========  ==============  =========  ==========
+i_expected_ua   8.161      11.17           13.51      7.93
+loop_gain_dc    0.5933     0.6145          0.6349     0.5877
+loop_gain_peak  0.5933     0.6145          0.6349     0.5877
+pm_deg          180        180             180        180
+i_ref_ua        8.161      11.17           13.51      7.93
+idd_ua          33.35      45.69           54.92      32.96
+kick_mv         18.22      28.97           20.89      37.62
+t_supply        1.1e-06    1.1e-06         1.1e-06    1.1e-06
+t_start         1.978e-06  1.824e-06       1.805e-06  1.436e-06
+start_us        0.8783     0.7239          0.7052     0.336
+==============  =========  ==============  =========  ==========
+
+==============  ========  ==============  =========  ==========
+ladder          ss_cold   ff_hot_low_vdd  ss_rc_low  ff_rc_high
+==============  ========  ==============  =========  ==========
+z_vcm_kohm      10.57     11.58           9.276      12.76
+z_refp_kohm     1.225     1.302           1.081      1.43
+z_refn_kohm     8.446     8.988           7.412      9.909
+z_rinp_kohm     14.92     3.843           3.853      3.586
+vcm_v           0.7692    0.7694          0.7689     0.7696
+refp_v          0.8725    0.8727          0.8721     0.8729
+refn_v          0.6631    0.6633          0.6628     0.6634
+threshold_mv    209.4     209.4           209.3      209.5
+i_string_ua     51.57     48.17           58.77      43.7
+low_before      -0.04986  -0.04987        -0.04984   -0.04988
+high            0.04986   0.04987         0.04984    0.04988
+low_after       -0.04986  -0.04987        -0.04984   -0.04988
+step_mv         99.71     99.73           99.67      99.76
+ratio           2.1       2.1             2.1        2.1
+settle_rise_ns  14.38     3.48            2.84       3.94
+settle_fall_ns  14.38     3.48            2.84       3.94
+settle_ns       14.38     3.48            2.84       3.94
+ratio_first     2.1       2.099           2.1        2.099
+settle_db       0.003123  0.001283        0.00105    0.004436
+==============  ========  ==============  =========  ==========
+
+============  =========  ==============  =========  ==========
+stage         ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high
+============  =========  ==============  =========  ==========
+tail_vds_mv   137.3      262.2           148        266.1
+out_cm_v      0.9037     0.9112          0.919      1.05
+load_vov_mv   206.7      352.9           335.2      250
+idd_ma        2.136      3.044           3.528      2.18
+stage1_ma     0.8364     1.197           1.377      0.8495
+stage2_ma     0.8377     1.199           1.395      0.8677
+replica_ma    0.2021     0.295           0.325      0.2099
+dac_ma        0.2596     0.3532          0.4309     0.2531
+replica_cm_v  0.9111     0.9161          0.9416     1.058
+vbleed_v      0.309      0.4109          0.375      0.4979
+gain_db       14.55      12.77           15.54      12.41
+stage1_db     7.28       6.403           7.819      6.417
+stage2_db     7.271      6.372           7.719      5.989
+chain_max     15.17      13.18           16.29      12.46
+bw_hz         1.716e+09  1.728e+09       1.882e+09  1.551e+09
+input_cap_f   1.388e-13  1.331e-13       1.385e-13  1.342e-13
+bw_ghz        1.716      1.728           1.882      1.551
+peaking_db    0.6143     0.4091          0.7512     0.05007
+input_cap_ff  138.8      133.1           138.5      134.2
+============  =========  ==============  =========  ==========
+
+==============  =========  ==============  =========  ==========
+dac             ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high
+==============  =========  ==============  =========  ==========
+monotonic       1          1               1          1
+span_low_pct    -18.43     -15.43          -16.81     -16.86
+span_high_pct   43.44      27.88           30.08      40.2
+min_step_db     0.08692    0.07734         0.08033    0.08242
+max_step_db     0.292      0.1694          0.1669     0.3004
+dac_lsb_ua      7.409      9.953           11.77      7.453
+dac_offset_ua   8.005      11.26           13.49      8.017
+half_lsb        0.4974     0.5014          0.5127     0.4852
+vhigh           0.3049     0.4074          0.3666     0.4967
+vback           0.5669     0.7864          0.7435     0.7974
+upcross         3.25e-08   1.871e-08       4.074e-08  2.157e-08
+downcross       9.792e-08  9.772e-08       9.349e-08  9.969e-08
+settle_up_ns    27.45      13.66           35.69      16.52
+settle_down_ns  42.87      42.67           38.44      44.64
+==============  =========  ==============  =========  ==========
+
+=======================  =======  ==============  =========  ==========
+replica_cm               ss_cold  ff_hot_low_vdd  ss_rc_low  ff_rc_high
+=======================  =======  ==============  =========  ==========
+stage2_input_cm_v        0.904    0.9119          0.923      1.055
+replica_cm_v             0.9134   0.9165          0.9332     1.061
+replica_gain_db          7.509    6.499           7.989      6.554
+replica_gain_stagecm_db  7.394    6.386           7.735      6.044
+cm_shift_db              -0.1157  -0.1134         -0.2546    -0.5105
+replica_ac_db            7.327    6.444           7.917      6.44
+stage2_db                7.271    6.373           7.719      5.99
+replica_vs_stage2_db     0.0555   0.0714          0.198      0.4502
+=======================  =======  ==============  =========  ==========
+
+===================  =========  ==============  =========  ==========
+comparator           ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high
+===================  =========  ==============  =========  ==========
+trip_in_mv           250.1      249.2           252.9      247.2
+offset_mv            0.1817     -0.0008101      0.1225     0.01706
+offset_dc_mv         1.344      1.133           1.266      1.185
+decision_ns          4.26       3.38            3.64       3
+supply_ua            24.26      30.7            29.72      34.08
+balance_in_mv        234.2      233.4           236.7      231.5
+decided_high         1          1               1          1
+resolve_ns           4.32       3.4             3.68       3.02
+kickback_mv          -0.01187   -0.06834        -0.01801   -0.02451
+kickback_strobe_mv   -11.55     -21.96          -20.77     -22.29
+kick_xp_mv           -0.3666    -0.5829         -0.471     -0.5437
+kick_xp_strobe_mv    -15.58     -28.85          -26.49     -30.26
+kick_xn_mv           -0.3577    -0.516          -0.4571    -0.5254
+kick_xn_strobe_mv    -4.021     -6.891          -5.716     -7.968
+kick_ref_mv          -0.004276  -0.006689       -0.007025  -0.003398
+kick_ref_strobe_mv   -0.4253    -0.8133         -0.7399    -0.8612
+kick_refp_mv         -0.03275   -0.05523        -0.04522   -0.04885
+kick_refp_strobe_mv  -1.361     -2.522          -2.211     -2.762
+kick_refn_mv         -0.02847   -0.04854        -0.03819   -0.04545
+kick_refn_strobe_mv  -0.9356    -1.708          -1.471     -1.901
+===================  =========  ==============  =========  ==========
+
+================  ========  ==============  =========  ==========
+sampler           ss_cold   ff_hot_low_vdd  ss_rc_low  ff_rc_high
+================  ========  ==============  =========  ==========
+division          0.9013    0.9037          0.8912     0.9113
+c_ff              1962      1962            1732       2207
+cp_ff             214.8     209.1           211.4      214.7
+inject_mv         0.01877   -0.01721        0.02018    -0.003
+inject_cm_mv      -0.4095   0.3335          -0.3953    -0.01238
+reset_residue_mv  0.001141  0.0003598       0.0008613  0.0003325
+================  ========  ==============  =========  ==========
+
+===============  =========  ==============  =========  ==========
+load             ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high
+===============  =========  ==============  =========  ==========
+load_current_ua  243.4      359             397.3      253.1
+copy_vgs_mv      0.0001079  0.0002423       0.0001159  0.0001039
+gate_r_ohm       1589       1538            1535       1345
+load_cgs_ff      34.85      34.83           35.62      34.14
+load_l_nh        18.71      18.48           17.77      14.83
+load_q           0.1192     0.1098          0.1182     0.08517
+zin_l_nh         19.93      20.97           18.61      17.02
+zin_q            0.1236     0.1225          0.1211     0.096
+===============  =========  ==============  =========  ==========
+
+The whole circuit was also run at the crossings, once each and without
+mismatch::
+
+   signoff sim bench/crossings.toml trimmed --corner ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high --samples 0 -j 4
+
+.. list-table:: Whole circuit at the crossings, calibrated from power-up
    :header-rows: 1
-   :widths: 30 12 12 12 12 22
+   :widths: 32 17 17 17 17
 
    * - Figure
      - ss_cold
      - ff_hot_low_vdd
      - ss_rc_low
      - ff_rc_high
-     - Row
-   * - ``bias.i_ref_ua``
-     - 8.16
-     - 11.17
-     - 13.51
-     - 7.93
-     - ``bias_current``, met
-   * - ``bias.start_us``
-     - 0.878
-     - 0.724
-     - 0.705
-     - 0.336
-     - ``bias_startup``, met
-   * - ``bias.pm_deg``
-     - 180
-     - 180
-     - 180
-     - 180
-     - ``bias_stability``, met
-   * - ``ladder.step_mv``
-     - 99.93
-     - 99.94
-     - 99.93
-     - 99.95
-     - ``ladder_step``, met
-   * - ``ladder.ratio``
-     - 2.1004
-     - 2.0998
-     - 2.1004
-     - 2.1000
-     - ``ladder_ratio``, met
-   * - ``ladder.settle_ns``
-     - 5.98
-     - 1.28
-     - 1.28
-     - 1.26
-     -
-   * - ``stage.gain_db`` at code 16
-     - 13.64
-     - 13.71
-     - 15.89
-     - 12.44
-     -
-   * - ``stage.bw_ghz``
-     - 1.707
-     - 1.674
-     - 1.777
-     - 1.512
-     -
-   * - ``stage.peaking_db``
-     - 0.340
-     - 0.142
-     - 0.325
-     - 0.001
-     -
-   * - ``stage.tail_vds_mv``
-     - 122.0
-     - 243.3
-     - 133.5
-     - 245.8
-     -
-   * - ``dac.monotonic``
-     - 1
-     - 1
-     - 1
-     - 1
-     - ``dac_monotonic``, met
-   * - ``dac.span_low_pct``
-     - -18.4
-     - -15.7
-     - -16.9
-     - -17.4
-     -
-   * - ``dac.span_high_pct``
-     - 42.4
-     - 29.1
-     - 30.1
-     - 43.3
-     -
-   * - ``replica_cm.cm_shift_db``
-     - -0.247
-     - -0.099
-     - -0.508
-     - -0.165
-     - ``replica_cm_shift``, missed
-   * - ``replica_cm.replica_vs_stage2_db``
-     - 0.179
-     - 0.053
-     - 0.448
-     - 0.101
-     -
-   * - ``comparator.offset_mv``
-     - 0.18
-     - -0.001
-     - 0.12
-     - 0.02
-     -
-   * - ``comparator.decision_ns``
-     - 4.26
-     - 3.38
-     - 3.64
-     - 3.00
-     -
-   * - ``comparator.kickback_mv``
-     - -0.011
-     - -0.078
-     - -0.018
-     - -0.026
-     -
-   * - ``sampler.division``
-     - 0.901
-     - 0.904
-     - 0.891
-     - 0.911
-     - ``sampler_division``, met
-   * - ``load.zin_l_nh``
-     - 16.49
-     - 18.53
-     - 15.66
-     - 14.33
-     -
-   * - ``load.zin_q``
-     - 0.102
-     - 0.107
-     - 0.101
-     - 0.079
-     -
-   * - ``load.copy_vgs_mv``
-     - 0.0002
-     - 0.0002
-     - 0.00001
-     - 0.0002
-     - ``load_copy``, met
-
-Every block works at every crossing. The one row missed is
-``replica_cm_shift``, which is also missed at the sign-off corners and stands
-in the pending list. It reaches -0.51 dB at ``ss_rc_low``, where the low
-resistors raise the reference current to 13.5 uA, the stage gain at code 16
-is 15.9 dB and the replica reads 0.45 dB above stage 2 (0.13 dB at tt). The
-``comparator_offset`` row needs mismatch samples, so signoff leaves it out at
-``--samples 0``. The comparator's systematic offset stays under 0.2 mV.
-
-The whole circuit was run once at the crossings too, calibration included.
-Run this command to reproduce it::
-
-   signoff sim bench/crossings.toml trimmed --corner ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high --samples 0 -j 2
-
-.. list-table:: Trimmed circuit at the crossings, no mismatch
-   :header-rows: 1
-   :widths: 30 14 14 14 14 14
-
-   * - Figure
-     - ss_cold
-     - ff_hot_low_vdd
-     - ss_rc_low
-     - ff_rc_high
-     - Row
    * - ``trimmed.found_code``
-     - 16
-     - 18
-     - 7
-     - 21
-     -
-   * - ``trimmed.gain_db``
-     - 13.77
-     - 14.28
-     - 14.24
-     - 14.05
-     -
-   * - ``trimmed.bw_ghz``
-     - 1.647
-     - 1.544
-     - 2.006
-     - 1.235
-     - met
-   * - ``trimmed.peaking_db``
-     - 0.278
-     - 0.039
-     - 0.861
-     - 0
-     - met
-   * - ``trimmed.thd_dbc``
-     - -38.7
-     - -48.6
-     - -54.8
-     - -38.5
-     - met
-   * - ``trimmed.noise_nv``
-     - 4.76
-     - 5.89
-     - 4.97
-     - 5.59
-     - met
-   * - ``trimmed.replica_vs_main_db``
-     - 0.096
-     - -0.177
-     - -0.104
-     - 0.036
-     - ``replica_match``, missed
+     - 15
+     - 22
+     - 11
+     - 20
+   * - ``trimmed.gain_db`` (dB)
+     - 14.394
+     - 14.236
+     - 14.629
+     - 13.576
+   * - ``trimmed.bw_ghz`` (GHz)
+     - 1.6987
+     - 1.4461
+     - 1.9796
+     - 1.3433
+   * - ``trimmed.peaking_db`` (dB)
+     - 0.624
+     - 0.058
+     - 1.073
+     - 0.000
+   * - ``trimmed.thd_dbc`` (dBc)
+     - -39.81
+     - -46.02
+     - -53.62
+     - -39.90
+   * - ``trimmed.noise_nv`` (nV/rtHz)
+     - 4.470
+     - 6.106
+     - 4.948
+     - 5.531
+   * - ``trimmed.tail_vds_mv`` (mV)
+     - 158.6
+     - 284.8
+     - 164.0
+     - 289.4
+   * - ``trimmed.replica_vs_main_db`` (dB)
+     - -0.129
+     - -0.087
+     - -0.240
+     - 0.152
+   * - ``trimmed.gain_drift_db`` (dB)
+     - 14.775
+     - 14.588
+     - 14.121 and 15.292
+     - 13.734 and 13.293
+   * - ``trimmed.drift_db`` (dB)
+     - 0.381
+     - -0.352
+     - 1.172
+     - -0.440
+   * - ``trimmed.span_low``
+     - 0.8272
+     - 0.7739
+     - 0.8883
+     - 0.7761
+   * - ``trimmed.span_high``
+     - 1.4720
+     - 1.1758
+     - 1.3944
+     - 1.3231
 
-Calibration brings the gain to within 0.3 dB of 14 dB at every crossing. At
-``ss_rc_low`` it finds code 7, three codes above the bottom of the 4 to 26
-window. The ``gain`` and ``found_code`` rows need mismatch samples, so they
-are not judged here. ``replica_match`` is missed at ``ff_hot_low_vdd`` and
-``ss_rc_low``, and the row stands open in the pending list.
+Calibration brings the gain to within 0.65 dB of 14 dB at every crossing,
+with found codes from 11 to 22. Bandwidth, peaking, THD, noise and the tail
+headroom hold at every crossing. Three project rows are missed where process
+and passives part (the rows at tt only are judged here at every crossing):
+
+- gain_tempco: the gain at the found code rises by 1.17 dB from -40 C to
+  85 C at ``ss_rc_low`` and falls by 0.44 dB at ``ff_rc_high``, against
+  0.4 dB. The degeneration is half high-poly and half triode nfet, and the
+  drift is flat only while the two keep their ratio. Low poly resistance
+  gives the poly the larger share, and its small temperature coefficient lets
+  the gain rise with temperature as in the first build. After calibration at
+  27 C the gain at ``ss_rc_low`` reads 14.12 dB at -40 C and 15.29 dB at 85 C,
+  inside the gain window with 0.21 dB to spare.
+- replica_match: -0.24 dB at ``ss_rc_low``, +0.15 dB at ``ff_rc_high`` and
+  -0.13 dB at ``ss_cold``, against 0.1 dB, through the replica's
+  vdd-referred triode units and its fixed input CM.
+- span_low and span_high, which are missed at tt too.
+
+These cases stand in ``signoff/pending``. A degeneration of one element type
+with the right temperature coefficient, such as triode units whose gates are
+referred to the stage's source, would remove both, and is the planned fix.
