@@ -153,7 +153,7 @@ Run these commands to reproduce the table::
 The table was taken before the replica taps and the reset node moved to
 strings of their own. The same two commands on the present ladder give the
 comparator's figures within 0.02 mV of those above, and the StrongARM's
-within 6 % (xp - xn loses 82.3 to 83.2 mV, and its trip lies 282 to 305 mV
+within 6 % (xp - xn loses 80.9 to 83.2 mV, and its trip lies 268 to 305 mV
 from the threshold).
 
 Note that the comparator's trip offset comes from its offset circuit at the
