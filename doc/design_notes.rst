@@ -375,3 +375,14 @@ extracted load at slow_cold and fast_hot. The replica's tail units and the
 load testbench's copies of the load and the bleeds are now written finger by
 finger, which brings replica_match to -0.063 dB and the copy to within
 0.001 mV.
+
+Well capacitance counted twice in the extracted stage
+-----------------------------------------------------
+
+Magic extracted each pair well's own capacitance (0.12 fF/um2, about 12 fF a
+side) before sa and sb were labelled, and about 3 fF for each load well, so
+the extracted runs count that part on top of the kit's junctions, which
+hunpeak_core places beside every stage instance. The excess is kept as a
+small conservative load. Note also that ngspice runs outside signoff read
+different figures (16.0 dB and 1.49 GHz against 17.0 dB and 1.32 GHz for the
+chain) until signoff's start-up file was copied beside the deck.

@@ -155,7 +155,9 @@ load's gm and raises the gain. The threshold-to-step ratio of the ladder is
 settle at 7 dB each. Calibration runs at start-up only. About half of each
 stage's degeneration is triode devices, whose resistance rises with
 temperature as the transistors' 1/gm does, so the gain at the found code
-changes by less than 0.25 dB between -40 C and 85 C.
+changes by less than 0.25 dB between -40 C and 85 C at the sign-off corners.
+Where the resistors and the transistors sit at opposite process corners it
+changes by up to 1.2 dB, which `signoff/pending` lists.
 
 The ladder divides vref with three strings: the threshold string (refp and
 refn about its centre), the step string whose top two units give the
