@@ -1,6 +1,7 @@
 """Generated blocks of a document"""
 
 import re
+import sys
 from pathlib import Path
 
 
@@ -18,3 +19,19 @@ def replace_block(path, name, text):
     if len(pattern.findall(document)) != 1:
         raise DocumentError(f"{path} needs exactly one pair of '.. begin {name}' and '.. end {name}' lines")
     path.write_text(pattern.sub(lambda match: match[1] + "\n" + text.strip("\n") + "\n\n" + match[2], document))
+
+
+def list_table(rows):
+    """Lines of a list-table with one header row, around rows already laid out."""
+    return [".. list-table::", "   :header-rows: 1", "", *rows]
+
+
+def write_block(path, name, text):
+    """Replace a block and report it; False, with the reason on stderr, when the document has no such block."""
+    try:
+        replace_block(path, name, text)
+    except DocumentError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return False
+    print(f"wrote the {name} block into {path}")
+    return True

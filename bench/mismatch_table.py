@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench.document import DocumentError, replace_block  # noqa: E402
+from bench.document import list_table, write_block  # noqa: E402
 from hunpeak.measure import MeasurementError, spread  # noqa: E402
 
 DOCUMENT = ROOT / "doc/verification_mismatch.rst"
@@ -83,19 +83,12 @@ def main(argv=None):
         f"Run on {run_date} with the drawn gain stages extracted and the other blocks on their schematics, by ``make mismatch``, which runs ``{args.command}``, "
         f"with {SAMPLES} samples per corner.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        *rows,
+        *list_table(rows),
         "",
         verdict,
     ])
-    try:
-        replace_block(args.document, "mismatch", text)
-    except DocumentError as error:
-        print(f"error: {error}", file=sys.stderr)
+    if not write_block(args.document, "mismatch", text):
         return 1
-    print(f"wrote the table into {args.document}")
     return 1 if outside else 0
 
 

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench.document import DocumentError, replace_block  # noqa: E402
+from bench.document import list_table, write_block  # noqa: E402
 from hunpeak.measure import MeasurementError, rounding  # noqa: E402
 
 DOCUMENT = ROOT / "doc/verification_mismatch.rst"
@@ -160,28 +160,18 @@ def main(argv=None):
         f"{ladder['threshold'] * 1e3:.2f} mV and the step {ladder['step'] * 1e3:.2f} mV, so with the division of "
         f"{ladder['threshold'] / (ladder['step'] * target):.3f} the target is {target:.4f} ({target_db:.3f} dB).",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        *rows,
+        *list_table(rows),
         "",
         f"{place} {verdict}",
         "",
         "The comparator saw the following at each decision of the same run, 0.2 ns before the strobe rises.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        *trials,
+        *list_table(trials),
         "",
         decided,
     ])
-    try:
-        replace_block(args.document, "rounding", text)
-    except DocumentError as error:
-        print(f"error: {error}", file=sys.stderr)
+    if not write_block(args.document, "rounding", text):
         return 1
-    print(f"wrote the result into {args.document}")
     draw(args.plot, gains, found, found_half, target)
     print(f"drew {args.plot} ({args.plot.stat().st_size} bytes)")
     return 0 if nearest and bracketed else 1
