@@ -700,3 +700,93 @@ and passives part (the rows at tt only are judged here at every crossing):
 These cases stand in ``signoff/pending``. A degeneration of one element type
 with the right temperature coefficient, such as triode units whose gates are
 referred to the stage's source, would remove both, and is the planned fix.
+
+Extracted stages against the schematic
+--------------------------------------
+
+The trimmed testbench was run without mismatch on both netlists of the gain
+stage: the extracted layout (as CI runs it, ``signoff run
+signoff/hunpeak.toml`` on 2026-12-24) and the schematic (``signoff sim
+signoff/hunpeak.toml trimmed --corner tt,slow_cold,fast_hot --samples 0
+--schematic -j 3``). Every other block is its schematic in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt extracted
+     - tt schematic
+     - slow_cold extracted
+     - slow_cold schematic
+     - fast_hot extracted
+     - fast_hot schematic
+   * - found code
+     - 17
+     - 17
+     - 15
+     - 15
+     - 18
+     - 18
+   * - gain (dB)
+     - 14.252
+     - 14.242
+     - 13.900
+     - 13.802
+     - 14.336
+     - 14.389
+   * - bandwidth (GHz)
+     - 1.576
+     - 1.816
+     - 1.504
+     - 1.762
+     - 1.775
+     - 2.047
+   * - peaking (dB)
+     - 0.194
+     - 0.246
+     - 0.304
+     - 0.421
+     - 0.192
+     - 0.230
+   * - noise (nV/rtHz)
+     - 5.247
+     - 5.266
+     - 4.727
+     - 4.749
+     - 5.514
+     - 5.530
+   * - tail VDS (mV)
+     - 227.3
+     - 227.3
+     - 168.7
+     - 168.7
+     - 272.8
+     - 272.8
+   * - drift, 85 C less -40 C (dB)
+     - -0.021
+     - -0.022
+     - -0.096
+     - -0.055
+     - 0.160
+     - 0.114
+   * - replica_vs_main (dB)
+     - -0.057
+     - -0.052
+     - -0.063
+     - -0.014
+     - -0.031
+     - -0.058
+   * - THD (dBc)
+     - -45.73
+     - -45.75
+     - -36.97
+     - -37.48
+     - -54.15
+     - -53.87
+
+The drawn wiring costs 13 to 15 % of the bandwidth and lowers the peaking.
+The schematic's tails are single instances with many fingers, while the
+extraction gives one instance a finger, which moves the gain at slow_cold by
+0.1 dB (design notes, section Extracted fingers against one multi-finger
+instance).
