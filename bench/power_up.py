@@ -22,10 +22,7 @@ def main():
         print(f"found_code_ramped = {ramped}")
 
         # Check that both runs saw one mismatch draw
-        drift = max(abs(a - b) for a, b in zip(fingerprint, again))
-        print(f"draw_difference_mv = {drift:.4f}")
-        if drift > trimmed.SAME_DRAW_MV:
-            raise trimmed.BenchError(f"the two calibrations' bias differs by {drift:.3f} mV, so they saw another mismatch draw")
+        trimmed.same_draw("draw_difference_mv", fingerprint, again, "the two calibrations' bias")
         print(f"code_shift = {ramped - held}")
 
         # The ratio that the first decision sees, per stage, against the held run's

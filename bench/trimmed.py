@@ -116,6 +116,19 @@ def need(values, *names):
     return [values[name] for name in names]
 
 
+def code_alters(code, vdd):
+    """Control lines that set the manual code pins to a code."""
+    return [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+
+
+def same_draw(figure, fingerprint, again, runs):
+    """Print how far a run's bias lies from the calibration run's, and fail when it saw another draw."""
+    difference = max(abs(a - b) for a, b in zip(fingerprint, again))
+    print(f"{figure} = {difference:.4f}")
+    if difference > SAME_DRAW_MV:
+        raise BenchError(f"{runs} differs by {difference:.3f} mV, so they saw another mismatch draw")
+
+
 def code_sources(code):
     return "\n".join(f"vcode{bit} mc{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(4, -1, -1))
 
@@ -169,8 +182,8 @@ def other_temperatures(temperature):
     return [end for end in (COLD, HOT) if abs(end - temperature) > 1e-6]
 
 
-def raw_name(temperature):
-    return f"frozen_{'m' if temperature < 0 else ''}{abs(temperature):g}c.raw"
+def far_name(temperature):
+    return f"frozen_{'m' if temperature < 0 else ''}{abs(temperature):g}c"
 
 
 def frozen(settings, code):
@@ -188,14 +201,14 @@ def frozen(settings, code):
     # Step the code at the corner's temperature, then move only the temperature
     # option temp moves every device without a new parse, so the draw stays; the bias is read back at the end to show it.
     span = applied("found", vdd)
-    for name, level in (("span_low", 0), ("span_high", vdd)):
-        span += [f"alter vcode{bit} dc = {level}" for bit in range(4, -1, -1)]
+    for name, span_code in (("span_low", 0), ("span_high", CODES - 1)):
+        span += code_alters(span_code, vdd)
         span += applied(name, vdd)
         span += ["ac dec 10 10meg 1g", "let first = v(xdut.xcore.midp) - v(xdut.xcore.midn)", f"write {name}.raw first"]
-    span += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+    span += code_alters(code, vdd)
     drift = []
     for other in other_temperatures(temperature):
-        drift += [f"option temp = {other:g}"] + applied(raw_name(other).removesuffix(".raw"), vdd) + ["ac dec 10 10meg 1g", "let chain = v(outp) - v(outn)", f"write {raw_name(other)} chain"]
+        drift += [f"option temp = {other:g}"] + applied(far_name(other), vdd) + ["ac dec 10 10meg 1g", "let chain = v(outp) - v(outn)", f"write {far_name(other)}.raw chain"]
     drift += [f"option temp = {temperature:g}", "op", "let nbias_back_mv = v(xdut.xcore.nbias) * 1000",
               "let pbias_back_mv = v(xdut.xcore.pbias) * 1000", "print nbias_back_mv pbias_back_mv"]
     steps = "\n".join(span + drift)
@@ -219,7 +232,7 @@ write frozen_noise.raw inoise_spectrum
 .endc"""
     values = simulate(settings, "frozen", body)
     folder = Path(settings["dir"])
-    for name, expected in [("found", code), ("span_low", 0), ("span_high", 31)] + [(raw_name(other).removesuffix(".raw"), code) for other in other_temperatures(temperature)]:
+    for name, expected in [("found", code), ("span_low", 0), ("span_high", 31)] + [(far_name(other), code) for other in other_temperatures(temperature)]:
         check_applied(values, name, expected)
 
     # Check that ngspice moved the circuit's temperature
@@ -242,7 +255,7 @@ write frozen_noise.raw inoise_spectrum
         result[name] = gain_at(axis(traces), trace(traces, "first"))
     result["far"] = {}
     for other in other_temperatures(temperature):
-        traces = read_raw(folder / raw_name(other))
+        traces = read_raw(folder / f"{far_name(other)}.raw")
         result["far"][other] = gain_at(axis(traces), trace(traces, "chain"))
     return result
 
@@ -322,7 +335,7 @@ def rounding_sweep(settings):
     lines = ["op", "let threshold = v(xdut.xcore.refp) - v(xdut.xcore.refn)",
              "let half_level = v(xdut.half)", "print threshold half_level"]
     for code in range(CODES):
-        lines += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+        lines += code_alters(code, vdd)
         for level, name in ((0, "low"), (vdd, "high")):
             lines += [f"alter vclk dc = {level}", "op",
                       f"let {name}_in_{code} = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)",
@@ -394,15 +407,10 @@ def main():
         print(f"found_code = {code}")
         result = frozen(settings, code)
         values = result["values"]
-        again = need(values, "nbias_mv", "pbias_mv")
-        drift = max(abs(a - b) for a, b in zip(fingerprint, again))
-        print(f"draw_difference_mv = {drift:.4f}")
-        if drift > SAME_DRAW_MV:
-            raise BenchError(f"the frozen runs' bias differs from the calibration run's by {drift:.3f} mV, so they saw another mismatch draw")
-        back = max(abs(a - b) for a, b in zip(fingerprint, need(values, "nbias_back_mv", "pbias_back_mv")))
-        print(f"drift_draw_difference_mv = {back:.4f}")
-        if back > SAME_DRAW_MV:
-            raise BenchError(f"back at the calibration temperature the bias differs by {back:.3f} mV, so the far temperatures saw another draw")
+        same_draw("draw_difference_mv", fingerprint, need(values, "nbias_mv", "pbias_mv"),
+                  "the frozen runs' bias against the calibration run's")
+        same_draw("drift_draw_difference_mv", fingerprint, need(values, "nbias_back_mv", "pbias_back_mv"),
+                  "the bias back at the calibration temperature after the far temperatures")
         gain_db, first_db = result["gain_db"], result["first_db"]
         print(f"gain_db = {gain_db:.3f}")
         print(f"stage1_db = {first_db:.3f}")
