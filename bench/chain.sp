@@ -1,6 +1,7 @@
 hunpeak two drawn gain stages in cascade at the highest calibrated code
 .include ../spice/bias_ref.spice
 .include ../spice/trim_dac.spice
+.include ../spice/stage_wells.spice
 
 * code 26 with the half cell on, the top of the window that calibration reaches
 .param code=26
@@ -46,21 +47,8 @@ Cloadp outp 0 100f
 Cloadn outn 0 100f
 
 * add the well junctions, which the stage leaves to its instance
-* Each load p-well is 27.6 um2 with 21.0 um of edge, 14.2 fF at 0.8 V reverse bias (tt).
-* Each pair side has two p-wells, 97.4 um2 with 55.9 um of edge in all, 40.1 fF at 1.4 V
-* (tt). Area is near zero and the perimeter raised to give that, because at true area
-* the kit card puts the junction behind about 1e-11 ohm, which stops every transient.
-* The pair wells sit on the stage's inner nets sa and sb, which the schematic and the
-* extracted stage both carry, so they are reached by their flattened names. The extracted
-* stage also holds Magic's own 0.12 fF/um2 of each well, so it counts that part twice.
-Xwell1a midn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell1b midp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell2a outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell2b outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xpwell1a xstage1.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell1b xstage1.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell2a xstage2.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell2b xstage2.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xwells1 midn midp xstage1.sa xstage1.sb vdd stage_wells
+Xwells2 outn outp xstage2.sa xstage2.sb vdd stage_wells
 
 * add wiring between and after the stages, estimated as in hunpeak_core
 Cwiremidp midp 0 8f

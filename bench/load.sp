@@ -2,6 +2,7 @@ hunpeak active-inductor load impedance at one output
 .include ../spice/bias_ref.spice
 .include ../spice/gain_stage.spice
 .include ../spice/trim_dac.spice
+.include ../spice/stage_wells.spice
 
 .param code=16
 .param bit4={floor(code/16)}
@@ -44,14 +45,8 @@ Cloadp outp 0 110f
 Cloadn outn 0 110f
 
 * add the well junctions, which the stage leaves to its instance, as in hunpeak_core
-Xwell1a midn vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell1b midp vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell2a outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell2b outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xpwell1a xstage1.sa vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell1b xstage1.sb vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell2a xstage2.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell2b xstage2.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xwells1 midn midp xstage1.sa xstage1.sb vdd1 stage_wells
+Xwells2 outn outp xstage2.sa xstage2.sb vdd stage_wells
 
 * copy one load of gain_stage as a fixture, so that its own Zin can be probed
 * The devices repeat xloada and xgatea1 to xgatea4 of spice/gain_stage.spice, with the

@@ -3,6 +3,7 @@ hunpeak replica gain across the step against its input common mode
 .include ../spice/gain_stage.spice
 .include ../spice/replica_stage.spice
 .include ../spice/trim_dac.spice
+.include ../spice/stage_wells.spice
 
 .param code=16
 .param replica_vcm=0.875
@@ -45,14 +46,8 @@ Cloadp outp 0 110f
 Cloadn outn 0 110f
 
 * add the well junctions, which the stage leaves to its instance, as in hunpeak_core
-Xwell1a midn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell1b midp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell2a outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell2b outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xpwell1a xstage1.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell1b xstage1.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell2a xstage2.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell2b xstage2.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xwells1 midn midp xstage1.sa xstage1.sb vdd stage_wells
+Xwells2 outn outp xstage2.sa xstage2.sb vdd stage_wells
 
 * step the replica input about a settable common mode
 Vrcm rcm 0 {replica_vcm}

@@ -3,6 +3,7 @@ hunpeak two-stage chain at a frozen trim code
 .include ../spice/gain_stage.spice
 .include ../spice/replica_stage.spice
 .include ../spice/trim_dac.spice
+.include ../spice/stage_wells.spice
 
 .param code=16
 .param bit4={floor(code/16)}
@@ -54,14 +55,8 @@ Cwirep outp 0 10f
 Cwiren outn 0 10f
 
 * add the well junctions, which the stage leaves to its instance, as in hunpeak_core
-Xwell1a midn vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell1b midp vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell2a outn vdd2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xwell2b outp vdd2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-Xpwell1a xstage1.sa vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell1b xstage1.sb vdd1 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell2a xstage2.sa vdd2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-Xpwell2b xstage2.sb vdd2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+Xwells1 midn midp xstage1.sa xstage1.sb vdd1 stage_wells
+Xwells2 outn outp xstage2.sa xstage2.sb vdd2 stage_wells
 
 * copy each load at its own bias, so that its threshold can be read
 * The extracted stage keeps no device names. Drain and gate sit at vdd as in the stage at DC,

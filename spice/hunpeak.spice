@@ -1,5 +1,7 @@
 * hunpeak top level
 
+.include stage_wells.spice
+
 .subckt hunpeak_core vdd vss inp inn outp outn vref b4 b3 b2 b1 b0 half step zero strobe cmp
 
 * bias and trim
@@ -11,21 +13,8 @@ xstage1 vdd vss inp inn midp midn nbias vbleed gain_stage
 xstage2 vdd vss midp midn outp outn nbias vbleed gain_stage
 
 * well junctions, which the stage leaves to its instance
-* Each load p-well is 27.6 um2 with 21.0 um of edge, 14.2 fF at 0.8 V reverse bias (tt).
-* Each pair side has two p-wells, 97.4 um2 with 55.9 um of edge in all, 40.1 fF at 1.4 V
-* (tt). Area is near zero and the perimeter raised to give that, because at true area
-* the kit card puts the junction behind about 1e-11 ohm, which stops every transient.
-* The pair wells sit on the stage's inner nets sa and sb, which the schematic and the
-* extracted stage both carry, so they are reached by their flattened names. The extracted
-* stage also holds Magic's own 0.12 fF/um2 of each well, so it counts that part twice.
-xwell1a midn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-xwell1b midp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-xwell2a outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-xwell2b outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
-xpwell1a xstage1.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-xpwell1b xstage1.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-xpwell2a xstage2.sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
-xpwell2b xstage2.sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=145
+xwells1 midn midp xstage1.sa xstage1.sb vdd stage_wells
+xwells2 outn outp xstage2.sa xstage2.sb vdd stage_wells
 
 * calibration path
 xladder vdd vss vref step stepb rinp rinn refp refn vcm cal_ladder
