@@ -17,7 +17,7 @@ CORNERS := tt,slow_cold,fast_hot
 CROSSINGS := ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := bias ladder stage dac replica_cm comparator sampler load
 
-.PHONY: all cosim layout layout-png test pytest signoff link-tt bias-ramps bias-stability kickback-strongarm crossings mismatch rounding-sweep clean
+.PHONY: all cosim layout layout-png test pytest signoff link-tt bias-ramps bias-stability kickback-strongarm untrimmed crossings mismatch rounding-sweep clean
 
 all: cosim
 
@@ -78,6 +78,11 @@ bias-stability:
 		echo "$$corner:"; \
 		grep -h "loop gain at\|unity crossing\|stays below" build/signoff/studies.sim.bias_stability/spec/bias_stability/$$corner/run.log; \
 	done
+
+# Gain before trim, the whole circuit at the centre code, at the corners and the crossings
+untrimmed: cosim
+	signoff sim $(STUDIES) untrimmed --corner $(CORNERS) --samples 0 -j 2
+	signoff sim bench/crossings.toml untrimmed --corner $(CROSSINGS) --samples 0 -j 2
 
 kickback-strongarm:
 	signoff sim $(STUDIES) kickback_strongarm --corner $(CORNERS) -j 2

@@ -34,11 +34,15 @@ xdut vdd 0 inp inn outp outn vref clk rst_n man code_high code_low code_low code
 coutp outp 0 100f
 coutn outn 0 100f
 
+* Tighten the tolerances and take the slope across +/-5 mV. At the default reltol a 1 mV
+* step sat inside the solver's tolerance on each output and read the gain 1.4 dB low at
+* slow_cold.
+.options reltol=1e-6 vntol=1e-9
 .control
-dc vdiff 0 1m 1m
+dc vdiff -5m 5m 5m
 let out = v(outp) - v(outn)
-let dc_gain = (out[1] - out[0]) / 1m
-let vos_mv = -out[0] / dc_gain * 1000
+let dc_gain = (out[2] - out[0]) / 10m
+let vos_mv = -out[1] / dc_gain * 1000
 print dc_gain vos_mv
 .endc
 

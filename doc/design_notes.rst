@@ -386,3 +386,15 @@ hunpeak_core places beside every stage instance. The excess is kept as a
 small conservative load. Note also that ngspice runs outside signoff read
 different figures (16.0 dB and 1.49 GHz against 17.0 dB and 1.32 GHz for the
 chain) until signoff's start-up file was copied beside the deck.
+
+Input offset testbench read the gain low at slow_cold
+-----------------------------------------------------
+
+The offset testbench took its DC gain from two operating points 1 mV apart.
+At slow_cold that read 4.38 (12.8 dB) while an AC analysis of the same deck
+gave 14.19 dB, because at the default reltol each output may settle anywhere
+within about 1 mV, so the step of about 5 mV at the output was partly solver
+error. The offset divides by that gain. The testbench now runs at reltol
+1e-6 and takes the slope across +/-5 mV, which reads 5.125 (14.19 dB) at
+slow_cold and leaves the offset sigma over 30 samples at tt at 2.79 mV
+(``signoff sim signoff/hunpeak.toml offset --corner tt``, extracted stages).
