@@ -16,8 +16,11 @@ STUDIES := bench/studies.toml
 CORNERS := tt,slow_cold,fast_hot
 CROSSINGS := ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := bias ladder stage dac replica_cm comparator sampler load
+SIGNOFF_OUT ?= build/signoff/hunpeak
+MODEL_SWEEPS ?= build/model
+DATASHEET_PLOTS ?= gain,eye,load
 
-.PHONY: all cosim layout layout-png test pytest signoff link-tt bias-ramps bias-stability kickback-strongarm crossings mismatch rounding-sweep clean
+.PHONY: all cosim layout layout-png datasheet-plots test pytest signoff link-tt bias-ramps bias-stability kickback-strongarm crossings mismatch rounding-sweep clean
 
 all: cosim
 
@@ -54,6 +57,10 @@ layout:
 # Plot of the drawn stage for the documents
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(LAYOUT)/gain_stage.gds doc/gain_stage_layout.png
+
+# Datasheet plots from a sign-off run of signoff/hunpeak.toml and the model's sweeps
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_OUT) --model-sweeps $(MODEL_SWEEPS) --only $(DATASHEET_PLOTS)
 
 pytest:
 	$(PYTHON) -m pytest -v tests
