@@ -116,6 +116,7 @@ The runs outside CI are make targets, each of which rewrites its record:
 |---|---|
 | `make layout` | draws the gain stage into `build/layout/gain_stage.gds` |
 | `make layout-png` | plots the drawn stage into `doc/gain_stage_layout.png` with KLayout's Python module |
+| `make datasheet-plots` | draws the datasheet's plots into `doc/` from a sign-off run (`SIGNOFF_OUT`, default `build/signoff/hunpeak`) |
 | `make mismatch` | trimmed with 30 samples at every corner on seed 7 |
 | `make rounding-sweep` | the replica's step gain at every code against the found code at tt |
 | `make crossings` | each block's shortest testbench at the four corner crossings |
@@ -177,4 +178,4 @@ ratio is within 0.01 dB of its final value at the first decision.
 | `hunpeak/` | Python measurements: L and Q from Zin, bandwidth and peaking, THD, eye height |
 | `tests/` | tests of the measurements, with the inputs they use in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review, the design notes, the records of the runs outside CI, and the plots with the README that names their scripts |
+| `doc/` | the datasheet, the design review, the design notes, the records of the runs outside CI, and the plots with the README that names their scripts |
