@@ -97,9 +97,9 @@ Start-up
 
 Power the part up in this order:
 
-1. Apply vdd. The reference starts within 0.79 us of the supply reaching
-   90 % of its final value at every corner, and on every supply ramp from
-   1 us to 10 ms.
+1. Apply vdd. The reference starts within 0.84 us of the supply reaching
+   90 % of its final value, at every corner and on every supply ramp from
+   1 us to 10 ms (see Reference).
 2. Apply vref (0.9 V). vref may rise together with vdd.
 3. Run clk and hold rst_n low. Release rst_n at least 2 us after vdd and
    vref have reached their final values.
@@ -124,7 +124,7 @@ Timing
      - Source
    * - clk frequency
      - 20 MHz
-     - every testbench
+     - calibration testbenches
    * - rst_n rise after vdd and vref settle
      - at least 2 us
      - requirement
@@ -527,14 +527,14 @@ for the crossings, and adds that one command bench. It is not part of the
 project. Both runs use the extracted stages, and the gain is read at 100 MHz
 as in the gain row.
 
-.. list-table:: Chain gain at 100 MHz without mismatch, extracted stages
+.. list-table:: Chain gain at 100 MHz, extracted stages
    :header-rows: 1
    :widths: 20 20 16 20 24
 
    * - Corner
-     - Code 16 (dB)
-     - Found code
-     - After trim (dB)
+     - Code 16, nominal (dB)
+     - Found code, nominal
+     - After trim, nominal (dB)
      - After trim, 8 samples (dB)
    * - tt
      - 14.006
@@ -556,7 +556,7 @@ The found code and the gain after trim come from the CI run of commit
 0f4c668, and the found codes of the 8 samples are 15 to 17 (tt), 14 to 16
 (slow_cold) and 17 to 19 (fast_hot). At the three sign-off corners code 16
 already lies within 0.21 dB of 14 dB, and calibration leaves the gain within
-0.34 dB of it. The trim is needed where process and passives part. At the
+0.34 dB of it. The trim matters where process and passives part. At the
 corner crossings (Verification outside CI, section Corner crossings) code 16
 gives 12.52 to 15.64 dB, and the calibrated gain lies within 13.58 to
 14.63 dB:
