@@ -518,14 +518,13 @@ Gain before and after trim
 --------------------------
 
 The gain before trim is the whole circuit in manual mode at code 16, the
-centre of the code range, with the half-LSB cell on. It comes from the frozen
-runs of the trimmed testbench (the ``frozen`` function of
-``bench/trimmed.py``) called with code 16 and no calibration, through
-``signoff sim`` at commit 0f4c668 with ``--samples 0``. The configuration
-that ran it includes ``signoff/hunpeak.toml``, or ``bench/crossings.toml``
-for the crossings, and adds that one command bench. It is not part of the
-project. Both runs use the extracted stages, and the gain is read at 100 MHz
-as in the gain row.
+centre of the code range, with the half-LSB cell on. ``make untrimmed`` runs
+the untrimmed testbench (``bench/untrimmed.py``), which takes the frozen runs
+of the trimmed testbench at code 16 without a calibration, at the three
+corners and at the crossings, without mismatch. Both runs use the extracted
+stages, and the gain is read at 100 MHz as in the gain row. The code-16
+figures below were made at commit 0f4c668 by the same frozen runs, and the
+untrimmed testbench reads the same 14.006 dB at tt.
 
 .. list-table:: Chain gain at 100 MHz, extracted stages
    :header-rows: 1
@@ -586,7 +585,7 @@ gives 12.52 to 15.64 dB, and the calibrated gain lies within 13.58 to
      - 20
      - 13.576
 
-The code-16 column comes from the run described above. The found code and
+The code-16 column comes from ``make untrimmed``. The found code and
 the gain after trim come from the crossings run recorded in Verification
 outside CI, section Corner crossings.
 
@@ -645,7 +644,7 @@ the corner's process and supply.
      - 0.255
 
 The found-code rows come from the CI run of commit 0f4c668 and the code-16
-rows from the code-16 run of the section above. Over the 8 mismatch samples
+rows from ``make untrimmed``. Over the 8 mismatch samples
 of each corner in the CI run, gain_drift (the gain at the far temperature)
 and gain_tempco (85 C less -40 C) read:
 

@@ -120,6 +120,7 @@ The runs outside CI are make targets, each of which rewrites its record:
 | `make mismatch` | trimmed with 30 samples at every corner on seed 7 |
 | `make rounding-sweep` | the replica's step gain at every code against the found code at tt |
 | `make crossings` | each block's shortest testbench at the four corner crossings |
+| `make untrimmed` | the whole circuit at code 16, before trim, at the three corners and the crossings |
 | `make bias-ramps`, `make bias-stability` | the reference's start-up over supply ramps of 1 us to 10 ms, and its loop gain and phase |
 | `make kickback-strongarm` | the kickback of a plain StrongARM on the sampling nodes, for comparison |
 
