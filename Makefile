@@ -17,8 +17,11 @@ CORNERS := tt,slow_cold,fast_hot
 CROSSINGS := ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := bias ladder stage dac replica_cm comparator sampler load
 MODEL := build/model
+MODEL_FIT := signoff sim $(CONFIG) model --corner $(CORNERS) -j 2
+# Give MODEL_FITS a folder of an earlier model run (its spec/model) to sweep without refitting
+MODEL_FITS ?=
 
-.PHONY: all cosim model layout layout-png test pytest signoff link-tt bias-ramps bias-stability kickback-strongarm crossings mismatch rounding-sweep clean
+.PHONY: all cosim model model-fits model-thd model-compression layout layout-png test pytest signoff link-tt bias-ramps bias-stability kickback-strongarm crossings mismatch rounding-sweep clean
 
 all: cosim model
 
@@ -118,6 +121,23 @@ rounding-sweep: cosim
 	mkdir -p $(ROUNDING_OUT)
 	HUNPEAK_SWEEP=rounding $(ROUNDING) --out $(ROUNDING_OUT) | tee $(ROUNDING_OUT).log
 	$(PYTHON) bench/rounding_report.py $(ROUNDING_OUT)/spec/trimmed/tt --command "make rounding-sweep"
+
+# Model fitted at every corner, then swept outside CI; recorded in doc/verification.rst
+ifeq ($(MODEL_FITS),)
+MODEL_FITS := $(MODEL)/fits/spec/model
+model-fits: cosim model layout
+	rm -rf $(MODEL)/fits
+	$(MODEL_FIT) --out $(MODEL)/fits
+else
+model-fits:
+	@echo "model: parameters from $(MODEL_FITS)"
+endif
+
+model-thd: model model-fits
+	$(PYTHON) bench/model_sweeps.py thd $(MODEL_FITS)
+
+model-compression: model model-fits
+	$(PYTHON) bench/model_sweeps.py compression $(MODEL_FITS)
 
 clean:
 	rm -rf build

@@ -95,7 +95,7 @@ def model_deck(parameters, amplitudes, frequency=FREQUENCY, periods=PERIODS, ac=
         lines.append(instance("ac", "vinp_ac inp_ac_drive cm dc 0 ac 0.5", "vinn_ac inn_ac_drive cm dc 0 ac -0.5"))
     lines += [sine_instance(f"s{index}", amplitude, frequency) for index, amplitude in enumerate(amplitudes)]
     outputs = " ".join(f"vod_s{index}" for index in range(len(amplitudes)))
-    control = [f"pre_osdi {OSDI}"]
+    control = [f"pre_osdi {OSDI}", "set num_threads=1"]
     if ac:
         control += ["ac dec 40 10meg 30g", "let chain = v(outp_ac) - v(outn_ac)", "write model_ac.raw chain"]
     if len(amplitudes):
