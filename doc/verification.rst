@@ -26,6 +26,9 @@ changes.
    * - ``make crossings``
      - ``bench/crossings.toml``, eight block testbenches
      - block figures and rows at the four corner crossings
+   * - ``make model-thd``, ``make model-compression``
+     - ``signoff/hunpeak.toml``, ``model``, then ``bench/model_sweeps.py``
+     - THD and gain compression of the fitted model at tt, slow_cold and fast_hot
 
 Both configurations in ``bench/`` include ``signoff/hunpeak.toml``, so they
 run the same testbenches against the same rows and cells. CI runs only the
@@ -790,3 +793,136 @@ The schematic's tails are single instances with many fingers, while the
 extraction gives one instance a finger, which moves the gain at slow_cold by
 0.1 dB (design notes, section Extracted fingers against one multi-finger
 instance).
+
+
+Model sweeps
+------------
+
+The behavioural model (``model/hunpeak_amp.va``) is a differential amplifier
+whose small-signal response is
+
+.. math::
+
+   H(s) = A \frac{1 + s/\omega_z}{(1 + s/\omega_{p1})(1 + s/\omega_{p2})}
+
+followed by an output limit, v_od = vsat tanh(y / vsat), where y is the
+filtered input. The ``model`` testbench calibrates the whole circuit from
+power-up, freezes the found code and simulates the chain (extracted gain
+stages, every other block on its schematic) with 100 fF per output. The
+magnitude of its AC response from 10 MHz to the -3 dB bandwidth gives A and the
+poles and zero. A tanh with free gain and offsets, fitted to the DC transfer
+over a differential input of -0.4 to 0.4 V, gives vsat. The testbench then
+simulates the model in ngspice with those parameters, and prints its gain at
+100 MHz against the transistors' and its output 1 dB compression point at
+150 MHz (twice the fundamental's amplitude, differential). Run this to get the
+figures below::
+
+   signoff sim signoff/hunpeak.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/model/fits
+
+.. list-table:: Fitted model, model against transistors at the found code
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - found code
+     - 17
+     - 15
+     - 18
+   * - A (dB)
+     - 14.21
+     - 13.85
+     - 14.30
+   * - f_p1 = f_p2 (GHz)
+     - 0.923
+     - 0.845
+     - 1.039
+   * - f_z (GHz)
+     - 0.563
+     - 0.499
+     - 0.635
+   * - vsat (mV)
+     - 1061
+     - 967
+     - 1216
+   * - transistors, gain at 100 MHz (dB)
+     - 14.252
+     - 13.900
+     - 14.336
+   * - model, gain at 100 MHz (dB)
+     - 14.247
+     - 13.897
+     - 14.329
+   * - model_agreement, absolute difference (dB)
+     - 0.005
+     - 0.004
+     - 0.008
+   * - p1db, model (mVppd)
+     - 1346
+     - 1226
+     - 1543
+
+Both poles land on the same frequency at every corner, so the fit holds a
+double real pole with the zero below it. The pole-zero fit stays within 0.08
+to 0.11 dB rms of the chain up to its bandwidth. Above the bandwidth the model
+falls more slowly than the chain, whose further poles it lacks, so its own -3
+dB bandwidth reads 1.75 GHz at tt against the chain's 1.58 GHz. The
+tanh misses the DC transfer by 68 to 73 mV rms (6 to 8 % of vsat), because the
+chain's gain first rises with the input (at tt its slope at 0.05 to 0.1 V of
+input is about twice the slope at zero) and then clips hard, which a tanh cannot
+follow. The fit refuses a residual above 10 % of vsat.
+
+Run ``make model-thd`` and ``make model-compression`` to fit the model at the
+three corners and sweep it. Each writes ``build/model/params.csv`` with the
+fitted parameters, and ``build/model/thd_sweep.csv`` (THD of a 150 MHz sine
+against the output's peak-to-peak swing, from a Blackman-Harris FFT over 12
+periods) or ``build/model/compression.csv`` (fundamental output and gain at
+150 MHz against the differential input). Give ``MODEL_FITS`` the
+``spec/model`` folder of an earlier run to sweep without fitting again.
+
+.. list-table:: Model sweeps at 150 MHz
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - THD at 300 mVppd out, model (dBc)
+     - -55.6
+     - -54.0
+     - -58.0
+   * - THD at 300 mVppd out, transistors (dBc)
+     - -45.7
+     - -37.0
+     - -54.2
+   * - output where the model's THD reaches -30 dBc (mVppd)
+     - 1210
+     - 1100
+     - above 1335
+   * - small-signal gain at 150 MHz, model (dB)
+     - 14.28
+     - 13.95
+     - 14.36
+   * - gain at 1 V ppd input, model (dB)
+     - 7.90
+     - 7.18
+     - 8.85
+
+The transistors' THD at tt comes from
+``signoff sim signoff/hunpeak.toml trimmed --corner tt --samples 0 -j 1``
+(``trimmed.thd_dbc``, extracted stages), and that of the other corners from the
+section Extracted stages against the schematic above. Every row of the model passes at every
+corner.
+
+The model's THD at 300 mVppd is 9.9 dB below the transistors' at tt, 16.9 dB
+below at slow_cold and 3.8 dB below at fast_hot, so the model is optimistic
+and you must not read the THD row from it. A tanh fitted to the DC transfer
+takes vsat from the hard limit near 1 V, and at 300 mVppd it gives only its
+third harmonic of about (v/vsat)^2 / 12. The chain's distortion at small
+swings comes from its loads, whose current and gm move with the signal, and
+it is largest at slow_cold, where the tails have the least headroom (168.7 mV)
+and the tanh fit misses the transfer by the most. The model is meant for the
+compression point and for large swings, where both are set by the same limit.
