@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hunpeak.fit import FitError, compression_point, fit_response, fit_transfer, fundamental  # noqa: E402
+from hunpeak.fit import compression_point, fit_response, fit_transfer, fundamental  # noqa: E402
 from hunpeak.measure import MeasurementError, gain_at, response  # noqa: E402
 from hunpeak.raw import RawFileError, axis, read_raw, trace  # noqa: E402
 from trimmed import (COSIM, REST, BenchError, applied, calibrate, check_applied, circuit, code_sources,  # noqa: E402
