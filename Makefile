@@ -17,7 +17,7 @@ CORNERS := tt,slow_cold,fast_hot
 CROSSINGS := ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := bias ladder stage dac replica_cm comparator sampler load
 
-.PHONY: all cosim layout layout-png test pytest signoff link-tt bias-ramps bias-stability kickback-strongarm crossings mismatch rounding-sweep clean
+.PHONY: all cosim layout layout-png test pytest signoff logic flow link-tt bias-ramps bias-stability kickback-strongarm crossings mismatch rounding-sweep clean
 
 all: cosim
 
@@ -63,6 +63,13 @@ signoff: cosim layout
 	signoff run -v signoff/gain_stage.toml
 
 test: cosim layout pytest signoff
+
+# Logic testbenches of sar_cal and its OpenROAD flow, as the benches logic and flow run them
+logic:
+	$(PYTHON) bench/logic.py
+
+flow:
+	flow/run_flow.sh
 
 # Main job on the link bench at tt
 link-tt: cosim
