@@ -790,3 +790,222 @@ The schematic's tails are single instances with many fingers, while the
 extraction gives one instance a finger, which moves the gain at slow_cold by
 0.1 dB (design notes, section Extracted fingers against one multi-finger
 instance).
+
+Logic of sar_cal
+----------------
+
+CI runs the logic of ``sar_cal`` through two command testbenches of
+``signoff/hunpeak.toml``, ``logic`` and ``flow``, each once and without a
+corner. Both build from ``rtl/sar_cal.sv`` of the tree they run in, so a
+planted fault in ``rtl/`` reaches them. You can run the same scripts by hand:
+
+.. code-block:: sh
+
+   make logic
+   make flow
+
+The outputs go to ``build/logic`` and ``build/flow``. Under ``signoff sim``
+they go to the run's own folder.
+
+Self-checking testbench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/logic/sar_cal_tb.sv`` places ``sar_cal`` in a model of what it
+calibrates, with the 20 MHz clock:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Model
+   * - Replica
+     - Step gain against code with half off, from the rounding sweep at tt
+       (codes 14 to 20, section Rounding of the found code of the mismatch
+       record) and the trim span rows (code 0 at 0.817 and code 31 at 1.375
+       of code 17 with half on), linear in between. Half on adds half of the
+       step to the next code. The output is the gain times -50 mV with step
+       low and +50 mV with step high (99.72 mV in all).
+   * - Sampler
+     - Tracks the replica output while zero is high, then passes the change
+       since zero fell, times the division of 0.902.
+   * - Comparator
+     - Compares the sampled change, plus an offset of +0.88 mV, with the
+       case's threshold on the rising edge of strobe. cmp follows 2 ns later
+       and holds until the next strobe.
+
+The bench checks every output at a quarter period after each rising edge and
+strobe again after each falling edge. Cycle n is the one that the n-th rising
+edge after the release of rst_n (or the fall of man) starts, and the release
+comes 5 ns after a falling edge. The expected levels are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 10 10 10 20 10
+
+   * - Cycle
+     - code
+     - half
+     - zero
+     - step
+     - strobe
+     - done
+   * - 0 to 4 (wait)
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+   * - 5, 8, 11, 14, 17 (trial, first)
+     - trial code
+     - 0
+     - 1
+     - 0
+     - 1 in the first half, except in cycle 5
+     - 0
+   * - 6, 9, 12, 15, 18 (trial, second)
+     - trial code
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 7, 10, 13, 16, 19 (trial, third)
+     - trial code
+     - 0
+     - 0
+     - 1
+     - 1 in the second half
+     - 0
+   * - 20 and later (final)
+     - found code
+     - 1
+     - 1
+     - 0
+     - 1 in the first half of cycle 20
+     - 1
+
+Strobe is registered on the falling edge, so it stays high for one period,
+from the falling edge of a decision cycle to the falling edge of the next
+cycle. The trial code is the code kept so far with the trial's bit set, and
+a bit is kept when cmp is low at the rising edge that ends its third cycle.
+With man high, code must equal man_code within 1 ns of every change, half
+must be high, zero high, step, strobe and done low. done must first read high
+in cycle 20, and the found code must hold for 8 cycles after it while cmp is
+inverted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - What runs
+   * - Targets
+     - The 64 thresholds of ``tests/cases/sar_cal_targets.txt``. Each sits
+       0.05 mV below or above the trip of one code (threshold 100 mV and
+       400 mV at the ends), so every boundary from code 0 to 31 is met with
+       the comparator deciding both ways, and the list gives the code that
+       must be found.
+   * - cmp held
+     - cmp high throughout (code 0) and low throughout (code 31).
+   * - Reset midway
+     - rst_n asserted in the wait (cycle 2), in a trial (cycle 9), while
+       strobe is high (cycles 13 and 19) and after done (cycle 23). The
+       outputs must reach their reset levels within 1 ns, and a full
+       calibration follows.
+   * - man midway
+     - man raised in the wait (cycle 3), in a trial (cycle 10), while strobe
+       is high (cycle 16) and after done (cycle 22). man_code moves four
+       times between clock edges, then man falls and a full calibration
+       follows.
+
+The bench runs in Verilator, as ``d_cosim`` does, and in Icarus, which keeps
+X and Z, so a check of ``===`` fails on an unknown level. ``logic.failures``
+is the sum of the failed checks of both runs, and a log of each run in the
+output folder lists the first 40 failures.
+
+Reset test
+~~~~~~~~~~
+
+``tests/logic/sar_cal_reset_tb.sv`` runs in Icarus with the clock running and
+man, man_code and cmp driven. rst_n is unknown until 1 ns and then low for
+three cycles, so every register starts unknown. The test samples the ten
+output lines (code[4:0], half, step, zero, strobe and done) 1 ns after every
+clock edge: through reset, a calibration and 40 cycles, four cycles with man
+high while man_code moves, a second calibration that is reset again in its
+twelfth cycle, and 40 cycles after the last release, 294 samples in all.
+``logic.unknown_outputs`` counts the lines that were X or Z in any sample.
+
+Flow
+~~~~
+
+``flow/run_flow.sh`` runs the stock OpenROAD flow (``$FLOW_HOME``, platform
+sky130hd) on ``rtl/sar_cal.sv`` through to ``6_final.odb``, with two threads
+and its work folder in the output folder. Synthesis reads the RTL through
+``read_slang``. The flow repairs at two corners, slow (``ss_100C_1v60``) and
+fast (``ff_n40C_1v95``), from the kit's Liberty in
+``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib``, with setup and hold
+margins of 0.1 ns. Timing repair after clock tree synthesis is moved to
+``flow/post_cts.tcl``, which reads ``flow/constraint.sdc`` again with the
+clock propagated before it repairs and legalises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Constraint
+     - Value
+   * - Clock period, uncertainty
+     - 50 ns, 0.2 ns
+   * - Input delay (rst_n, man, man_code)
+     - 10 ns after the rising edge
+   * - Input delay (cmp)
+     - 5 ns after the falling edge
+   * - Output delay
+     - 10 ns before the rising edge
+   * - Driver, load
+     - sky130_fd_sc_hd__buf_2, 10 fF
+   * - Derate
+     - 0.95 early and 1.05 late, on cells and nets
+
+After routing, ``flow/timing.tcl`` times the layout in one OpenROAD session
+for each corner. It reads ``6_final.odb``, that corner's Liberty alone, the
+SDC and the flow's OpenRCX parasitics (``6_final.spef``). ``flow/figures.py``
+takes the worst setup and hold slack of the two sessions and the violation
+count of detailed routing from the routing step's metrics, and fails when a
+report is missing or no path is timed.
+
+Figures
+~~~~~~~
+
+Run with ``signoff sim signoff/hunpeak.toml logic --corner tt -j 2`` and
+``signoff sim signoff/hunpeak.toml flow --corner tt -j 2``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - ``logic.failures``
+     - 0
+     - 18355 checks in each simulator
+   * - ``logic.unknown_outputs``
+     - 0
+     - 294 samples
+   * - ``flow.setup_slack_ns``
+     - 12.947
+     - slow, strobe to its output
+   * - ``flow.hold_slack_ns``
+     - 0.115
+     - fast, between registers of the state
+   * - ``flow.route_violations``
+     - 0
+     - 163 cells, 1224 um2
+
+The logic bench takes about 25 s, most of it the Verilator build, and the
+flow about 70 s. The planted fault ``tests/faults/half_in_trials.patch``
+turns half on in the trials and off in the final cycle. In a copy with the
+patch applied, the logic bench read 3840 failures.
