@@ -850,7 +850,7 @@ comes 5 ns after a falling edge. The expected levels are:
      - step
      - strobe
      - done
-   * - 0 to 4 (wait)
+   * - 1 to 4 (wait)
      - 0
      - 0
      - 1
