@@ -49,10 +49,10 @@ signoff's fixed seeds.
 | stage_area (stretch) | reported | 2925 um2 (78.0 x 37.5 um) | reported | layout |
 | model_agreement | at most 0.5 dB | none | not built yet | model |
 | p1db (stretch) | at least 500 mVppd | none | not built yet | model |
-| logic_bench | 0 failures | none | not built yet | logic |
-| logic_reset | 0 unknown outputs | none | not built yet | logic |
-| flow_setup, flow_hold | slack at least 0 ns | none | not built yet | flow |
-| flow_route | 0 violations | none | not built yet | flow |
+| logic_bench | 0 failures | 0 of 18355 checks, Verilator and Icarus | met | `logic` |
+| logic_reset | 0 unknown outputs | 0 of 10 lines | met | `logic` |
+| flow_setup, flow_hold | slack at least 0 ns | 12.95 ns (slow), 0.115 ns (fast) | met, routed | `flow` |
+| flow_route | 0 violations | 0 | met | `flow` |
 
 The drawn gain stage has a configuration of its own, `signoff/gain_stage.toml`:
 
@@ -91,8 +91,9 @@ and `doc/verification_mismatch.rst`.
 
 ## Getting started
 
-The project needs ngspice 45 with XSPICE `d_cosim`, Verilator 5, Magic 8.3
-(which draws the gain stage), GNU make, a C++ compiler, Python 3 with the packages in `requirements.txt`, the SKY130A
+The project needs ngspice 45 with XSPICE `d_cosim`, Verilator 5, Icarus
+Verilog, Yosys with `read_slang`, OpenROAD and its stock flow under
+`$FLOW_HOME`, Magic 8.3 (which draws the gain stage), GNU make, a C++ compiler, Python 3 with the packages in `requirements.txt`, the SKY130A
 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
 run whose last line is `SIGNOFF PASS` is signed off. While items stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
@@ -109,6 +110,9 @@ Run the tests and the whole sign-off, as CI does:
 ```
 make test
 ```
+
+Run the logic testbenches of `sar_cal` and its OpenROAD flow alone, as the
+`logic` and `flow` testbenches of CI do, with `make logic` and `make flow`.
 
 The runs outside CI are make targets, each of which rewrites its record:
 
@@ -173,8 +177,9 @@ ratio is within 0.01 dB of its final value at the first decision.
 | `spice/` | one hand-written subcircuit per block; `cal_ladder.spice` is typed out by `cal_ladder.py` |
 | `layout/` | `gain_stage.tcl`, which draws the gain stage in Magic from the kit's device generators, and the script that plots it |
 | `rtl/` | `sar_cal.sv`, its `d_cosim` wrapper and the generator of its table at rest |
+| `flow/` | the OpenROAD flow of `sar_cal` on sky130hd, its constraints and its timing at each corner |
 | `bench/` | ngspice testbenches, the `trimmed` and `power_up` command testbenches, and the configurations of the runs outside CI |
 | `hunpeak/` | Python measurements: L and Q from Zin, bandwidth and peaking, THD, eye height |
-| `tests/` | tests of the measurements, with the inputs they use in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurements, the logic testbenches in `tests/logic/`, the inputs they use in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review, the design notes, the records of the runs outside CI, and the plots with the README that names their scripts |
