@@ -34,7 +34,8 @@ breaks a binding row and *margin* where it costs part of a budget.
      - A half-LSB cell makes every final code round (see C1 for its timing),
        and the found code must lie within 4 to 26.
      - ``trimmed``: ``found_code``; ``tests/test_sar_rounding.py`` runs the
-       search in ``d_cosim`` against 62 targets between the codes
+       search in ``d_cosim`` against 62 targets between the codes; ``logic``
+       meets every code boundary from both sides
    * - R3
      - Chopped passes overran the trim span, because the quarter-scale
        replica's offset (7 to 10 mV sigma) moved each pass by 4 to 6 LSB.
@@ -110,7 +111,8 @@ breaks a binding row and *margin* where it costs part of a budget.
        in manual mode, so the applied value c + 0.5 lies within half an LSB of
        the target.
      - ``tests/test_sar_rounding.py`` (final value within half an LSB of
-       every target); ``trimmed``: ``found_code``
+       every target); ``trimmed``: ``found_code``; ``logic`` checks half in
+       every cycle, and the planted fault ``half_in_trials`` restores this case
    * - C2
      - Once zero falls, xp and xn float, so the comparator sees the replica's
        change times C/(C + Cp) while pair B sees the threshold directly. With
