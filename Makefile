@@ -25,7 +25,7 @@ MODEL_FIT := signoff sim $(CONFIG) model --corner $(CORNERS) -j 2
 # Give MODEL_FITS a folder of an earlier model run (its spec/model) to sweep without refitting
 MODEL_FITS ?=
 
-.PHONY: all cosim model model-fits model-thd model-compression layout layout-png datasheet-plots test pytest signoff link-tt bias-ramps bias-stability kickback-strongarm untrimmed crossings mismatch rounding-sweep clean
+.PHONY: all cosim model model-fits model-thd model-compression layout layout-png datasheet-plots test pytest signoff logic flow link-tt bias-ramps bias-stability kickback-strongarm untrimmed crossings mismatch rounding-sweep clean
 
 all: cosim model
 
@@ -82,6 +82,13 @@ signoff: cosim model layout
 	signoff run -v signoff/gain_stage.toml
 
 test: cosim model layout pytest signoff
+
+# Logic testbenches of sar_cal and its OpenROAD flow, as the benches logic and flow run them
+logic:
+	$(PYTHON) bench/logic.py
+
+flow:
+	flow/run_flow.sh
 
 # Main job on the link bench at tt
 link-tt: cosim
