@@ -398,3 +398,55 @@ error. The offset divides by that gain. The testbench now runs at reltol
 1e-6 and takes the slope across +/-5 mV, which reads 5.125 (14.19 dB) at
 slow_cold and leaves the offset sigma over 30 samples at tt at 2.79 mV
 (``signoff sim signoff/hunpeak.toml offset --corner tt``, extracted stages).
+
+Model fit of the chain's response
+---------------------------------
+
+A first fit of the model's poles and zero to the complex response (magnitude
+and phase, unbounded) overflowed, and with the phase included it missed the
+magnitude by 0.6 to 0.9 dB rms, because the chain's further poles add phase
+that two poles cannot follow. The fit now takes the magnitude alone up to the
+-3 dB bandwidth, with bounded log parameters from 10 MHz to 1 THz, refuses a
+result that ends at a bound, and stays within 0.08 to 0.11 dB rms. The model's
+own bandwidth then reads 1.75 GHz at tt against the chain's 1.58 GHz.
+
+Model tanh against the chain's DC transfer
+------------------------------------------
+
+A first limit of 3 % of vsat on the residual of the tanh fit refused every
+corner, because the chain's gain rises with the input before it clips hard,
+and the residual is 68 to 73 mV rms (6 to 8 % of vsat). The limit is now
+10 % of vsat. The cost is a model THD at 300 mVppd that is 4 to 17 dB below
+the transistors' (verification record, section Model sweeps), so the model
+serves the compression point and large swings only. A quasi-static cubic
+fitted to the DC transfer within +/-60 mV of input gives -57.7 dBc of third
+harmonic at tt against the transistors' -45.7 dBc at 150 MHz, so most of the
+chain's small-signal distortion is dynamic, from the loads, and a static
+term would not close the gap.
+
+Model sweep levels and the DC sweep axis
+----------------------------------------
+
+The THD sweep first fed each target peak-to-peak level as a peak amplitude,
+which doubled every level. The printed swings (99.9 mVppd for a 50 mVppd
+target) showed it, and the amplitude is now halved. The model testbench also
+stopped at first because ngspice writes the sweep of ``dc vdiff`` into the
+raw file as ``v(v-sweep)``, which it now reads.
+
+Logic testbenches in Icarus
+---------------------------
+
+Declared as 0 at time zero, rst_n gave Icarus no falling edge, so the
+asynchronous reset never fired and the first checks saw done and strobe as X.
+rst_n now starts unknown and is then driven low. A first reset test asserted
+reset only after two clock edges, by which time the case default had already
+moved the unknown state to FINAL, so a copy of the RTL with the strobe's
+reset removed read 0 unknown outputs. The test now asserts rst_n from
+power-up, and that copy reads 1. Icarus also rejects automatic variables with
+initialisers inside initial and always blocks, so they are module variables.
+
+Flow slack printed as zero
+--------------------------
+
+``sta::worst_slack_cmd`` returns seconds, so the flow's first report printed
+0.0000 ns for both slacks. It now formats them with ``sta::format_time``.

@@ -318,3 +318,14 @@ copy of the project.
    * - ``pair_b_straps``
      - the B units of the drawn input pair take the A units' strap offsets
      - LVS of the drawn gain_stage
+   * - ``replica_degeneration_unit``
+     - the first poly unit of the replica's degeneration is tied from sa to
+       sb, so the replica degenerates with one unit where it should have two
+       in series, and calibration sets the main stages 1.5 to 2.6 dB low
+     - ``model``: the model_gain row, the fitted model's gain at the found
+       code (model_agreement still holds, because the model is fitted to the
+       same circuit)
+   * - ``half_in_trials``
+     - the half-LSB cell is on during the trials and off in the final cycle,
+       case C1
+     - ``logic``: the logic_bench row (3840 failed checks)
