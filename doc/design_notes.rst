@@ -420,9 +420,10 @@ and the residual is 68 to 73 mV rms (6 to 8 % of vsat). The limit is now
 the transistors' (verification record, section Model sweeps), so the model
 serves the compression point and large swings only. A quasi-static cubic
 fitted to the DC transfer within +/-60 mV of input gives -57.7 dBc of third
-harmonic at tt against the transistors' -45.7 dBc at 150 MHz, so most of the
-chain's small-signal distortion is dynamic, from the loads, and a static
-term would not close the gap.
+harmonic at tt against the transistors' -45.7 dBc at 150 MHz, and -25.2 dBc
+at slow_cold against -37.0 dBc (a fit of the model testbench's chain_dc.raw,
+run once), so the chain's small-signal distortion does not follow its DC
+transfer and a static term would not close the gap at every corner.
 
 Model sweep levels and the DC sweep axis
 ----------------------------------------
