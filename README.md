@@ -47,8 +47,8 @@ signoff's fixed seeds.
 | bias_stability | at least 60 deg | 180 deg (loop gain at most 0.64) | met, schematic | `bias` |
 | input_offset (stretch) | reported, 30 samples | 2.80 mV sigma | reported | `offset` |
 | stage_area (stretch) | reported | 2925 um2 (78.0 x 37.5 um) | reported | layout |
-| model_agreement | at most 0.5 dB | none | not built yet | model |
-| p1db (stretch) | at least 500 mVppd | none | not built yet | model |
+| model_agreement | at most 0.5 dB | 0.008 dB (fast_hot) | met, model against extracted stages | `model` |
+| p1db (stretch) | at least 500 mVppd | 1226 mVppd (slow_cold) | met, model | `model` |
 | logic_bench | 0 failures | 0 of 18355 checks, Verilator and Icarus | met | `logic` |
 | logic_reset | 0 unknown outputs | 0 of 10 lines | met | `logic` |
 | flow_setup, flow_hold | slack at least 0 ns | 12.95 ns (slow), 0.115 ns (fast) | met, routed | `flow` |
@@ -81,6 +81,7 @@ The project's own rows cover the runs of the design reviews:
 | sampler_division | 0.88 to 0.92 | 0.890 to 0.911 | met | `sampler` |
 | bias_current | 5 to 20 uA | 6.7 to 14.9 uA | met | `bias` |
 | load_copy | at most 1 mV | 0.0003 mV | met | `load` |
+| model_gain | 12.5 to 15.5 dB, the model at the found code | 13.90 to 14.33 dB | met, model | `model` |
 
 Every row that is not met, and every part of the specification that is not
 built yet, is listed with its reason in `signoff/pending`, which CI prints.
@@ -92,7 +93,7 @@ and `doc/verification_mismatch.rst`.
 ## Getting started
 
 The project needs ngspice 45 with XSPICE `d_cosim`, Verilator 5, Icarus
-Verilog, Yosys with `read_slang`, OpenROAD and its stock flow under
+Verilog, OpenVAF (which compiles the Verilog-A model), Yosys with `read_slang`, OpenROAD and its stock flow under
 `$FLOW_HOME`, Magic 8.3 (which draws the gain stage), GNU make, a C++ compiler, Python 3 with the packages in `requirements.txt`, the SKY130A
 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
 run whose last line is `SIGNOFF PASS` is signed off. While items stand in
@@ -124,6 +125,7 @@ The runs outside CI are make targets, each of which rewrites its record:
 | `make mismatch` | trimmed with 30 samples at every corner on seed 7 |
 | `make rounding-sweep` | the replica's step gain at every code against the found code at tt |
 | `make crossings` | each block's shortest testbench at the four corner crossings |
+| `make model-thd`, `make model-compression` | fit the model at every corner, then sweep its THD against output level and its gain against input level at 150 MHz |
 | `make untrimmed` | the whole circuit at code 16, before trim, at the three corners and the crossings |
 | `make bias-ramps`, `make bias-stability` | the reference's start-up over supply ramps of 1 us to 10 ms, and its loop gain and phase |
 | `make kickback-strongarm` | the kickback of a plain StrongARM on the sampling nodes, for comparison |
