@@ -18,7 +18,7 @@ CROSSINGS := ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := bias ladder stage dac replica_cm comparator sampler load
 SIGNOFF_OUT ?= build/signoff/hunpeak
 MODEL_SWEEPS ?= build/model
-DATASHEET_PLOTS ?= gain,eye,load
+DATASHEET_PLOTS ?= gain,eye,load,thd,compression
 
 MODEL := build/model
 MODEL_FIT := signoff sim $(CONFIG) model --corner $(CORNERS) -j 2

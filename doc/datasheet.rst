@@ -89,8 +89,8 @@ With man high the applied code is man_code with the half-LSB cell on, code
 follows man_code without waiting for a clock edge, and done stays low. Use it
 for a fixed gain or to freeze the code for a measurement. Change man only
 while rst_n is low. The sequencer holds its search cleared while man is high,
-so a fall of man with rst_n high starts a new search, which no testbench of
-this release covers.
+so a fall of man with rst_n high starts a new search, which the logic
+testbench checks.
 
 Start-up
 --------
@@ -190,8 +190,10 @@ gain stage's netlist.
 
 A row with samples is judged on every mismatch sample, with signoff's fixed
 seeds. A figure is the worst over the corners and samples unless a range is
-given. Cells that read "(model run)", "(logic run)" or "(flow run)" belong to
-parts that the CI run of commit 0f4c668 did not hold yet.
+given. The model, logic and flow rows come from ``signoff sim
+signoff/hunpeak.toml model --corner tt,slow_cold,fast_hot``, ``logic`` and
+``flow`` at commit e49ee80, because the CI run of commit 0f4c668 did not
+hold those parts yet.
 
 .. list-table:: Specification rows, ``signoff/hunpeak.toml``, CI run of commit 0f4c668
    :header-rows: 1
@@ -318,51 +320,51 @@ parts that the CI run of commit 0f4c668 did not hold yet.
      - reported
    * - model_agreement
      - at most 0.5 dB
-     - (model run)
-     - (model run)
+     - 0.008 dB (0.004 to 0.008)
+     - fast_hot
      - model
      - ``model``
      - not built
    * - p1db (stretch)
      - at least 500 mVppd
-     - (model run)
-     - (model run)
+     - 1226 mVppd (1226 to 1543)
+     - slow_cold
      - model
      - ``model``
      - not built
    * - logic_bench
      - 0 failures
-     - (logic run)
+     - 0 of 18355 checks in each simulator
      - tt
-     - (logic run)
+     - RTL, Verilator and Icarus
      - ``logic``
      - not built
    * - logic_reset
      - 0 unknown outputs
-     - (logic run)
+     - 0 of 10 lines, 294 samples
      - tt
-     - (logic run)
+     - RTL, Icarus
      - ``logic``
      - not built
    * - flow_setup
      - slack at least 0 ns
-     - (flow run)
+     - 12.947 ns (slow)
      - slow and fast, 5 % derate
-     - (flow run)
+     - routed layout, OpenRCX parasitics
      - ``flow``
      - not built
    * - flow_hold
      - slack at least 0 ns
-     - (flow run)
+     - 0.115 ns (fast)
      - slow and fast, 5 % derate
-     - (flow run)
+     - routed layout, OpenRCX parasitics
      - ``flow``
      - not built
    * - flow_route
      - 0 violations
-     - (flow run)
+     - 0 (163 cells, 1224 um2)
      - tt
-     - (flow run)
+     - routed layout
      - ``flow``
      - not built
 
@@ -761,7 +763,25 @@ Frequency response and eye
    ``make layout-png``.
 
 THD against output amplitude and gain compression against input level come
-from the model's sweeps: (model run).
+from the model's sweeps (``make model-thd`` and ``make model-compression``,
+model fitted at commit e49ee80). Note that the model's THD at 300 mVppd is
+4 to 17 dB below the transistors' (Verification outside CI, section Model
+sweeps), so read THD from the thd row and use the model for compression and
+large swings only.
+
+.. figure:: model_thd.png
+   :alt: Model THD against output amplitude at 150 MHz
+
+   THD of a 150 MHz sine against differential output swing, model fitted at
+   tt, slow_cold and fast_hot, ``make model-thd`` at commit e49ee80.
+
+.. figure:: model_compression.png
+   :alt: Model gain against input level at 150 MHz
+
+   Gain at 150 MHz against differential input level, model fitted at the
+   three corners, ``make model-compression`` at commit e49ee80. The 1 dB
+   compression point at the output is 1346, 1226 and 1543 mVppd at tt,
+   slow_cold and fast_hot.
 
 Redraw the plots from a sign-off run with ``make datasheet-plots``.
 ``SIGNOFF_OUT`` names signoff's output folder for ``signoff/hunpeak.toml``
