@@ -21,7 +21,7 @@ process, 1.71 to 1.89 V and -40 to 85 C.
 ## Results
 
 The figures below come from `signoff run signoff/hunpeak.toml` and
-`signoff run signoff/gain_stage.toml` on 2026-12-24, with `sar_cal` in
+`signoff run signoff/gain_stage.toml` in the CI run of commit 16f4c7c on 2026-12-24, with `sar_cal` in
 ngspice's `d_cosim`. Both gain stages are the extracted layout of
 `layout/gain_stage.tcl` (Magic, capacitance only), and every other block is
 its transistor schematic with junction areas, well junctions and estimated
@@ -45,7 +45,7 @@ signoff's fixed seeds.
 | comparator_offset | sigma at most 2 mV, 30 samples | 0.88 mV | met, schematic | `comparator` |
 | bias_startup | at most 2 us | 0.79 us (slow_cold) | met, schematic | `bias` |
 | bias_stability | at least 60 deg | 180 deg (loop gain at most 0.64) | met, schematic | `bias` |
-| input_offset (stretch) | reported, 30 samples | 2.80 mV sigma | reported | `offset` |
+| input_offset (stretch) | reported, 30 samples | 2.79 mV sigma | reported | `offset` |
 | stage_area (stretch) | reported | 2925 um2 (78.0 x 37.5 um) | reported | layout |
 | model_agreement | at most 0.5 dB | 0.008 dB (fast_hot) | met, model against extracted stages | `model` |
 | p1db (stretch) | at least 500 mVppd | 1226 mVppd (slow_cold) | met, model | `model` |
