@@ -306,7 +306,7 @@ hold those parts yet.
      - met
    * - input_offset (stretch)
      - reported, sigma of 30 samples
-     - 2.796 mV
+     - 2.794 mV (CI run of commit 16f4c7c, after the offset testbench was tightened)
      - tt
      - extracted stages
      - ``offset``
@@ -828,7 +828,7 @@ section Gain spread under mismatch (run on 2026-12-24, extracted stages).
      - 0.38
 
 The comparator's offset sigma is 0.88 mV and the input offset sigma
-2.80 mV, both over 30 samples at tt in the CI run of commit 0f4c668.
+2.79 mV, both over 30 samples at tt, the latter in the CI run of commit 16f4c7c.
 
 Corner crossings
 ----------------
