@@ -223,9 +223,8 @@ module sar_cal_tb;
         calibrate_and_check(expected);
     endtask
 
-    // Assert rst_n in cycle stop_cycle, then calibrate again
-    task automatic run_reset_midway(input int stop_cycle, input bit stop_late,
-                                    input real threshold, input logic [4:0] expected);
+    // Calibrate from reset against one threshold and follow it up to cycle stop_cycle
+    task automatic start_and_follow(input int stop_cycle, input bit stop_late, input real threshold);
         logic [4:0] found;
         int         done_cycle;
         threshold_mv = threshold;
@@ -233,6 +232,12 @@ module sar_cal_tb;
         apply_reset();
         release_reset();
         follow(stop_cycle, stop_late, found, done_cycle);
+    endtask
+
+    // Assert rst_n in cycle stop_cycle, then calibrate again
+    task automatic run_reset_midway(input int stop_cycle, input bit stop_late,
+                                    input real threshold, input logic [4:0] expected);
+        start_and_follow(stop_cycle, stop_late, threshold);
         #3;
         apply_reset();
         release_reset();
@@ -242,13 +247,7 @@ module sar_cal_tb;
     // Raise man in cycle stop_cycle, move man_code, lower man and calibrate again
     task automatic run_man_midway(input int stop_cycle, input bit stop_late,
                                   input real threshold, input logic [4:0] expected);
-        logic [4:0] found;
-        int         done_cycle;
-        threshold_mv = threshold;
-        cmp_mode = CMP_MODEL;
-        apply_reset();
-        release_reset();
-        follow(stop_cycle, stop_late, found, done_cycle);
+        start_and_follow(stop_cycle, stop_late, threshold);
 
         #3;
         man_code = 5'b10110;
