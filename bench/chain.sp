@@ -41,14 +41,14 @@ Rinp inpdrive inp 50
 Rinn inndrive inn 50
 
 * chain two stages into the output load
-Xstage1 vdd 0 inp inn midp midn nbias vbleed gain_stage
-Xstage2 vdd 0 midp midn outp outn nbias vbleed gain_stage
+Xstage1 vdd 0 inp inn midp midn nbias pbias vbleed sa1 sb1 gain_stage
+Xstage2 vdd 0 midp midn outp outn nbias pbias vbleed sa2 sb2 gain_stage
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 
 * add the well junctions, which the stage leaves to its instance
-Xwells1 midn midp xstage1.sa xstage1.sb vdd stage_wells
-Xwells2 outn outp xstage2.sa xstage2.sb vdd stage_wells
+Xwells1 midn midp sa1 sb1 vdd stage_wells
+Xwells2 outn outp sa2 sb2 vdd stage_wells
 
 * add wiring between and after the stages, estimated as in hunpeak_core
 Cwiremidp midp 0 8f
@@ -58,7 +58,6 @@ Cwireoutn outn 0 10f
 
 .control
 save v(nbias) v(vbleed) v(midp) v(midn) v(outp) v(outn) i(Vdd)
-save v(vdd) v(xstage1.sa) v(xstage1.sb) v(xstage2.sa) v(xstage2.sb)
 
 * check the operating point
 op
@@ -73,15 +72,6 @@ echo "idd_ma = $&idd_ma"
 * A dead reference leaves nbias near 0 V; print no figure then, so the row fails.
 if nbias_v < 0.4
   echo "chain: the bias reference did not start"
-  quit 1
-end
-
-* A junction on a net that the stage does not have makes a new node of its own, which
-* floats up to vdd. Print no figure then either.
-let half_vdd = v(vdd)/2
-let wells_high = (v(xstage1.sa) gt half_vdd) + (v(xstage1.sb) gt half_vdd) + (v(xstage2.sa) gt half_vdd) + (v(xstage2.sb) gt half_vdd)
-if wells_high > 0
-  echo "chain: a pair well junction is not on the stage's source"
   quit 1
 end
 

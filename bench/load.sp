@@ -39,14 +39,14 @@ Rinp cm inp 50
 Rinn cm inn 50
 
 * load stage 1 with stage 2 as in the chain
-Xstage1 vdd1 0 inp inn midp midn nbias vbleed gain_stage
-Xstage2 vdd 0 midp midn outp outn nbias vbleed gain_stage
+Xstage1 vdd1 0 inp inn midp midn nbias pbias vbleed sa1 sb1 gain_stage
+Xstage2 vdd 0 midp midn outp outn nbias pbias vbleed sa2 sb2 gain_stage
 Cloadp outp 0 110f
 Cloadn outn 0 110f
 
 * add the well junctions, which the stage leaves to its instance, as in hunpeak_core
-Xwells1 midn midp xstage1.sa xstage1.sb vdd1 stage_wells
-Xwells2 outn outp xstage2.sa xstage2.sb vdd stage_wells
+Xwells1 midn midp sa1 sb1 vdd1 stage_wells
+Xwells2 outn outp sa2 sb2 vdd stage_wells
 
 * copy one load of gain_stage as a fixture, so that its own Zin can be probed
 * The devices repeat xloada and xgatea1 to xgatea4 of spice/gain_stage.spice, with the

@@ -40,14 +40,14 @@ Vinp inpdrive cm dc 0 ac 0.5
 Vinn inndrive cm dc 0 ac -0.5
 Rinp inpdrive inp 50
 Rinn inndrive inn 50
-Xstage1 vdd 0 inp inn midp midn nbias vbleed gain_stage
-Xstage2 vdd 0 midp midn outp outn nbias vbleed gain_stage
+Xstage1 vdd 0 inp inn midp midn nbias pbias vbleed sa1 sb1 gain_stage
+Xstage2 vdd 0 midp midn outp outn nbias pbias vbleed sa2 sb2 gain_stage
 Cloadp outp 0 110f
 Cloadn outn 0 110f
 
 * add the well junctions, which the stage leaves to its instance, as in hunpeak_core
-Xwells1 midn midp xstage1.sa xstage1.sb vdd stage_wells
-Xwells2 outn outp xstage2.sa xstage2.sb vdd stage_wells
+Xwells1 midn midp sa1 sb1 vdd stage_wells
+Xwells2 outn outp sa2 sb2 vdd stage_wells
 
 * step the replica input about a settable common mode
 Vrcm rcm 0 {replica_vcm}
@@ -55,7 +55,7 @@ Vstepp rinpdrive rcm 0
 Vstepn rinndrive rcm 0
 Rrinp rinpdrive rinp 1k
 Rrinn rinndrive rinn 1k
-Xreplica vdd 0 rinp rinn repp repn nbias vbleed replica_stage
+Xreplica vdd 0 rinp rinn repp repn nbias pbias vbleed replica_stage
 Crepp repp 0 70f
 Crepn repn 0 70f
 

@@ -46,8 +46,8 @@ Rinp inpdrive inp 50
 Rinn inndrive inn 50
 
 * chain two stages into the output load
-Xstage1 vdd1 0 inp inn midp midn nbias vbleed gain_stage
-Xstage2 vdd2 0 midp midn outp outn nbias vbleed gain_stage
+Xstage1 vdd1 0 inp inn midp midn nbias pbias vbleed sa1 sb1 gain_stage
+Xstage2 vdd2 0 midp midn outp outn nbias pbias vbleed sa2 sb2 gain_stage
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 * add output wiring, estimated
@@ -55,8 +55,8 @@ Cwirep outp 0 10f
 Cwiren outn 0 10f
 
 * add the well junctions, which the stage leaves to its instance, as in hunpeak_core
-Xwells1 midn midp xstage1.sa xstage1.sb vdd1 stage_wells
-Xwells2 outn outp xstage2.sa xstage2.sb vdd2 stage_wells
+Xwells1 midn midp sa1 sb1 vdd1 stage_wells
+Xwells2 outn outp sa2 sb2 vdd2 stage_wells
 
 * copy each load at its own bias, so that its threshold can be read
 * The extracted stage keeps no device names. Drain and gate sit at vdd as in the stage at DC,
@@ -76,7 +76,7 @@ Xcopy2b vddcopy vddcopy copy2b copy2b sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=
 Vvcm vcm 0 0.842
 Rrinp vcm rinp 1k
 Rrinn vcm rinn 1k
-Xreplica vddrep 0 rinp rinn repp repn nbias vbleed replica_stage
+Xreplica vddrep 0 rinp rinn repp repn nbias pbias vbleed replica_stage
 Crepp repp 0 70f
 Crepn repn 0 70f
 
@@ -99,7 +99,7 @@ alter Vcopy1b dc = $output1b
 alter Vcopy2a dc = $output2a
 alter Vcopy2b dc = $output2b
 op
-let tailstage = (v(xstage2.sa) + v(xstage2.sb) - abs(v(xstage2.sa) - v(xstage2.sb)))/2
+let tailstage = (v(sa2) + v(sb2) - abs(v(sa2) - v(sb2)))/2
 let tailreplica = (v(xreplica.sa) + v(xreplica.sb) - abs(v(xreplica.sa) - v(xreplica.sb)))/2
 let tail_vds_mv = 500*(tailstage + tailreplica - abs(tailstage - tailreplica))
 let cm1 = (v(midp) + v(midn))/2

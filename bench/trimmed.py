@@ -34,7 +34,8 @@ COMPARATOR_VIEW = ["xdut.strobe", "xdut.xcore.xp", "xdut.xcore.xn", "xdut.xcore.
 COLD = -40.0
 HOT = 85.0
 # Tail sinks by their drains; every source is at vss
-TAILS = {f"{stage}.xtail{side}": f"{stage}.s{side}" for stage in ("xstage1", "xstage2", "xreplica") for side in "ab"}
+TAILS = {f"xstage{stage}.xtail{side}": f"s{side}{stage}" for stage in (1, 2) for side in "ab"}
+TAILS.update({f"xreplica.xtail{side}": f"xreplica.s{side}" for side in "ab"})
 
 
 class BenchError(RuntimeError):

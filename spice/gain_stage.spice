@@ -1,6 +1,6 @@
 * hunpeak gain stage
 
-.subckt gain_stage vdd vss inp inn outp outn nbias vbleed
+.subckt gain_stage vdd vss inp inn outp outn nbias pbias vbleed sa sb
 
 * amplify the input
 * pair: 16 fingers of 5 um keep Vgs near 0.66 V at 0.56 mA (tt)
@@ -9,18 +9,48 @@ Xpairb outp inn sb sb sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=2
 
 * Each pair side sits in two p-wells of its own inside the deep n-well at vdd, tied to
 * the side's source, so the pair has no body effect and the tails keep their headroom.
-* Their junction is placed on sa and sb by the level above, as for the loads.
+* Their junctions hang on the ports sa and sb, where the level above places them.
 
 * degenerate the pair
-* degeneration: two 610 ohm units in parallel with four triode units of 1.875/0.5
-* The triode units carry about half the degeneration. Their resistance rises with
-* temperature like 1/gm of the pair and the loads, so the gain at a fixed code stays flat.
-Xdega sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
-Xdegb sa sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
-Xdegm1 sa vdd sb vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm2 sa vdd sb vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm3 sa vdd sb vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm4 sa vdd sb vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+* triode: sixteen lvt units of 1.875/0.5 give about 160 ohm across sa and sb (tt)
+Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm8 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm9 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm10 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm11 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm12 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm13 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm14 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm15 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm16 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+
+* bias the triode gates from the source nodes
+* diodes: four 0.5/0.5 units a side at 10 uA each, the load's current density at mid code
+* The diodes are standard-threshold devices under lvt triode units. The threshold step adds
+* a nearly fixed part to the triode overdrive, which gives the units the temperature
+* coefficient of the pair's and loads' 1/gm; lvt diodes left the gain 1.1 dB higher at 85 C.
+Xdegsrc1 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegsrc2 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegsrc3 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegsrc4 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegsrc5 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegsrc6 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegsrc7 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegsrc8 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegdia1 degate degate sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdegdia2 degate degate sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdegdia3 degate degate sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdegdia4 degate degate sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdegdib1 degate degate sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdegdib2 degate degate sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdegdib3 degate degate sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdegdib4 degate degate sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sink the tails
 * tail: 56 units of nbias (0.56 mA), 224 um2 for the load-current match

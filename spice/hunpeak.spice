@@ -9,16 +9,16 @@ xbias vdd vss nbias pbias bias_ref
 xdac vdd vss pbias nbias b4 b3 b2 b1 b0 half vbleed trim_dac
 
 * signal path
-xstage1 vdd vss inp inn midp midn nbias vbleed gain_stage
-xstage2 vdd vss midp midn outp outn nbias vbleed gain_stage
+xstage1 vdd vss inp inn midp midn nbias pbias vbleed sa1 sb1 gain_stage
+xstage2 vdd vss midp midn outp outn nbias pbias vbleed sa2 sb2 gain_stage
 
 * well junctions, which the stage leaves to its instance
-xwells1 midn midp xstage1.sa xstage1.sb vdd stage_wells
-xwells2 outn outp xstage2.sa xstage2.sb vdd stage_wells
+xwells1 midn midp sa1 sb1 vdd stage_wells
+xwells2 outn outp sa2 sb2 vdd stage_wells
 
 * calibration path
 xladder vdd vss vref step stepb rinp rinn refp refn vcm cal_ladder
-xreplica vdd vss rinp rinn repp repn nbias vbleed replica_stage
+xreplica vdd vss rinp rinn repp repn nbias pbias vbleed replica_stage
 xsampler vdd vss zero zerob vcm repp repn xp xn cds_sampler
 xcomparator vdd vss strobe xp xn refp refn cmp cmpb comparator
 

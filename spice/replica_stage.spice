@@ -1,6 +1,6 @@
 * hunpeak replica stage
 
-.subckt replica_stage vdd vss inp inn outp outn nbias vbleed
+.subckt replica_stage vdd vss inp inn outp outn nbias pbias vbleed
 
 * amplify the input
 * pair: 4 fingers of the 5 um gain-stage pair unit
@@ -14,10 +14,18 @@ Xpwella sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=62
 Xpwellb sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=62
 
 * degenerate the pair
-* degeneration: two gain-stage units in series and one triode unit, four times the gain-stage value
-Xdega sa degmid vss sky130_fd_pr__res_high_po_1p41 l=1.45
-Xdegb degmid sb vss sky130_fd_pr__res_high_po_1p41 l=1.45
-Xdegm1 sa vdd sb vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+* triode: four gain-stage units, four times the gain-stage value
+Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+
+* bias the triode gates from the source nodes
+* diodes: one gain-stage diode unit a side
+Xdegsrc1 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegsrc2 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegdia1 degate degate sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdegdib1 degate degate sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sink the tails
 * tail: 14 units of nbias (0.14 mA) a side, 56 um2 for the load-current match
