@@ -13,9 +13,10 @@ ROUNDING := signoff sim $(CONFIG) trimmed --corner tt --samples 0 -j 1
 MISMATCH_OUT ?= build/mismatch
 ROUNDING_OUT ?= build/rounding-sweep
 STUDIES := bench/studies.toml
-CORNERS := tt,slow_cold,fast_hot
-CROSSINGS := ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := bias ladder stage dac replica_cm comparator sampler load
+CORNERS := tt,slow_cold,slow_cold_low_r,slow_hot_low_r,fast_hot
+CROSSINGS := ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high,ss_rc_low_cold_1v89,ss_rc_low_hot_1v89,ff_rc_high_cold_1v71,ff_rc_high_hot_1v71,ff_rc_high_cold_1v89,ff_rc_high_hot_1v89
+CROSSING_JOBS ?= 4
+CROSSING_BENCHES := bias ladder stage dac replica_cm comparator sampler load trimmed
 SIGNOFF_OUT ?= build/signoff/hunpeak
 MODEL_SWEEPS ?= build/model
 DATASHEET_PLOTS ?= gain,eye,load,thd,compression
@@ -113,14 +114,14 @@ untrimmed: cosim
 kickback-strongarm:
 	signoff sim $(STUDIES) kickback_strongarm --corner $(CORNERS) -j 2
 
-# Shortest bench of each block at the crossings, without mismatch. Every bench
-# runs even when an earlier one misses a row, and the target fails at the end.
+# Shortest bench of each block and the whole circuit at the crossings, without mismatch.
+# Every bench runs even when an earlier one misses a row, and the target fails at the end.
 crossings:
 	mkdir -p build/crossings
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 		echo "crossings: $$bench"; \
-		signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 > build/crossings/$$bench.log 2>&1 || status=1; \
+		signoff sim bench/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) > build/crossings/$$bench.log 2>&1 || status=1; \
 		cat build/crossings/$$bench.log; \
 	done; \
 	$(PYTHON) -m hunpeak.table $(foreach bench,$(CROSSING_BENCHES),build/signoff/crossings.sim.$(bench)/spec/$(bench)) \

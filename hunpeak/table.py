@@ -9,7 +9,7 @@ from pathlib import Path
 # A figure line as the benches print it, "name = number", with any text after
 # the number (ngspice's measure adds "at=" and the like).
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$")
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 class TableError(RuntimeError):
@@ -20,7 +20,7 @@ def read_figures(folder):
     """The last value printed under each name in one run folder, in the order first printed."""
     logs = [folder / name for name in LOGS if (folder / name).is_file()]
     if not logs:
-        raise TableError(f"{folder} holds no run.log")
+        raise TableError(f"{folder} holds no run.log or command.log")
     figures = {}
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():

@@ -34,6 +34,13 @@ def test_post_script_figures_follow_the_deck(tmp_path):
     assert read_figures(tmp_path / "tt") == {"load_l_nh": 16.4, "zin_l_nh": 14.97, "zin_q": 0.0895}
 
 
+def test_command_bench_figures(tmp_path):
+    folder = tmp_path / "ss_cold"
+    folder.mkdir()
+    (folder / "command.log").write_text("running calibrate\nfound_code = 15\nlowest tail sink: xstage2.xtaila\ntail_vds_mv = 158.6\n")
+    assert read_figures(folder) == {"found_code": 15.0, "tail_vds_mv": 158.6}
+
+
 def test_garbled_values_are_not_figures(tmp_path):
     write_run(tmp_path / "tt", "gain_db = abc\nbw = 1.2.3\n= 4\n")
     with pytest.raises(TableError, match="no figure"):
