@@ -1,22 +1,33 @@
 # gain_stage layout
 
 # Device sizes, as in spice/gain_stage.spice. Finger widths are per finger.
-set pair_w 5.0          ;# nfet_01v8_lvt, 16 fingers a side in two islands of 8
+# The four tunable sizes can be set within the range given, and the drawing follows them.
+# deg_n must be even, because each of the two triode rows holds half of the units.
+set pair_w 5.0          ;# nfet_01v8_lvt, 16 fingers a side in two islands of 8 (tunable, 5 to 6 um)
 set pair_l 0.15
 set tail_w 4.0          ;# nfet_01v8, 56 fingers a side over two rows
 set tail_l 1.0
-set degres_l 1.45       ;# res_high_po_1p41, two units
-set degmos_w 1.875      ;# nfet_01v8 triode units, four of them
-set degmos_l 0.5
-set load_w 3.5          ;# nfet_01v8_lvt, 4 fingers
+set deg_n 16            ;# nfet_01v8_lvt triode units from sa to sb (tunable, 16 to 24, even)
+set deg_w 1.875
+set deg_l 0.5
+set dio_w 0.5           ;# nfet_01v8 triode gate diodes, four to sa and four to sb
+set dio_l 0.5
+set src_w 8.0           ;# pfet_01v8 triode gate sources, four a side
+set src_l 1.0
+set load_w 3.5          ;# nfet_01v8_lvt, 4 fingers (tunable, 3.5 to 4 um)
 set load_l 0.5
-set gatemos_w 1.6       ;# pfet_01v8 gate resistor units, four a side
+set gate_n 4            ;# pfet_01v8 gate resistor units a side (tunable, 4 or 5)
+set gatemos_w 1.6
 set gatemos_l 0.5
 set bleed_w 6.0         ;# pfet_01v8 bleed units, 4 fingers, four a side
 set bleed_l 1.0
 set source_l 2.0        ;# res_high_po_0p69 bleed source resistors
 
 set out_dir build/layout
+
+if {$deg_n % 2 != 0} {
+    error "gain_stage: deg_n is $deg_n, and it must be even"
+}
 
 # round to the 5 nm grid
 proc grid {v} { expr {round($v * 200.0) / 200.0} }
@@ -55,10 +66,12 @@ proc via2 {x y} { via2box [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14
 proc via3 {x y} { via3box [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
 
 # stack vias from metal lo up to metal hi
+# A stack that passes through metal 3 gets a pad there of the layer's minimum area.
 proc stack {x y lo hi} {
     for {set level $lo} {$level < $hi} {incr level} {
         via$level $x $y
     }
+    if {$lo < 3 && $hi > 3} { rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] }
 }
 
 # draw a p or n tap bar with local interconnect over its contacts
@@ -76,15 +89,15 @@ proc tapmetal {x1 x2 y} {
     mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
 }
 
-# place a kit device with its own origin at x y
-proc place {name type x y params} {
+# place a kit device with its own origin at x y, turned by orient (Magic's 90 is clockwise)
+proc place {name type x y params {orient {}}} {
     box 0 0 0 0
     magic::gencell sky130::$type $name {*}$params
     set cell [instance list celldef $name]
     select cell $name
     delete
     box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell {*}$orient child 0 0 parent [um $x] [um $y]
     identify $name
     select clear
 }
@@ -97,6 +110,24 @@ proc pitch {l nf} {
     expr {2 * [ceil5 $he] + 0.29}
 }
 proc halfwidth {l nf} { expr {($nf * [pitch $l $nf] + 0.29) / 2.0} }
+
+# contact strips and gate centres of a generated MOSFET centred at c
+proc positions {c l nf} {
+    set pitch [pitch $l $nf]
+    set strips {}
+    set fingers {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [grid [expr {$c + ($k - $nf / 2.0) * $pitch}]]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend fingers [grid [expr {$c + ($k + 0.5 - $nf / 2.0) * $pitch}]]
+    }
+    list $strips $fingers
+}
+
+# gate pad offset beyond the diffusion, and the half length of a pad's metal 1
+proc gatepad {kind} { expr {$kind eq "p" ? 0.32 : 0.275} }
+proc padhalf {l} { expr {($l - 0.04 > 0.29 ? $l - 0.04 : 0.29) / 2.0} }
 
 # place a MOSFET and record where its contacts are
 # pads is top, bottom or both. Strips are the source and drain contacts from
@@ -112,17 +143,9 @@ proc mos {name type x y w l nf pads {extra {}}} {
     }
     place $name $type $x $y $params
 
-    set pitch [pitch $l $nf]
-    set strips {}
-    set fingers {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend strips [grid [expr {$x + ($k - $nf / 2.0) * $pitch}]]
-    }
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend fingers [grid [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]]
-    }
+    lassign [positions $x $l $nf] strips fingers
     set half [round5 [expr {$w / 2.0}]]
-    set gtp [expr {$kind eq "p" ? 0.32 : 0.275}]
+    set gtp [gatepad $kind]
     set off [ceil5 [expr {($gtp + 0.035) / 2.0}]]
     switch $pads {
         top    { set dy [expr {-$off}] }
@@ -131,10 +154,25 @@ proc mos {name type x y w l nf pads {extra {}}} {
     }
     set ylo [grid [expr {$y + $dy - $half}]]
     set yhi [grid [expr {$y + $dy + $half}]]
-    set padhalf [expr {($l - 0.04 > 0.29 ? $l - 0.04 : 0.29) / 2.0}]
     set geom($name) [dict create strips $strips fingers $fingers ylo $ylo yhi $yhi \
         padtop [grid [expr {$yhi + $gtp}]] padbot [grid [expr {$ylo - $gtp}]] \
-        padhalf $padhalf]
+        padhalf [padhalf $l]]
+}
+
+# place a MOSFET turned a quarter, its gate pads towards the axis on side s
+# Its strips and fingers then run along x and are listed by y, bottom first. pad is the x
+# of the gate pads, xin and xout are the diffusion's inner and outer ends.
+proc mosturned {name type x y w l nf s} {
+    global geom
+    set kind [expr {[string match *pfet* $type] ? "p" : "n"}]
+    place $name $type $x $y [list w $w l $l nf $nf guard 0 topc 1 botc 0] [expr {$s > 0 ? 270 : 90}]
+    lassign [positions $y $l $nf] strips fingers
+    set half [round5 [expr {$w / 2.0}]]
+    set gtp [gatepad $kind]
+    set off [ceil5 [expr {($gtp + 0.035) / 2.0}]]
+    set geom($name) [dict create strips $strips fingers $fingers \
+        xin [grid [expr {$x + $s * ($off - $half)}]] xout [grid [expr {$x + $s * ($off + $half)}]] \
+        pad [grid [expr {$x - $s * ($half - $off + $gtp)}]] padhalf [padhalf $l]]
 }
 
 proc g {name key} {
@@ -150,7 +188,6 @@ proc polyres {name type x y l} {
     place $name $type $x $y [list l $l guard 0]
 }
 proc resbody {l} { expr {($l - 0.16) / 2.0} }
-proc resedge {l} { expr {[resbody $l] + 2.16} }
 
 # start the cell
 puts "gain_stage: drawing"
@@ -170,7 +207,6 @@ set source_x 8.6         ;# source columns, sa left and sb right
 set inp_x -9.6           ;# gate columns, both on the input side
 set inn_x -11.0
 set side_out_u 14.2      ;# load and bleed output columns
-set side_vdd_u 26.5
 set edge_vdd_u 37.6
 set tail_vss_u 38.3
 set well_u0 12.4          ;# inner edge of the load wells
@@ -234,6 +270,10 @@ foreach row {taila tailb} flip {0 1} {
     }
 }
 
+# bring pbias in over a vss strip of the tails, between an sa and an sb drain
+set pbias_x [strip taila [expr {$tail_nf / 2 + 2 * round(12.4 / (2 * [pitch $tail_l $tail_nf]))}]]
+set pbias_y $tail2_bar
+
 # strap nbias over both pad rows and tie the dummy end fingers to vss
 set padhalf [g taila padhalf]
 set nbias_lo [expr {$tail1_pad - 0.115}]
@@ -255,10 +295,11 @@ vwire m3 $nbias_x 0 $nbias_y 0.4
 puts "gain_stage: supply rails"
 hwire m2 -$span $span $tail1_bar 0.8
 via1box -$span [expr {$tail1_bar - 0.13}] $span [expr {$tail1_bar + 0.13}]
-set gaps [lsort -real [list $vbleed_x $nbias_x]]
-set segments [list -$span [expr {[lindex $gaps 0] - 0.6}] \
-    [expr {[lindex $gaps 0] + 0.6}] [expr {[lindex $gaps 1] - 0.6}] \
-    [expr {[lindex $gaps 1] + 0.6}] $span]
+set segments [list -$span]
+foreach x [lsort -real [list $vbleed_x $nbias_x $pbias_x]] {
+    lappend segments [expr {$x - 0.6}] [expr {$x + 0.6}]
+}
+lappend segments $span
 foreach {x1 x2} $segments {
     hwire m3 $x1 $x2 $tail1_bar 0.8
     via2box $x1 [expr {$tail1_bar - 0.14}] $x2 [expr {$tail1_bar + 0.14}]
@@ -271,55 +312,106 @@ foreach s {-1 1} {
     vwire m3 $x $tail1_bar $tail2_bar 0.4
 }
 
-# degenerate the pair: triode and poly units side by side between the source straps
+# degenerate the pair: two triode rows and a diode row between the source columns
+# Row B is row A turned half a turn about the centre of the diode row, with sa and sb
+# exchanged, so sa and sb see the same wiring. The half turn also applies to the diode row.
+# Each triode row ends in a dummy finger shorted to the strip beside it.
 puts "gain_stage: degeneration"
-set degres_body [resbody $degres_l]
-set degres_edge [resedge $degres_l]
-set deg_y [grid [expr {$tail2_bar + 1.205 + $degres_edge}]]
-set degmos_half [halfwidth $degmos_l 1]
-set res_x [expr {0.5 + 0.705}]
-set mos_x1 [expr {$res_x + 0.705 + 1.0 + $degmos_half}]
-set mos_pitch [expr {2 * $degmos_half + 0.5}]
-set deg_units [list \
-    degdl  [expr {-$mos_x1 - 2 * $mos_pitch}] dummy \
-    degm1  [expr {-$mos_x1 - $mos_pitch}] mos \
-    degm2  [expr {-$mos_x1}] mos \
-    dega   [expr {-$res_x}] res \
-    degb   $res_x res \
-    degm3  $mos_x1 mos \
-    degm4  [expr {$mos_x1 + $mos_pitch}] mos \
-    degdr  [expr {$mos_x1 + 2 * $mos_pitch}] dummy]
-set deg_q [round5 [expr {[round5 [expr {$degmos_w / 2.0}]] / 2.0}]]
-set sa_deg [expr {$deg_y + $deg_q}]
-set sb_deg [expr {$deg_y - $deg_q}]
+set deg_nf [expr {$deg_n / 2 + 2}]
+set deg_h [expr {2 * [round5 [expr {$deg_w / 2.0}]]}]
+set dio_h [expr {2 * [round5 [expr {$dio_w / 2.0}]]}]
+set dio_gap 1.25         ;# keeps the implant windows of the pads 0.27 um apart
+set dega_lo [grid [expr {$tail2_bar + 0.65}]]
+set dio_lo [grid [expr {$dega_lo + $deg_h + $dio_gap}]]
+set degb_lo [grid [expr {$dio_lo + $dio_h + $dio_gap}]]
+set dio_y [grid [expr {$dio_lo + $dio_h / 2.0}]]
+mos dega sky130_fd_pr__nfet_01v8_lvt 0 [expr {$dega_lo + 0.155 + $deg_h / 2.0}] $deg_w $deg_l $deg_nf top
+mos degb sky130_fd_pr__nfet_01v8_lvt 0 [expr {$degb_lo - 0.155 + $deg_h / 2.0}] $deg_w $deg_l $deg_nf bottom
+mos degdio sky130_fd_pr__nfet_01v8 0 $dio_y $dio_w $dio_l 8 both
 
-foreach {name x kind} $deg_units {
-    if {$kind eq "res"} {
-        polyres $name sky130_fd_pr__res_high_po_1p41 $x $deg_y $degres_l
-        set top [expr {$deg_y + $degres_body + 0.4}]
-        set bot [expr {$deg_y - $degres_body - 0.4}]
-        via1box [expr {$x - 0.45}] [expr {$top - 0.13}] [expr {$x + 0.45}] [expr {$top + 0.13}]
-        via1box [expr {$x - 0.45}] [expr {$bot - 0.13}] [expr {$x + 0.45}] [expr {$bot + 0.13}]
-        rect m2 [expr {$x - 0.5}] [expr {$sa_deg - 0.2}] [expr {$x + 0.5}] [expr {$top + 0.18}]
-        rect m2 [expr {$x - 0.5}] [expr {$sb_deg + 0.2}] [expr {$x + 0.5}] [expr {$bot - 0.18}]
-        continue
+# assign the strips' nets
+proc swap {net} { expr {$net eq "sa" ? "sb" : "sa"} }
+set nets_a {}
+for {set k 0} {$k <= $deg_nf} {incr k} {
+    set j [expr {min(max($k, 1), $deg_nf - 1) - 1}]
+    lappend nets_a [expr {$j % 2 == 0 ? "sa" : "sb"}]
+}
+set nets_b [lmap net [lreverse $nets_a] { swap $net }]
+
+# strap each row, sa nearer the diodes in row A and sb in row B
+set deg_q [round5 [expr {$deg_h / 4.0}]]
+set ya [expr {$dega_lo + $deg_h / 2.0}]
+set yb [expr {$degb_lo + $deg_h / 2.0}]
+set deg_straps [dict create dega [list sa [expr {$ya + $deg_q}] sb [expr {$ya - $deg_q}]] \
+    degb [list sb [expr {$yb - $deg_q}] sa [expr {$yb + $deg_q}]]]
+foreach row {dega degb} nets [list $nets_a $nets_b] {
+    set straps [dict get $deg_straps $row]
+    foreach net {sa sb} {
+        set y [dict get $straps $net]
+        set xs {}
+        for {set k 0} {$k <= $deg_nf} {incr k} {
+            if {[lindex $nets $k] eq $net} {
+                via1 [strip $row $k] $y
+                lappend xs [strip $row $k]
+            }
+        }
+        if {$net eq "sa"} {
+            set far [expr {[tcl::mathfunc::max {*}$xs] + 0.13}]
+            hwire m2 -$source_x $far $y 0.4
+            via2 -$source_x $y
+        } else {
+            set far [expr {[tcl::mathfunc::min {*}$xs] - 0.13}]
+            hwire m2 $far $source_x $y 0.4
+            via2 $source_x $y
+        }
     }
-    mos $name sky130_fd_pr__nfet_01v8 $x [expr {$deg_y + 0.155}] $degmos_w $degmos_l 1 top
-    set pad [g $name padtop]
-    if {$kind eq "mos"} {
-        via1 [strip $name 0] $sa_deg
-        via1 [strip $name 1] $sb_deg
-        stack [finger $name 0] $pad 1 3
-    } else {
-        # short the dummy on one patch and take its outer strip down to vss
-        set outer [expr {$x < 0 ? [strip $name 0] : [strip $name 1]}]
-        rect m1 [expr {[strip $name 0] - 0.115}] [expr {[g $name yhi] - 0.3}] [expr {[strip $name 1] + 0.115}] [expr {$pad + 0.115}]
-        vwire m1 $outer $tail2_bar [g $name yhi] 0.23
+
+    # short each dummy's gate pad to its outer strip
+    set ph [g $row padhalf]
+    set top [expr {$row eq "dega"}]
+    set pad [g $row [expr {$top ? "padtop" : "padbot"}]]
+    set edge [g $row [expr {$top ? "yhi" : "ylo"}]]
+    set dir [expr {$top ? 1 : -1}]
+    foreach k [list 0 [expr {$deg_nf - 1}]] outer [list 0 $deg_nf] {
+        set xf [finger $row $k]
+        set xo [strip $row $outer]
+        set sx [expr {$xf > $xo ? 1 : -1}]
+        rect m1 [expr {$xo - $sx * 0.115}] [expr {$edge - $dir * 0.3}] [expr {$xo + $sx * 0.115}] [expr {$pad + $dir * 0.115}]
+        rect m1 [expr {$xo - $sx * 0.115}] [expr {$pad - 0.115}] [expr {$xf + $sx * $ph}] [expr {$pad + 0.115}]
     }
 }
-hwire m3 [finger degm1 0] [finger degm4 0] [g degm1 padtop] 0.4
-hwire m2 -$source_x [strip degm4 0] $sa_deg 0.4
-hwire m2 [strip degm1 1] $source_x $sb_deg 0.4
+
+# tie the diodes to the near straps and to degate
+set dio_nets {degate sa degate sb degate sa degate sb degate}
+foreach net $dio_nets k {0 1 2 3 4 5 6 7 8} {
+    set x [strip degdio $k]
+    switch $net {
+        sa { via1 $x $dio_y; vwire m2 $x [dict get $deg_straps dega sa] $dio_y 0.26 }
+        sb { via1 $x $dio_y; vwire m2 $x $dio_y [dict get $deg_straps degb sb] 0.26 }
+        default { vwire m1 $x [expr {[g degdio padbot] + 0.1}] [expr {[g degdio padtop] - 0.1}] 0.23 }
+    }
+}
+
+# join the triode gates to the diode pads
+# Only the diode's pad row reaches its end strips, because the triode row's dummy pads
+# lie 0.05 um beyond them.
+set dio_ph [g degdio padhalf]
+set dio_x1 [expr {[strip degdio 0] - 0.115}]
+set dio_x2 [expr {[strip degdio 8] + 0.115}]
+foreach row {dega degb} dio_pad {padbot padtop} row_pad {padtop padbot} {
+    set ph [g $row padhalf]
+    set x1 [expr {min([finger $row 1] - $ph, [finger degdio 0] - $dio_ph)}]
+    set x2 [expr {max([finger $row [expr {$deg_nf - 2}]] + $ph, [finger degdio 7] + $dio_ph)}]
+    set yd [g degdio $dio_pad]
+    set yr [g $row $row_pad]
+    set dir [expr {$yd > $yr ? 1 : -1}]
+    rect m1 $x1 [expr {$yr - $dir * 0.115}] $x2 [expr {$yd + $dir * 0.115}]
+    rect m1 $dio_x1 [expr {$yd - 0.115}] $dio_x2 [expr {$yd + 0.115}]
+}
+
+# take degate up to metal 4
+stack 0 $dio_y 1 4
+set deg_top [g degb yhi]
 
 # amplify the input: four p-well islands, A and B above, B and A below
 # Each island holds a ten-finger device whose end fingers are shorted dummies, in a
@@ -335,7 +427,7 @@ set ring_reach 0.425     ;# ring centre beyond the diffusion's side
 set island_hw [expr {[halfwidth $pair_l $pair_nf] + 0.69 + $hole_margin}]
 set island_hh [expr {[round5 [expr {$pair_w / 2.0}]] + 1.05 + $hole_margin}]
 set island_x [grid [expr {$well_strip / 2.0 + $island_hw}]]
-set pair_well_lo [grid [expr {$deg_y + $degres_edge + 1.0}]]
+set pair_well_lo [grid [expr {$deg_top + 0.85}]]
 set pair_row2 [grid [expr {$pair_well_lo + $well_enclosure + $island_hh}]]
 set pair_row1 [grid [expr {$pair_row2 + 2 * $island_hh + $well_strip}]]
 set strap_out [expr {0.21 * $pair_w}]
@@ -431,14 +523,13 @@ foreach y [list [expr {$hole_lo - 0.485}] [expr {$hole_hi + 0.485}]] {
     stack 0 $y 1 3
 }
 
-# join the rows, the degeneration and the tails on the core columns
+# join the rows and the tails on the core columns, which the degeneration straps reach too
 puts "gain_stage: core columns"
 foreach s {-1 1} {
     set ytail1 [expr {$s < 0 ? [g taila ylo] + 0.3 * $tail_w : [g taila ylo] + 0.7 * $tail_w}]
     set ytail2 [expr {$s < 0 ? [g tailb yhi] - 0.7 * $tail_w : [g tailb yhi] - 0.3 * $tail_w}]
-    set ydeg [expr {$s < 0 ? $sa_deg : $sb_deg}]
     set x [expr {$s * $source_x}]
-    foreach y [list $ytail1 $ytail2 $ydeg] { via2 $x $y }
+    foreach y [list $ytail1 $ytail2] { via2 $x $y }
     vwire m3 $x $ytail1 [expr {$pair_row1 - $s * $strap_src}] 0.4
     set ys [lsort -real [list [expr {$pair_row2 - $s * $strap_out}] [expr {$pair_row1 - $s * $strap_out}] \
         [expr {$s < 0 ? $outn_y : $outp_y}] [expr {$s < 0 ? $outn_link_y : $outp_y}]]]
@@ -449,10 +540,10 @@ foreach x [list $inp_x $inn_x] {
     vwire m3 $x $pair_bottom $pair_top 0.4
 }
 
-# take the degeneration gates and the pair's n-well taps to vdd through the centre column
+# take the pair's n-well taps to vdd through the centre column
 set top_y [grid [expr {$pair_well_hi + 0.45}]]
 set vdd_rail [expr {$top_y - $rail_height}]
-vwire m3 0 [g degm1 padtop] $top_y 0.4
+vwire m3 0 [expr {$hole_lo - 0.685}] $top_y 0.4
 
 # load each side, drawn for side b and mirrored for side a
 puts "gain_stage: loads, gate resistors and bleeds"
@@ -466,8 +557,9 @@ set well_u1 [expr {$bleed_u0 + 3 * $bleed_pitch + $bleed_half + 1.2}]
 foreach s {1 -1} side {b a} out {outp outn} {
     # place the load so that its p-well lies over 1.03 um inside the deep n-well
     # Its guard ring taps the p-well, and the hole in the n-well clears the ring by 0.28 um.
+    # The diffusion's lower edge stays 2.305 um above the deep n-well's for every width.
     set ul [expr {$well_u0 + 3.7}]
-    set yl [expr {$well_y0 + 3.9}]
+    set yl [expr {$well_y0 + 2.15 + [round5 [expr {$load_w / 2.0}]]}]
     mos load$side sky130_fd_pr__nfet_01v8_lvt [expr {$s * $ul}] $yl $load_w $load_l 4 bottom {guard 1 viagt 100}
     select cell load$side
     lassign [box values] bx1 by1 bx2 by2
@@ -500,12 +592,14 @@ foreach s {1 -1} side {b a} out {outp outn} {
         stack [expr {$s * $edge_vdd_u}] $y 1 3
     }
 
-    # bias the load gate: four triode units beside the load
+    # bias the load gate with gate_n triode units
     set pad_load [g load$side padbot]
     set gate_y [expr {$pad_load + 0.4 - 0.18}]
     set gate_u0 [expr {abs([lindex $hole [expr {$s > 0 ? 2 : 0}]]) + 0.8 + $gate_half}]
-    for {set n 1} {$n <= 4} {incr n} {
-        set u [expr {$gate_u0 + ($n - 1) * (2 * $gate_half + 0.6)}]
+    set gate_pitch [expr {2 * $gate_half + 0.6}]
+    set side_vdd_u [grid [expr {$gate_u0 + ($gate_n - 1) * $gate_pitch + 1.5}]]
+    for {set n 1} {$n <= $gate_n} {incr n} {
+        set u [expr {$gate_u0 + ($n - 1) * $gate_pitch}]
         mos gate$side$n sky130_fd_pr__pfet_01v8 [expr {$s * $u}] $gate_y $gatemos_w $gatemos_l 1 bottom
         set inner [expr {$s > 0 ? [strip gate$side$n 0] : [strip gate$side$n 1]}]
         set outer [expr {$s > 0 ? [strip gate$side$n 1] : [strip gate$side$n 0]}]
@@ -514,8 +608,34 @@ foreach s {1 -1} side {b a} out {outp outn} {
     }
     set gate_pad [g gate${side}1 padbot]
     set gh [g gate${side}1 padhalf]
-    hwire m1 [expr {[finger gate${side}1 0] - $s * $gh}] [expr {[finger gate${side}4 0] + $s * $gh}] $gate_pad 0.23
+    hwire m1 [expr {[finger gate${side}1 0] - $s * $gh}] [expr {[finger gate${side}$gate_n 0] + $s * $gh}] $gate_pad 0.23
     vwire m1 [finger gate${side}1 0] $tail2_bar $gate_pad 0.3
+
+    # feed degate from four pfet sources
+    # The sources are turned a quarter to fit the 7 um of height beside the gate units.
+    # Strips 1 and 3 carry degate, the others vdd.
+    set src_half [round5 [expr {$src_w / 2.0}]]
+    set src_y [grid [expr {$tap_lo + 0.205 + 0.4 + [halfwidth $src_l 4]}]]
+    set src_x [expr {$s * ($well_u1 - 0.9 - 0.18 - $src_half)}]
+    mosturned src$side sky130_fd_pr__pfet_01v8 $src_x $src_y $src_w $src_l 4 $s
+
+    # take the pads down to pbias, the drains over to degate, the sources to the edge column
+    set pad [g src$side pad]
+    set sh [g src$side padhalf]
+    vwire m1 $pad [expr {[finger src$side 0] - $sh}] [expr {[finger src$side 3] + $sh}] 0.23
+    via1 $pad [finger src$side 0]
+    vwire m2 $pad $pbias_y [finger src$side 0] 0.26
+    stack $pad $pbias_y 2 4
+    set xd [expr {[g src$side xin] + $s * 0.6}]
+    foreach k {1 3} { via1 $xd [strip src$side $k] }
+    vwire m2 $xd [expr {min([strip src$side 1], $dio_y)}] [expr {max([strip src$side 3], $dio_y)}] 0.26
+    stack $xd $dio_y 2 4
+    set xe [expr {$s * $edge_vdd_u}]
+    foreach k {0 2 4} { hwire m1 [g src$side xout] $xe [strip src$side $k] 0.23 }
+    vwire m1 $xe [strip src$side 0] [strip src$side 4] 0.23
+    stack $xe $src_y 1 3
+    set src_pad_u [expr {abs($pad)}]
+    set src_dg_u [expr {abs($xd)}]
 
     # take the load's sources up to its ring, drains to vdd, gates to the triode units
     foreach k {0 2 4} { vwire m1 [strip load$side $k] [g load$side yhi] $ring_top 0.23 }
@@ -524,7 +644,7 @@ foreach s {1 -1} side {b a} out {outp outn} {
     hwire m1 [expr {[finger load$side 0] - $lh}] [expr {[finger load$side 3] + $lh}] $pad_load 0.23
     set gate_via [expr {$s > 0 ? [finger load$side 3] : [finger load$side 0]}]
     via1 $gate_via $pad_load
-    hwire m2 $gate_via [expr {$s > 0 ? [strip gate${side}4 0] : [strip gate${side}4 1]}] $pad_load 0.36
+    hwire m2 $gate_via [expr {$s > 0 ? [strip gate${side}$gate_n 0] : [strip gate${side}$gate_n 1]}] $pad_load 0.36
     hwire m2 [expr {$s > 0 ? [strip load$side 1] : [strip load$side 3]}] [expr {$s * $side_vdd_u}] [expr {$pad_load + 0.8}] 0.36
     stack [expr {$s * $side_vdd_u}] [expr {$pad_load + 0.8}] 2 3
 
@@ -535,7 +655,7 @@ foreach s {1 -1} side {b a} out {outp outn} {
     set bh [g bleed${side}1 padhalf]
     set pad [g bleed${side}1 padbot]
     hwire m1 [expr {$s * (abs($vbleed_x) - 0.3)}] [expr {[finger bleed${side}4 [expr {$s > 0 ? 3 : 0}]] + $s * $bh}] $pad 0.23
-    set source_body [expr {($source_l - 0.16) / 2.0}]
+    set source_body [resbody $source_l]
     set res_y [grid [expr {$well_y1 + 0.4 + 0.6 + $source_body + 2.16}]]
     for {set n 1} {$n <= 4} {incr n} {
         set name bleed$side$n
@@ -576,6 +696,12 @@ foreach x [list 0 -$side_vdd_u $side_vdd_u -$edge_vdd_u $edge_vdd_u] {
 vwire m3 $vbleed_x 0 $vbleed_y 0.4
 hwire m4 $vbleed_x [expr {abs($vbleed_x)}] $vbleed_y 0.6
 
+# run pbias and degate across on metal 4
+vwire m3 $pbias_x 0 $pbias_y 0.4
+via3 $pbias_x $pbias_y
+hwire m4 -$src_pad_u $src_pad_u $pbias_y 0.4
+hwire m4 -$src_dg_u $src_dg_u $dio_y 0.4
+
 hwire m4 -$half_width $inp_x $inp_y $strap_width
 hwire m4 -$half_width $inn_x $inn_y $strap_width
 via3 $inp_x $inp_y
@@ -590,6 +716,7 @@ via3 $out_x $outp_y
 via3 $side_out_u $outp_y
 
 # label the ports in the schematic's order
+# sa and sb are the pair's sources, on which the level above places the pair wells' junctions.
 set edge [expr {$half_width - 0.5}]
 set ports [list \
     vdd    m4 -$half_width $vdd_rail -$edge $top_y \
@@ -599,7 +726,10 @@ set ports [list \
     outp   m4 $edge [expr {$outp_y - 0.4}] $half_width [expr {$outp_y + 0.4}] \
     outn   m4 $edge [expr {$outn_y - 0.4}] $half_width [expr {$outn_y + 0.4}] \
     nbias  m3 [expr {$nbias_x - 0.2}] 0 [expr {$nbias_x + 0.2}] 0.5 \
-    vbleed m3 [expr {$vbleed_x - 0.2}] 0 [expr {$vbleed_x + 0.2}] 0.5]
+    pbias  m3 [expr {$pbias_x - 0.2}] 0 [expr {$pbias_x + 0.2}] 0.5 \
+    vbleed m3 [expr {$vbleed_x - 0.2}] 0 [expr {$vbleed_x + 0.2}] 0.5 \
+    sa     m3 [expr {-$source_x - 0.2}] [expr {$pair_row2 - 0.2}] [expr {-$source_x + 0.2}] [expr {$pair_row2 + 0.2}] \
+    sb     m3 [expr {$source_x - 0.2}] [expr {$pair_row2 - 0.2}] [expr {$source_x + 0.2}] [expr {$pair_row2 + 0.2}]]
 set index 1
 foreach {name layer x1 y1 x2 y2} $ports {
     setbox $x1 $y1 $x2 $y2
@@ -608,15 +738,11 @@ foreach {name layer x1 y1 x2 y2} $ports {
     incr index
 }
 
-# name the pair's sources, on which the level above places the pair wells' junctions
-foreach name {sa sb} s {-1 1} {
-    setbox [expr {$s * $source_x - 0.2}] [expr {$pair_row2 - 0.2}] [expr {$s * $source_x + 0.2}] [expr {$pair_row2 + 0.2}]
-    label $name c m3
-}
-
 # write the cell, its devices and the GDS
-puts "gain_stage: writing [pwd]"
 select top cell
+lassign [box values] bx1 by1 bx2 by2
+puts [format "gain_stage: cell %.3f x %.3f um" [expr {($bx2 - $bx1) / 200.0}] [expr {($by2 - $by1) / 200.0}]]
+puts "gain_stage: writing [pwd]"
 writeall force
 gds write gain_stage.gds
 puts "gain_stage: done"
