@@ -451,3 +451,55 @@ Flow slack printed as zero
 
 ``sta::worst_slack_cmd`` returns seconds, so the flow's first report printed
 0.0000 ns for both slacks. It now formats them with ``sta::format_time``.
+
+Layout: metal 3 islands in the degate and pbias stacks
+------------------------------------------------------
+
+The first DRC of the redrawn stage found metal 3 below its minimum area
+(m3.6 in the kit's deck, met3.6 in Magic's) at the via stacks that take
+degate and pbias from metal 1 or 2 up to metal 4. A stack of via2 and via3
+leaves only the 0.32 um square of via3's metal 3. A stack that passes through
+metal 3 now gets a 0.5 um square pad there.
+
+Layout: diode end strips left off degate
+----------------------------------------
+
+The first LVS of the redrawn stage found 6 nfet_01v8 groups in place of 4,
+with two lone diode strips as nets of their own, and DRC found metal 1 at
+0.05 um from them (m1.2). The bar that joins the triode gates to the diode
+pads ended at the outer diode pads, so the diode row's end strips, which are
+the drains of its end diodes, reached past it. The bar now runs on to the end
+strips, but only over the diode's own pad row, because the dummy pads of the
+triode rows lie 0.05 um beyond the diode row's ends.
+
+Layout: wider load over the deep n-well's edge
+----------------------------------------------
+
+With a load finger width of 4 um, DRC found the load's p-well less than
+1.03 um inside the deep n-well (nwell.6 in the kit's deck, nwell.5a and 7 in
+Magic's). The load was placed by its centre at a fixed height, so a wider
+finger moved its lower guard ring down. The load is now placed by the lower
+edge of its diffusion, and a wider finger moves the bleed row up instead.
+
+Layout: chain bandwidth with the triode degeneration
+----------------------------------------------------
+
+With the triode degeneration and its gate bias drawn, the extracted chain at
+code 26 reads 0.792 GHz at slow_cold against the row's 0.9 GHz, and 0.974 and
+1.199 GHz at tt and fast_hot. The schematic of the same stage reads 0.938 GHz
+at slow_cold with 19.23 dB of chain gain, while the extracted stages give
+19.63 dB. Before the change the schematic read 1.156 GHz and the extracted
+chain 0.987 GHz. The drawn wiring costs the chain 15.5 % at slow_cold now and
+14.6 % then, so the margin that the schematic leaves (4 %) is the cause of
+the miss.
+
+The wiring of the new parts costs nothing measurable. With copies of the
+chain deck at slow_cold and capacitors taken out of the extracted netlist,
+removing those from degate and pbias to sa and sb (about 3 fF from degate to
+each, and up to 1.1 fF from pbias) leaves 0.792 GHz, removing every wiring
+capacitor gives 1.022 GHz, and removing those on outp and outn alone gives
+0.966 GHz. The outputs carry 42 and 46 fF of wiring as before, mostly 14 fF
+to the side's own source node, 9 fF to vdd and 7 fF to vbleed. A trial
+layout whose output straps end at the load columns in place of the cell's
+edge gave 0.806 GHz. The layout alone would need more than half of the output
+wiring removed to meet the row, so the row waits for the schematic's sizing.
