@@ -12,29 +12,46 @@ Xpairb outp inn sb sb sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=2
 * Their junctions hang on the ports sa and sb, where the level above places them.
 
 * degenerate the pair
-* triode: sixteen lvt units of 1.875/0.5 give about 160 ohm across sa and sb (tt)
-Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm8 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm9 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm10 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm11 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm12 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm13 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm14 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm15 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm16 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+* triode: 32 lvt units of 2.6/0.5, about 90 ohm across sa and sb (tt)
+Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm8 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm9 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm10 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm11 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm12 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm13 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm14 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm15 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm16 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm17 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm18 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm19 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm20 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm21 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm22 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm23 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm24 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm25 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm26 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm27 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm28 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm29 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm30 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm31 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm32 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * bias the triode gates from the source nodes
-* diodes: four 0.5/0.5 units a side at 10 uA each, the load's current density at mid code
-* The diodes are standard-threshold devices under lvt triode units. The threshold step adds
-* a nearly fixed part to the triode overdrive, which gives the units the temperature
-* coefficient of the pair's and loads' 1/gm; lvt diodes left the gain 1.1 dB higher at 85 C.
+* diodes: four 2/0.5 units a side at 10 uA each, a quarter of the load's current density
+* The diodes are standard-threshold devices under lvt triode units. The threshold step adds a
+* nearly fixed part to the triode overdrive, which gives the degeneration the temperature
+* coefficient that the pair's 1/gm lacks. lvt diodes left the gain 1.4 dB higher at 85 C than
+* at -40 C, and the lower density flattens what the load's density left (design notes).
 Xdegsrc1 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdegsrc2 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdegsrc3 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -43,59 +60,65 @@ Xdegsrc5 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.
 Xdegsrc6 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdegsrc7 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdegsrc8 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xdegdia1 degate degate sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdegdia2 degate degate sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdegdia3 degate degate sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdegdia4 degate degate sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdegdib1 degate degate sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdegdib2 degate degate sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdegdib3 degate degate sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdegdib4 degate degate sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdegdia1 degate degate sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdegdia2 degate degate sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdegdia3 degate degate sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdegdia4 degate degate sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdegdib1 degate degate sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdegdib2 degate degate sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdegdib3 degate degate sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdegdib4 degate degate sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink the tails
-* tail: 56 units of nbias (0.56 mA), 224 um2 for the load-current match
-Xtaila sa nbias vss vss sky130_fd_pr__nfet_01v8 w=224 l=1 nf=56 ad=64.96 as=64.96 pd=480.48 ps=480.48
-Xtailb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=224 l=1 nf=56 ad=64.96 as=64.96 pd=480.48 ps=480.48
+* tail: 60 units of nbias, 240 um2 for the load-current match
+* Four of the units carry the diodes' 40 uA, so the pair keeps 0.56 mA (tt).
+Xtaila sa nbias vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=60 ad=69.6 as=69.6 pd=514.8 ps=514.8
+Xtailb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=60 ad=69.6 as=69.6 pd=514.8 ps=514.8
 
 * load each side
-* load: lvt 14/0.5 gives Cgs near 35 fF and 0.28 V overdrive at mid code (tt)
-Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
-Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+* load: lvt 18/0.5, four fingers of 4.5 um, keeps 0.19 V for the stage 2 tails at 85 C,
+* ss and low resistors while the overdrive still holds THD at slow_cold
+Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
+Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
 
 * The p-well of each load sits in the deep n-well at vdd, tied to the output. Its junction
 * to the deep n-well (sky130_fd_pr__model__parasitic__diode_pw2dn) is placed beside every
 * instance by the level above, because Magic extracts no such device.
 
 * bias the load gates
-* gate: four triode units of 1.6/0.5 in parallel give about 1.4 kOhm (tt)
+* gate: six triode units of 1.6/0.5 in parallel give about 0.95 kOhm (tt)
 Xgatea1 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgatea2 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgatea3 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgatea4 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgatea5 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgatea6 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgateb1 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgateb2 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgateb3 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgateb4 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb5 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb6 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * bleed side a
-* bleed: four 24/1 units, 96 um2, with 1.5 kOhm degeneration each
-Xbleeda1 outn vbleed bleeda1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xbleeda2 outn vbleed bleeda2 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xbleeda3 outn vbleed bleeda3 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xbleeda4 outn vbleed bleeda4 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xsourcea1 vdd bleeda1 vss sky130_fd_pr__res_high_po_0p69 l=2
-Xsourcea2 vdd bleeda2 vss sky130_fd_pr__res_high_po_0p69 l=2
-Xsourcea3 vdd bleeda3 vss sky130_fd_pr__res_high_po_0p69 l=2
-Xsourcea4 vdd bleeda4 vss sky130_fd_pr__res_high_po_0p69 l=2
+* bleed: four 22/1 units, 88 um2, each with 1.65 kOhm degeneration, 11/12 of a DAC reference unit
+Xbleeda1 outn vbleed bleeda1 vdd sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+Xsourcea1 vdd bleeda1 vss sky130_fd_pr__res_high_po_0p69 l=2.2
+Xbleeda2 outn vbleed bleeda2 vdd sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+Xsourcea2 vdd bleeda2 vss sky130_fd_pr__res_high_po_0p69 l=2.2
+Xbleeda3 outn vbleed bleeda3 vdd sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+Xsourcea3 vdd bleeda3 vss sky130_fd_pr__res_high_po_0p69 l=2.2
+Xbleeda4 outn vbleed bleeda4 vdd sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+Xsourcea4 vdd bleeda4 vss sky130_fd_pr__res_high_po_0p69 l=2.2
 
 * bleed side b
-Xbleedb1 outp vbleed bleedb1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xbleedb2 outp vbleed bleedb2 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xbleedb3 outp vbleed bleedb3 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xbleedb4 outp vbleed bleedb4 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xsourceb1 vdd bleedb1 vss sky130_fd_pr__res_high_po_0p69 l=2
-Xsourceb2 vdd bleedb2 vss sky130_fd_pr__res_high_po_0p69 l=2
-Xsourceb3 vdd bleedb3 vss sky130_fd_pr__res_high_po_0p69 l=2
-Xsourceb4 vdd bleedb4 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xbleedb1 outp vbleed bleedb1 vdd sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+Xsourceb1 vdd bleedb1 vss sky130_fd_pr__res_high_po_0p69 l=2.2
+Xbleedb2 outp vbleed bleedb2 vdd sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+Xsourceb2 vdd bleedb2 vss sky130_fd_pr__res_high_po_0p69 l=2.2
+Xbleedb3 outp vbleed bleedb3 vdd sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+Xsourceb3 vdd bleedb3 vss sky130_fd_pr__res_high_po_0p69 l=2.2
+Xbleedb4 outp vbleed bleedb4 vdd sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+Xsourceb4 vdd bleedb4 vss sky130_fd_pr__res_high_po_0p69 l=2.2
 
 .ends gain_stage

@@ -14,21 +14,25 @@ Xpwella sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=62
 Xpwellb sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=62
 
 * degenerate the pair
-* triode: four gain-stage units, four times the gain-stage value
-Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
-Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.544 as=0.544 pd=4.33 ps=4.33
+* triode: eight gain-stage units, four times the gain-stage value
+Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm8 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * bias the triode gates from the source nodes
 * diodes: one gain-stage diode unit a side
 Xdegsrc1 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdegsrc2 degate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xdegdia1 degate degate sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdegdib1 degate degate sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdegdia1 degate degate sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdegdib1 degate degate sb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink the tails
-* tail: 14 units of nbias (0.14 mA) a side, 56 um2 for the load-current match
+* tail: 15 units of nbias a side, 60 um2 for the load-current match, one of them for the diode
 * Each unit is its own 4/1 instance, as the drawn gain stage's tail fingers extract. The kit's
 * corner shifts scale with an instance's width and finger count, and one 56/1 instance with
 * nf=14 carried 2 to 3 % more current at slow_cold than the same fingers apart.
@@ -46,6 +50,7 @@ Xtaila11 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 Xtaila12 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtaila13 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtaila14 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtaila15 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtailb1 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtailb2 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtailb3 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,11 +65,12 @@ Xtailb11 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 Xtailb12 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtailb13 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtailb14 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtailb15 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load each side
-* load: one 3.5/0.5 finger of the gain-stage load
-Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* load: one 4.5/0.5 finger of the gain-stage load
+Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * isolate the load wells
 * Area is set near zero and the perimeter raised to give the estimated 14 fF (27 um2, 21 um) at 0.8 V reverse bias.
@@ -73,16 +79,17 @@ Xwella outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=46.5
 Xwellb outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=46.5
 
 * bias the load gates
-* gate: one triode unit of 1.6/0.5, about 5.7 kOhm (tt)
+* gate: one triode unit of 1.6/0.5, about 5.7 kOhm (tt), where a quarter of the gain stage's six
+* would be one and a half; the step is read at DC and after 25 ns, when the gate has settled
 Xgatea1 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgateb1 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * bleed both sides
-* bleed: one 24/1 unit, 24 um2, with 1.5 kOhm degeneration
-Xbleeda1 outn vbleed bleeda1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xsourcea1 vdd bleeda1 vss sky130_fd_pr__res_high_po_0p69 l=2
-Xbleedb1 outp vbleed bleedb1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xsourceb1 vdd bleedb1 vss sky130_fd_pr__res_high_po_0p69 l=2
+* bleed: one 22/1 unit of the gain stage's, with its 1.65 kOhm degeneration
+Xbleeda1 outn vbleed bleeda1 vdd sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+Xsourcea1 vdd bleeda1 vss sky130_fd_pr__res_high_po_0p69 l=2.2
+Xbleedb1 outp vbleed bleedb1 vdd sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+Xsourceb1 vdd bleedb1 vss sky130_fd_pr__res_high_po_0p69 l=2.2
 
 * add wire estimates
 Cwireoutp outp vss 2f
