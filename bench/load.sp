@@ -49,47 +49,55 @@ Xwells1 midn midp sa1 sb1 vdd1 stage_wells
 Xwells2 outn outp sa2 sb2 vdd stage_wells
 
 * copy one load of gain_stage as a fixture, so that its own Zin can be probed
-* The devices repeat xloada and xgatea1 to xgatea4 of spice/gain_stage.spice, with the
+* The devices repeat xloada and xgatea1 to xgatea6 of spice/gain_stage.spice, with the
 * well junction that the level above gives the load. copy_vgs_mv below checks that the
 * copy still matches the block. The load and the bleeds are written finger by finger,
 * as the drawn stage extracts, because the kit's corner shifts scale with an instance's
 * finger count.
 .subckt load_copy vdd vss out
-Xload1 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-Xload2 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-Xload3 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-Xload4 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xload1 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Xload2 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Xload3 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Xload4 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 Xwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=48
 Xgate1 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgate2 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgate3 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgate4 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgate5 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgate6 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 .ends load_copy
 
 * copy one side's bleed, so that the stage 1 load current follows from the stage's supply current
 * The devices repeat xbleedb1 to xbleedb4 and xsourceb1 to xsourceb4 of spice/gain_stage.spice.
 .subckt bleed_copy vdd vss out vbleed
-Xbleed11 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed12 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed13 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed14 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed21 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed22 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed23 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed24 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed31 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed32 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed33 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed34 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed41 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed42 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed43 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbleed44 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xsource1 vdd source1 vss sky130_fd_pr__res_high_po_0p69 l=2
-Xsource2 vdd source2 vss sky130_fd_pr__res_high_po_0p69 l=2
-Xsource3 vdd source3 vss sky130_fd_pr__res_high_po_0p69 l=2
-Xsource4 vdd source4 vss sky130_fd_pr__res_high_po_0p69 l=2
+Xbleed11 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed12 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed13 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed14 out vbleed source1 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed21 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed22 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed23 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed24 out vbleed source2 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed31 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed32 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed33 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed34 out vbleed source3 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed41 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed42 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed43 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xbleed44 out vbleed source4 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xsource1 vdd source1 vss sky130_fd_pr__res_high_po_0p69 l=2.2
+Xsource2 vdd source2 vss sky130_fd_pr__res_high_po_0p69 l=2.2
+Xsource3 vdd source3 vss sky130_fd_pr__res_high_po_0p69 l=2.2
+Xsource4 vdd source4 vss sky130_fd_pr__res_high_po_0p69 l=2.2
 .ends bleed_copy
+
+* copy one source and diode of the triode gate bias, whose current leaves the stage's supply
+* through sa and sb and not through the loads; its diode's source is set to sa1 once known
+Vdegcopy degsource 0 0.25
+Xdegsrccopy degcopy pbias vddcopy vddcopy sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegdicopy degcopy degcopy degsource 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold the bleed copy's drain at the stage 1 output, set once that is known
 Vddcopy vddcopy 0 {vdd}
@@ -102,13 +110,16 @@ Iprobe probe 0 dc 300u ac 1 180
 
 .control
 
-* take the stage 1 load current as half the stage's current less one side's bleed
+* take the stage 1 load current as half the stage's current less one side's bleed and triode gate bias
 op
 let outputb = v(midp)
 set outputb = "$&outputb"
 alter Vbleeddrain dc = $outputb
+let sourceb = v(sb1)
+set sourceb = "$&sourceb"
+alter Vdegcopy dc = $sourceb
 op
-let loadcurrent = -i(Vdd1)/2 - i(Vbleeddrain)
+let loadcurrent = -i(Vdd1)/2 - i(Vbleeddrain) - 4*i(Vdegcopy)
 set loadvalue = "$&loadcurrent"
 let load_current_ua = 1e6*loadcurrent
 echo "load_current_ua = $&load_current_ua"
@@ -126,7 +137,9 @@ let gds1 = @m.xprobe.xgate1.msky130_fd_pr__pfet_01v8[gds]
 let gds2 = @m.xprobe.xgate2.msky130_fd_pr__pfet_01v8[gds]
 let gds3 = @m.xprobe.xgate3.msky130_fd_pr__pfet_01v8[gds]
 let gds4 = @m.xprobe.xgate4.msky130_fd_pr__pfet_01v8[gds]
-let gate_r_ohm = 1/(gds1 + gds2 + gds3 + gds4)
+let gds5 = @m.xprobe.xgate5.msky130_fd_pr__pfet_01v8[gds]
+let gds6 = @m.xprobe.xgate6.msky130_fd_pr__pfet_01v8[gds]
+let gate_r_ohm = 1/(gds1 + gds2 + gds3 + gds4 + gds5 + gds6)
 let load_cgs_ff = 1e15*cgs
 let omega = 2*pi*5e8
 let zload = (1 + j(omega*gate_r_ohm*cgs))/(gm + j(omega*cgs))
