@@ -1,32 +1,37 @@
 # gain_stage layout
 
 # Device sizes, as in spice/gain_stage.spice. Finger widths are per finger.
-# The four tunable sizes can be set within the range given, and the drawing follows them.
-# deg_n must be even, because each of the two triode rows holds half of the units.
+# The tunable sizes can be set within the range given, and the drawing follows them.
+# deg_n must be even, because each of the two triode rows holds half of the units, and
+# tail_n a multiple of four, because each tail row alternates its drains between the sides.
 set pair_w 5.0          ;# nfet_01v8_lvt, 16 fingers a side in two islands of 8 (tunable, 5 to 6 um)
 set pair_l 0.15
-set tail_w 4.0          ;# nfet_01v8, 56 fingers a side over two rows
+set tail_n 60           ;# nfet_01v8 fingers a side, over two rows
+set tail_w 4.0
 set tail_l 1.0
-set deg_n 16            ;# nfet_01v8_lvt triode units from sa to sb (tunable, 16 to 24, even)
-set deg_w 1.875
+set deg_n 32            ;# nfet_01v8_lvt triode units from sa to sb (tunable, 28 to 36, even)
+set deg_w 2.6
 set deg_l 0.5
-set dio_w 0.5           ;# nfet_01v8 triode gate diodes, four to sa and four to sb
+set dio_w 2.0           ;# nfet_01v8 triode gate diodes, four to sa and four to sb (tunable, 1.5 to 2.5 um)
 set dio_l 0.5
 set src_w 8.0           ;# pfet_01v8 triode gate sources, four a side
 set src_l 1.0
-set load_w 3.5          ;# nfet_01v8_lvt, 4 fingers (tunable, 3.5 to 4 um)
+set load_w 4.5          ;# nfet_01v8_lvt, 4 fingers
 set load_l 0.5
-set gate_n 4            ;# pfet_01v8 gate resistor units a side (tunable, 4 or 5)
+set gate_n 6            ;# pfet_01v8 gate resistor units a side, drawn as the fingers of one device
 set gatemos_w 1.6
 set gatemos_l 0.5
-set bleed_w 6.0         ;# pfet_01v8 bleed units, 4 fingers, four a side
+set bleed_w 5.5         ;# pfet_01v8 bleed units, 4 fingers, four a side
 set bleed_l 1.0
-set source_l 2.0        ;# res_high_po_0p69 bleed source resistors
+set source_l 2.2        ;# res_high_po_0p69 bleed source resistors
 
 set out_dir build/layout
 
 if {$deg_n % 2 != 0} {
     error "gain_stage: deg_n is $deg_n, and it must be even"
+}
+if {$tail_n % 4 != 0} {
+    error "gain_stage: tail_n is $tail_n, and it must be a multiple of four"
 }
 
 # round to the 5 nm grid
@@ -198,7 +203,11 @@ file mkdir $out_dir
 cd $out_dir
 
 # lay out the floor plan: x = 0 is the axis of symmetry, y = 0 the bottom edge
-set half_width 39.0
+# The tail rows set the width, with a vss column and the rails' margin beyond each end.
+set tail_nf [expr {$tail_n + 2}]
+set tail_end [halfwidth $tail_l $tail_nf]
+set tail_vss_u [grid [expr {$tail_end + 0.745}]]
+set half_width [grid [expr {$tail_end + 1.445}]]
 set rail_height 2.0
 set nbias_x 0.0
 set vbleed_x -12.4
@@ -208,21 +217,11 @@ set inp_x -9.6           ;# gate columns, both on the input side
 set inn_x -11.0
 set side_out_u 14.2      ;# load and bleed output columns
 set edge_vdd_u 37.6
-set tail_vss_u 38.3
 set well_u0 12.4          ;# inner edge of the load wells
-
-# place the m4 straps across the cell
-# Each output sits at the height of the input it drives, so two stages abut.
-set inp_y 22.0
-set inn_y 25.0
-set outp_y $inp_y
-set outn_y $inn_y
-set outn_link_y 28.0
 set strap_width 0.8
 
 # sink the tails
 puts "gain_stage: tail sinks"
-set tail_nf [expr {56 + 2}]
 set tail_half [round5 [expr {$tail_w / 2.0}]]
 set tail1_lo 1.7
 set tail1_pad [expr {$tail1_lo + 2 * $tail_half + 0.275}]
@@ -434,6 +433,14 @@ set strap_out [expr {0.21 * $pair_w}]
 set strap_src [expr {0.07 * $pair_w}]
 set track_step 0.51      ;# a far track runs over the ring, beside the near one
 
+# place the m4 straps across the lower islands
+# Each output sits at the height of the input it drives, so two stages abut.
+set inp_y [grid [expr {$pair_row2 - 2.515}]]
+set inn_y [grid [expr {$pair_row2 + 0.485}]]
+set outp_y $inp_y
+set outn_y $inn_y
+set outn_link_y [grid [expr {$pair_row2 + 3.485}]]
+
 set tracks {}
 set holes {}
 foreach {name row side s} {pair1a 1 a -1 pair1b 1 b 1 pair2b 2 b -1 pair2a 2 a 1} {
@@ -549,7 +556,6 @@ vwire m3 0 [expr {$hole_lo - 0.685}] $top_y 0.4
 puts "gain_stage: loads, gate resistors and bleeds"
 set well_y0 [expr {$tail2_bar + 1.225}]
 set bleed_half [halfwidth $bleed_l 4]
-set gate_half [halfwidth $gatemos_l 1]
 set bleed_pitch [expr {2 * $bleed_half + 0.6}]
 set bleed_u0 [expr {13.2 + $bleed_half}]
 set well_u1 [expr {$bleed_u0 + 3 * $bleed_pitch + $bleed_half + 1.2}]
@@ -584,6 +590,10 @@ foreach s {1 -1} side {b a} out {outp outn} {
     rect nwell [expr {$s * ($well_u0 - 0.4)}] [expr {$well_y0 - 0.4}] [expr {$s * ($well_u1 + 0.4)}] [expr {$well_y1 + 0.4}]
     setbox {*}$hole
     erase nwell
+    if {$s > 0} {
+        lassign $hole hx1 hy1 hx2 hy2
+        puts [format "gain_stage: load p-well %.3f x %.3f um, two of them" [expr {$hx2 - $hx1}] [expr {$hy2 - $hy1}]]
+    }
     set tap_lo [expr {$well_y0 + 0.5}]
     set tap_hi [expr {$bleed_hi + 0.6}]
     foreach y [list $tap_lo $tap_hi] {
@@ -592,27 +602,34 @@ foreach s {1 -1} side {b a} out {outp outn} {
         stack [expr {$s * $edge_vdd_u}] $y 1 3
     }
 
-    # bias the load gate with gate_n triode units
+    # bias the load gate with gate_n triode fingers
+    # Six units side by side would reach the pads of the turned sources, so they share their
+    # diffusion as the fingers of one device. Counted from the axis, the odd strips carry the
+    # load gate and the even ones vdd.
     set pad_load [g load$side padbot]
     set gate_y [expr {$pad_load + 0.4 - 0.18}]
-    set gate_u0 [expr {abs([lindex $hole [expr {$s > 0 ? 2 : 0}]]) + 0.8 + $gate_half}]
-    set gate_pitch [expr {2 * $gate_half + 0.6}]
-    set side_vdd_u [grid [expr {$gate_u0 + ($gate_n - 1) * $gate_pitch + 1.5}]]
-    for {set n 1} {$n <= $gate_n} {incr n} {
-        set u [expr {$gate_u0 + ($n - 1) * $gate_pitch}]
-        mos gate$side$n sky130_fd_pr__pfet_01v8 [expr {$s * $u}] $gate_y $gatemos_w $gatemos_l 1 bottom
-        set inner [expr {$s > 0 ? [strip gate$side$n 0] : [strip gate$side$n 1]}]
-        set outer [expr {$s > 0 ? [strip gate$side$n 1] : [strip gate$side$n 0]}]
-        via1 $inner $pad_load
-        via1 $outer [expr {$pad_load + 0.8}]
+    set gate_half [halfwidth $gatemos_l $gate_n]
+    set gate_u [expr {abs([lindex $hole [expr {$s > 0 ? 2 : 0}]]) + 0.8 + $gate_half}]
+    set side_vdd_u [grid [expr {$gate_u + $gate_half + 0.96}]]
+    mos gate$side sky130_fd_pr__pfet_01v8 [expr {$s * $gate_u}] $gate_y $gatemos_w $gatemos_l $gate_n bottom
+    set gate_strips {}
+    for {set k 0} {$k <= $gate_n} {incr k} {
+        set j [expr {$s > 0 ? $k : $gate_n - $k}]
+        if {$j % 2 == 1} {
+            via1 [strip gate$side $k] $pad_load
+            lappend gate_strips [strip gate$side $k]
+        } else {
+            via1 [strip gate$side $k] [expr {$pad_load + 0.8}]
+        }
     }
-    set gate_pad [g gate${side}1 padbot]
-    set gh [g gate${side}1 padhalf]
-    hwire m1 [expr {[finger gate${side}1 0] - $s * $gh}] [expr {[finger gate${side}$gate_n 0] + $s * $gh}] $gate_pad 0.23
-    vwire m1 [finger gate${side}1 0] $tail2_bar $gate_pad 0.3
+    set gate_far [expr {$s > 0 ? [lindex $gate_strips end] : [lindex $gate_strips 0]}]
+    set gate_pad [g gate$side padbot]
+    set gh [g gate$side padhalf]
+    hwire m1 [expr {[finger gate$side 0] - $gh}] [expr {[finger gate$side [expr {$gate_n - 1}]] + $gh}] $gate_pad 0.23
+    vwire m1 [finger gate$side [expr {$s > 0 ? 0 : $gate_n - 1}]] $tail2_bar $gate_pad 0.3
 
     # feed degate from four pfet sources
-    # The sources are turned a quarter to fit the 7 um of height beside the gate units.
+    # The sources are turned a quarter to fit the 7 um of height beside the gate fingers.
     # Strips 1 and 3 carry degate, the others vdd.
     set src_half [round5 [expr {$src_w / 2.0}]]
     set src_y [grid [expr {$tap_lo + 0.205 + 0.4 + [halfwidth $src_l 4]}]]
@@ -644,7 +661,7 @@ foreach s {1 -1} side {b a} out {outp outn} {
     hwire m1 [expr {[finger load$side 0] - $lh}] [expr {[finger load$side 3] + $lh}] $pad_load 0.23
     set gate_via [expr {$s > 0 ? [finger load$side 3] : [finger load$side 0]}]
     via1 $gate_via $pad_load
-    hwire m2 $gate_via [expr {$s > 0 ? [strip gate${side}$gate_n 0] : [strip gate${side}$gate_n 1]}] $pad_load 0.36
+    hwire m2 $gate_via $gate_far $pad_load 0.36
     hwire m2 [expr {$s > 0 ? [strip load$side 1] : [strip load$side 3]}] [expr {$s * $side_vdd_u}] [expr {$pad_load + 0.8}] 0.36
     stack [expr {$s * $side_vdd_u}] [expr {$pad_load + 0.8}] 2 3
 
