@@ -759,7 +759,7 @@ Frequency response and eye
 .. figure:: gain_stage_layout.png
    :alt: Layout of the drawn gain stage
 
-   The drawn gain stage (78.0 x 37.5 um), plotted from the layout by
+   The drawn gain stage (83.2 x 40.9 um), plotted from the layout by
    ``make layout-png``.
 
 THD against output amplitude and gain compression against input level come

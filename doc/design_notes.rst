@@ -503,3 +503,11 @@ to the side's own source node, 9 fF to vdd and 7 fF to vbleed. A trial
 layout whose output straps end at the load columns in place of the cell's
 edge gave 0.806 GHz. The layout alone would need more than half of the output
 wiring removed to meet the row, so the row waits for the schematic's sizing.
+
+With the stage resized (32 triode units of 2.6/0.5, diodes of 2 um, loads of
+4.5 um a finger and tails of 60 fingers a side), the extracted chain reads
+0.975 GHz at slow_cold, 1.159 GHz at tt and 1.393 GHz at fast_hot, against
+1.149, 1.308 and 1.567 GHz for the schematic. The outputs carry 43 and 47 fF
+of wiring with the same split as before (14 fF to the side's own source node,
+10 fF to vdd and 7 fF to vbleed), so the drawing still costs 15 % at
+slow_cold, and the row is met through the schematic's larger margin.
