@@ -73,10 +73,10 @@ Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305
 Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * isolate the load wells
-* Area is set near zero and the perimeter raised to give the estimated 14 fF (27 um2, 21 um) at 0.8 V reverse bias.
+* Area is set near zero and the perimeter raised to give the estimated 16 fF (33 um2, 23 um) at 0.8 V reverse bias.
 * At true area the kit card puts the junction behind about 1e-11 ohm, which stops every transient.
-Xwella outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=46.5
-Xwellb outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=46.5
+Xwella outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=53.5
+Xwellb outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=53.5
 
 * bias the load gates
 * gate: one triode unit of 1.6/0.5, about 5.7 kOhm (tt), where a quarter of the gain stage's six
