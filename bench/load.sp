@@ -49,23 +49,22 @@ Xwells1 midn midp sa1 sb1 vdd1 stage_wells
 Xwells2 outn outp sa2 sb2 vdd stage_wells
 
 * copy one load of gain_stage as a fixture, so that its own Zin can be probed
-* The devices repeat xloada and xgatea1 to xgatea6 of spice/gain_stage.spice, with the
+* The devices repeat xloada and xgatea1 to xgatea5 of spice/gain_stage.spice, with the
 * well junction that the level above gives the load. copy_vgs_mv below checks that the
 * copy still matches the block. The load and the bleeds are written finger by finger,
 * as the drawn stage extracts, because the kit's corner shifts scale with an instance's
 * finger count.
 .subckt load_copy vdd vss out
-Xload1 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-Xload2 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-Xload3 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-Xload4 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-Xwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=55
+Xload1 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+Xload2 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+Xload3 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+Xload4 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+Xwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=53
 Xgate1 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgate2 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgate3 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgate4 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgate5 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-Xgate6 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 .ends load_copy
 
 * copy one side's bleed, so that the stage 1 load current follows from the stage's supply current
@@ -138,8 +137,7 @@ let gds2 = @m.xprobe.xgate2.msky130_fd_pr__pfet_01v8[gds]
 let gds3 = @m.xprobe.xgate3.msky130_fd_pr__pfet_01v8[gds]
 let gds4 = @m.xprobe.xgate4.msky130_fd_pr__pfet_01v8[gds]
 let gds5 = @m.xprobe.xgate5.msky130_fd_pr__pfet_01v8[gds]
-let gds6 = @m.xprobe.xgate6.msky130_fd_pr__pfet_01v8[gds]
-let gate_r_ohm = 1/(gds1 + gds2 + gds3 + gds4 + gds5 + gds6)
+let gate_r_ohm = 1/(gds1 + gds2 + gds3 + gds4 + gds5)
 let load_cgs_ff = 1e15*cgs
 let omega = 2*pi*5e8
 let zload = (1 + j(omega*gate_r_ohm*cgs))/(gm + j(omega*cgs))

@@ -66,10 +66,10 @@ Vcopy1a copy1a 0 {vref}
 Vcopy1b copy1b 0 {vref}
 Vcopy2a copy2a 0 {vref}
 Vcopy2b copy2b 0 {vref}
-Xcopy1a vddcopy vddcopy copy1a copy1a sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
-Xcopy1b vddcopy vddcopy copy1b copy1b sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
-Xcopy2a vddcopy vddcopy copy2a copy2a sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
-Xcopy2b vddcopy vddcopy copy2b copy2b sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
+Xcopy1a vddcopy vddcopy copy1a copy1a sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
+Xcopy1b vddcopy vddcopy copy1b copy1b sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
+Xcopy2a vddcopy vddcopy copy2a copy2a sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
+Xcopy2b vddcopy vddcopy copy2b copy2b sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
 
 * run the replica from the ladder's replica taps (0.842 V)
 * The 70 fF load stands for 50 fF of wiring plus the 1 pF sampling capacitor in series with the comparator input.

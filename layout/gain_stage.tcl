@@ -10,15 +10,15 @@ set tail_n 60           ;# nfet_01v8 fingers a side, over two rows
 set tail_w 4.0
 set tail_l 1.0
 set deg_n 32            ;# nfet_01v8_lvt triode units from sa to sb (tunable, 28 to 36, even)
-set deg_w 2.6
+set deg_w 2.45
 set deg_l 0.5
 set dio_w 2.0           ;# nfet_01v8 triode gate diodes, four to sa and four to sb (tunable, 1.5 to 2.5 um)
 set dio_l 0.5
 set src_w 8.0           ;# pfet_01v8 triode gate sources, four a side
 set src_l 1.0
-set load_w 4.5          ;# nfet_01v8_lvt, 4 fingers
+set load_w 4.25         ;# nfet_01v8_lvt, 4 fingers
 set load_l 0.5
-set gate_n 6            ;# pfet_01v8 gate resistor units a side, drawn as the fingers of one device
+set gate_n 5            ;# pfet_01v8 gate resistor units a side, drawn as the fingers of one device
 set gatemos_w 1.6
 set gatemos_l 0.5
 set bleed_w 5.5         ;# pfet_01v8 bleed units, 4 fingers, four a side

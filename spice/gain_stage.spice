@@ -12,39 +12,39 @@ Xpairb outp inn sb sb sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=2
 * Their junctions hang on the ports sa and sb, where the level above places them.
 
 * degenerate the pair
-* triode: 32 lvt units of 2.6/0.5, about 90 ohm across sa and sb (tt)
-Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm8 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm9 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm10 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm11 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm12 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm13 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm14 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm15 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm16 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm17 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm18 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm19 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm20 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm21 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm22 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm23 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm24 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm25 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm26 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm27 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm28 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm29 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm30 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm31 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm32 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* triode: 32 lvt units of 2.45/0.5 across sa and sb
+Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm8 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm9 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm10 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm11 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm12 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm13 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm14 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm15 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm16 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm17 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm18 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm19 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm20 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm21 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm22 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm23 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm24 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm25 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm26 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm27 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm28 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm29 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm30 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm31 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm32 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
 
 * bias the triode gates from the source nodes
 * diodes: four 2/0.5 units a side at 10 uA each, a quarter of the load's current density
@@ -78,27 +78,25 @@ Xtailb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=60 ad=69.6 as=69.6 
 * load each side
 * load: lvt 18/0.5, four fingers of 4.5 um, keeps 0.19 V for the stage 2 tails at 85 C,
 * ss and low resistors while the overdrive still holds THD at slow_cold
-Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
-Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
+Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
+Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
 
 * The p-well of each load sits in the deep n-well at vdd, tied to the output. Its junction
 * to the deep n-well (sky130_fd_pr__model__parasitic__diode_pw2dn) is placed beside every
 * instance by the level above, because Magic extracts no such device.
 
 * bias the load gates
-* gate: six triode units of 1.6/0.5 in parallel give about 0.95 kOhm (tt)
+* gate: five triode units of 1.6/0.5 in parallel give about 1.15 kOhm (tt)
 Xgatea1 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgatea2 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgatea3 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgatea4 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgatea5 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-Xgatea6 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgateb1 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgateb2 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgateb3 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgateb4 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgateb5 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-Xgateb6 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * bleed side a
 * bleed: four 22/1 units, 88 um2, each with 1.65 kOhm degeneration, 11/12 of a DAC reference unit

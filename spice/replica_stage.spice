@@ -15,14 +15,14 @@ Xpwellb sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=62
 
 * degenerate the pair
 * triode: eight gain-stage units, four times the gain-stage value
-Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xdegm8 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm8 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
 
 * bias the triode gates from the source nodes
 * diodes: one gain-stage diode unit a side
@@ -68,19 +68,19 @@ Xtailb14 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 Xtailb15 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load each side
-* load: one 4.5/0.5 finger of the gain-stage load
-Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* load: one 4.25/0.5 finger of the gain-stage load
+Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 
 * isolate the load wells
-* Area is set near zero and the perimeter raised to give the estimated 16 fF (33 um2, 23 um) at 0.8 V reverse bias.
+* Area is set near zero and the perimeter raised to give the estimated 15 fF (31 um2, 22.5 um) at 0.8 V reverse bias.
 * At true area the kit card puts the junction behind about 1e-11 ohm, which stops every transient.
-Xwella outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=53.5
-Xwellb outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=53.5
+Xwella outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=51.5
+Xwellb outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=51.5
 
 * bias the load gates
-* gate: one triode unit of 1.6/0.5, about 5.7 kOhm (tt), where a quarter of the gain stage's six
-* would be one and a half; the step is read at DC and after 25 ns, when the gate has settled
+* gate: one triode unit of 1.6/0.5, about 5.7 kOhm (tt), where a quarter of the gain stage's five
+* would be one and a quarter; the step is read after the gate has settled
 Xgatea1 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xgateb1 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
