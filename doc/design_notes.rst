@@ -511,3 +511,115 @@ With the stage resized (32 triode units of 2.6/0.5, diodes of 2 um, loads of
 of wiring with the same split as before (14 fF to the side's own source node,
 10 fF to vdd and 7 fF to vbleed), so the drawing still costs 15 % at
 slow_cold, and the row is met through the schematic's larger margin.
+
+Triode degeneration referred to the source nodes
+------------------------------------------------
+
+The vdd-gated triode units and the high-poly units kept the fixed-code drift
+flat only while they kept their ratio. Where the resistors and the transistors
+sit at opposite corners the gain at a fixed code moved by +1.17 dB (ss, low R
+and C) and -0.44 dB (ff, high R and C) from -40 C to 85 C, and the replica,
+whose source sits at another level than stage 2's, missed replica_match there.
+Every unit is now an lvt triode device whose gate sits a diode voltage above
+the stage's own source nodes, and no poly is left in the degeneration. Each
+diode is fed from pbias and returns its current into sa or sb. Three diode
+biases were tried, each in scratch runs of trimmed at the five corners
+(schematic stages, no mismatch). The drift is the gain at 85 C less that at
+-40 C at the found code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Diodes
+     - Drift at tt, slow_cold, slow_cold_low_r, slow_hot_low_r, fast_hot
+     - Why it was not kept
+   * - lvt, at the load's current density (24 units)
+     - +1.14, +0.96, +2.41, +2.22, +1.37 dB
+     - too little temperature coefficient
+   * - standard threshold, at the load's density (16 units)
+     - -0.01, -0.06, +1.55, +1.64, +0.04 dB
+     - the low-resistor corners
+   * - standard threshold, at a quarter of the load's density (32 units)
+     - +0.07, -0.13, +0.78, +0.82, +0.28 dB (extracted stages)
+     - kept
+
+The lvt diodes make the units follow the load's 1/gm, which rose 11 % from
+-40 C to 85 C at tt, and the units rose 10 %. The pair's 1/gm fell 3 %,
+because the pair runs in moderate inversion on a current that rises 47 %, and
+it is more than half of the resistance on the source side, so the gain still
+rose by 0.7 dB a stage. The standard-threshold diodes add their threshold step
+over the lvt units (about 0.15 V) to the units' overdrive, a nearly fixed part
+that gives the degeneration the missing temperature coefficient. A lower
+diode density lowers it further, which centres the drift at the typical
+resistors.
+
+The low-resistor corners carry 1.37 times the current of the typical
+resistors at the same process and temperature, because the beta multiplier's
+current goes as 1/R squared. The pair's gm rises with it faster than the
+load's, so the gain at a fixed code is 0.5 dB a stage higher there, the found
+code falls by four to six codes, and the drift at the lower code is larger.
+Four vdd-gated units among sixteen, whose resistance does not follow the
+current, narrowed the difference between slow_cold and slow_cold_low_r from
+0.25 to 0.22 dB a stage only, and brought back the supply and common-mode
+dependence, so they were not kept. Diodes fed from vdd through a high-poly
+resistor read 0.3 to 0.5 dB apart between stage 1 and stage 2, because their
+current follows each stage's source voltage. gain_tempco stays open at the two
+low-resistor corners (``signoff/pending``).
+
+Stage 2's tails at slow_hot_low_r
+---------------------------------
+
+The sink that read 89.8 mV at slow_hot_low_r was stage 2's (xstage2.xtaila),
+not the replica's, whose sinks read 171 and 191 mV. There the reference
+current is 1.52 times that of tt, and the found code was 10, so stage 1's
+loads carried their largest current and their VGS put stage 2's input, and so
+its sources, lowest. A sink's VDS of 147 mV against a VDSAT of 187 mV raised
+stage 2's gain 0.7 dB above stage 1's at code 16, which the replica, at its
+own input CM, did not see, so calibration set the chain high. Stage 2's margin
+over VDSAT moves the two stages apart by 0.7 dB at -41 mV, 0.16 dB at +6 mV
+and 0.03 dB at +25 mV (stage testbench, code 16, schematic).
+
+The margin over VDSAT at code 16 at slow_hot_low_r was -41 mV before, and
+each change moved it as follows, taken one at a time from there (stage
+testbench, schematic): loads of 4.25 um fingers in place of 3.5 um, with five
+gate units in place of four to hold the peaking, +36 mV; the reference
+resistor 8 % longer, +40 mV; four more tail units for the diodes' current
+(below), -23 mV. The whole change leaves +4 mV at code 16 and -30 mV at
+code 10, where calibration lands at that corner. Wider loads were not kept
+(below), so stage 2 still sits at the edge of saturation there, and the
+replica's match at slow_hot_low_r reads about 0.2 dB below that at tt.
+
+Chain bandwidth at the top code with the diode current
+------------------------------------------------------
+
+With the diodes' current taken from the tails, the chain at code 26 read
+0.938 GHz at slow_cold on the schematic against 1.156 GHz before, because at
+the top codes the bleed leaves the loads little current and the diodes took
+40 uA of it. The extracted chain reads about 15 % below the schematic, so the
+row would have missed. Four more tail units a side carry the diodes' current,
+and the bleed units are 22/1 in place of 24/1 (with their source resistors
+lengthened to match), so the top codes leave the loads more current. The
+drawn chain reads 1.011, 1.203 and 1.448 GHz at slow_cold, tt and fast_hot
+(``signoff run signoff/gain_stage.toml``, extracted). Bleed units of 20/1
+were tried first and took span_high at tt to 1.27, below its 1.30.
+
+THD at the low-current crossing
+-------------------------------
+
+Loads of 4.5 um fingers with six gate units gave the most margin at
+slow_hot_low_r, but the THD read -29.5 dBc at ff, 1.71 V, -40 C with high
+resistors and capacitors, where the reference current is lowest and the
+loads' overdrive smallest, and -33.0 dBc at slow_cold. With 4.25 um fingers
+and five gate units it reads -31.1 and -33.8 dBc (scratch runs of trimmed,
+schematic, no mismatch).
+
+Load testbench copy off by the triode bias
+------------------------------------------
+
+The load testbench took the stage 1 load current as half the stage's supply
+current less one side's bleed, and its copy of the load then read 15 mV of
+VGS away from the load at tt. The triode gate bias draws 80 uA from the
+stage's supply and returns it through sa and sb, not through the loads. The
+testbench now copies one source and diode of that bias, with the diode's
+source held at sb1, and takes four times its current out.

@@ -16,7 +16,7 @@ xm2a diode core source vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16
 xm2b diode core source vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xm2a
 xm2c diode core source vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xm2a
 xm2d diode core source vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xm2a
-xr1 source vss vss sky130_fd_pr__res_high_po_0p69 l=18.5 $ sets 9 uA at tt, 0.69 um wide to keep the head share low
+xr1 source vss vss sky130_fd_pr__res_high_po_0p69 l=18.5 $ sets 8.8 uA at tt, 0.69 um wide to keep the head share low
 xm3 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2 for mirror matching
 xm4 core mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xm3
 
