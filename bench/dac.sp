@@ -44,10 +44,10 @@ Cloadn outn 0 110f
 Xwells1 midn midp sa1 sb1 vdd stage_wells
 Xwells2 outn outp sa2 sb2 vdd stage_wells
 
-* keep the replica on vbleed
-Vvcm vcm 0 0.842
-Rrinp vcm rinp 1k
-Rrinn vcm rinn 1k
+* keep the replica on vbleed, closed on itself as its auto-zero holds it
+* Each gate takes the opposite output, so the gates sit at the replica's own output CM.
+Rrinp repn rinp 1k
+Rrinn repp rinn 1k
 Xreplica vdd 0 rinp rinn repp repn nbias pbias vbleed replica_stage
 Crepp repp 0 70f
 Crepn repn 0 70f

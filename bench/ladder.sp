@@ -18,7 +18,7 @@ rstepb stepb_ideal stepb 200
 
 xdut vdd 0 vref step stepb rinp rinn refp refn vcm cal_ladder
 
-* Replica input gates (28 fF per side at 500 MHz) and wiring
+* Coupling capacitors in series with the replica gates (about 30 fF a side) and wiring
 crinp rinp 0 40f
 crinn rinn 0 40f
 

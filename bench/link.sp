@@ -4,6 +4,7 @@ hunpeak link: calibration from power-up, then PRBS7 at 1.25 Gb/s
 .include ../spice/trim_dac.spice
 .include ../spice/gain_stage.spice
 .include ../spice/replica_stage.spice
+.include ../spice/replica_input.spice
 .include ../spice/cal_ladder.spice
 .include ../spice/cds_sampler.spice
 .include ../spice/comparator.spice

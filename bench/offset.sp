@@ -4,6 +4,7 @@ hunpeak input offset before trim, code frozen at 16
 .include ../spice/trim_dac.spice
 .include ../spice/gain_stage.spice
 .include ../spice/replica_stage.spice
+.include ../spice/replica_input.spice
 .include ../spice/cal_ladder.spice
 .include ../spice/cds_sampler.spice
 .include ../spice/comparator.spice

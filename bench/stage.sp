@@ -71,11 +71,10 @@ Xcopy1b vddcopy vddcopy copy1b copy1b sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=
 Xcopy2a vddcopy vddcopy copy2a copy2a sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
 Xcopy2b vddcopy vddcopy copy2b copy2b sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
 
-* run the replica from the ladder's replica taps (0.842 V)
-* The 70 fF load stands for 50 fF of wiring plus the 1 pF sampling capacitor in series with the comparator input.
-Vvcm vcm 0 0.842
-Rrinp vcm rinp 1k
-Rrinn vcm rinn 1k
+* close the replica on itself, as its auto-zero holds it
+* Each gate takes the opposite output, so the gates sit at the replica's own output CM.
+Rrinp repn rinp 1k
+Rrinn repp rinn 1k
 Xreplica vddrep 0 rinp rinn repp repn nbias pbias vbleed replica_stage
 Crepp repp 0 70f
 Crepn repn 0 70f

@@ -25,8 +25,9 @@ THD_OUTPUT_PPD = 0.300
 NOISE_FREQUENCY = 500e6
 # Draws of the same sample agree to within solver tolerance, far below the mismatch spread
 SAME_DRAW_MV = 0.3
-# Replica step gain against the main stages' small-signal gain, as designed at tt
-REPLICA_CORRECTION_DB = 0.35
+# Replica step gain at its gates against the main stages' small-signal gain, centred over the
+# five sign-off corners (extracted stages, no mismatch)
+REPLICA_CORRECTION_DB = 0.10
 # Charge division at the comparator, tt, from the sampler testbench
 SAMPLER_DIVISION = 0.902
 CODES = 32
@@ -148,12 +149,12 @@ def calibrate(settings, record=False, name="calibrate", reference=None, first_ra
         saved += " " + " ".join(f"v({node})" for node in COMPARATOR_VIEW)
     ratio_lines = ""
     if first_ratio:
-        saved += " v(xdut.xcore.refp) v(xdut.xcore.refn) v(xdut.xcore.rinp) v(xdut.xcore.rinn) v(xdut.zero) v(xdut.strobe)"
+        saved += " v(xdut.xcore.refp) v(xdut.xcore.refn) v(xdut.xcore.tapp) v(xdut.xcore.tapn) v(xdut.step) v(xdut.strobe)"
         ratio_lines = """let threshold = v(xdut.xcore.refp) - v(xdut.xcore.refn)
-let replica_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
+let replica_in = v(xdut.xcore.tapp) - v(xdut.xcore.tapn)
 meas tran threshold_first find threshold when v(xdut.strobe)=0.9 rise=1
 meas tran step_high find replica_in when v(xdut.strobe)=0.9 rise=1
-meas tran step_low find replica_in when v(xdut.zero)=0.9 fall=1
+meas tran step_low find replica_in when v(xdut.step)=0.9 rise=1
 let ratio_first = threshold_first / (step_high - step_low)
 print ratio_first"""
     body = circuit(settings, COSIM, sources) + f"""
@@ -286,21 +287,26 @@ write distortion.raw vod
 
 
 def step_fixture(settings, half=True):
-    """A copy of the table at rest in which step follows the clock pin, and half is off if asked."""
+    """A copy of the table at rest in which zero follows rst_n low and step follows the clock pin, and half is off if asked."""
     table = REST.read_text()
     match = re.search(r'table_values="([01]+)"', table)
     if not match or len(match[1]) != 5120:
         raise BenchError(f"{REST} holds no table of 5120 entries")
-    rows = [match[1][index * 512:(index + 1) * 512] for index in range(10)]
-    # Swap the step row for the clk input bit, and clear the half row for a sweep with half off
-    rows[6] = "".join("1" if index & 1 else "0" for index in range(512))
+    rows = [list(match[1][index * 512:(index + 1) * 512]) for index in range(10)]
+
+    # Hold the rest outputs through rst_n low, so that rst_n only zeroes the replica
+    for row in rows:
+        for index in range(512):
+            row[index] = row[index | 2]
+    rows[7] = ["0" if index & 2 else "1" for index in range(512)]
+    rows[6] = ["1" if index & 1 else "0" for index in range(512)]
     name = "sar_cal_step_fixture.spice"
     if not half:
-        rows[5] = "0" * 512
+        rows[5] = ["0"] * 512
         name = "sar_cal_step_half_off_fixture.spice"
     fixture = Path(settings["dir"]) / name
-    fixture.write_text(f"* step follows clk{'' if half else ', half off'}, a testbench fixture made from the table at rest\n"
-                       + table.replace(match[1], "".join(rows)))
+    fixture.write_text(f"* zero follows rst_n low and step follows clk{'' if half else ', half off'}, a testbench fixture made from the table at rest\n"
+                       + table.replace(match[1], "".join("".join(row) for row in rows)))
     return fixture
 
 
@@ -311,47 +317,82 @@ def step_gain(low_in, low_out, high_in, high_out):
     return (high_out - low_out) / (high_in - low_in)
 
 
-def replica_step(settings, code):
-    """The replica's gain across the step at the found code, from two operating points."""
-    sources = {"mode": "vman man 0 {vdd}", "code": code_sources(code), "clock": "vclk clk 0 0"}
-    body = circuit(settings, step_fixture(settings), sources) + f"""
+def pulses(times, start, stop, high):
+    """PWL points of a level that is high from start to stop in every trial."""
+    points = []
+    for begin in times:
+        points += [(begin + start, 0), (begin + start + 100e-12, high), (begin + stop, high), (begin + stop + 100e-12, 0)]
+    return " ".join(f"{time:.6g} {level}" for time, level in points)
+
+
+def step_trials(settings, codes, half=True):
+    """The replica's gain across the step, one trial a code, from the taps and from its gates, with the division between them."""
+    vdd = float(settings["vdd"])
+    times = [index * 3 * CLOCK for index in range(len(codes))]
+    code_lines = []
+    for bit in range(4, -1, -1):
+        points = []
+        for begin, code in zip(times, codes):
+            level = vdd if code >> bit & 1 else 0
+            points += [(max(begin, 0), level), (begin + 3 * CLOCK - 100e-12, level)]
+        code_lines.append(f"vcode{bit} mc{bit} 0 pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")")
+
+    # Zero the replica in the first clock, hold the low step in the second and raise it in the third
+    sources = {
+        "mode": "vman man 0 {vdd}",
+        "code": "\n".join(code_lines),
+        "reset": f"vrst rst_n 0 pwl(0 0 {pulses(times, CLOCK, 3 * CLOCK - 200e-12, vdd)})",
+        "clock": f"vclk clk 0 pwl(0 0 {pulses(times, 2 * CLOCK, 3 * CLOCK - 200e-12, vdd)})",
+    }
+    measures = []
+    for index, begin in enumerate(times):
+        for name, moment in (("low", begin + 2 * CLOCK - 1e-9), ("high", begin + 2.5 * CLOCK - 0.5e-9)):
+            measures += [f"meas tran {name}_in_{index} find tap at={moment:.6g}",
+                         f"meas tran {name}_gate_{index} find gate at={moment:.6g}",
+                         f"meas tran {name}_out_{index} find out at={moment:.6g}"]
+    body = circuit(settings, step_fixture(settings, half), sources) + f"""
+.save v(xdut.xcore.tapp) v(xdut.xcore.tapn) v(xdut.xcore.rinp) v(xdut.xcore.rinn) v(xdut.xcore.repp) v(xdut.xcore.repn) v(xdut.half)
 .control
-op
-let low_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
-let low_out = v(xdut.xcore.repp) - v(xdut.xcore.repn)
-print low_in low_out
-alter vclk dc = {float(settings["vdd"])}
-op
-let high_in = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
-let high_out = v(xdut.xcore.repp) - v(xdut.xcore.repn)
-print high_in high_out
-.endc"""
-    return step_gain(*need(simulate(settings, "replica_step", body), "low_in", "low_out", "high_in", "high_out"))
+tran 0.2n {times[-1] + 3 * CLOCK:.6g} 0 0.2n
+let tap = v(xdut.xcore.tapp) - v(xdut.xcore.tapn)
+let gate = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)
+let out = v(xdut.xcore.repp) - v(xdut.xcore.repn)
+let half_level = v(xdut.half)[length(v(xdut.half)) - 1]
+print half_level
+""" + "\n".join(measures) + "\n.endc"
+    values = simulate(settings, "replica_step" if len(codes) == 1 else "rounding_sweep", body)
+    half_level = need(values, "half_level")[0]
+    if not half and half_level > 0.1 * vdd:
+        raise BenchError(f"half reads {half_level:.3f} V in the sweep, so the fixture did not hold it off")
+    gains, gate_gains, steps, divisions = [], [], [], []
+    for index in range(len(codes)):
+        low_in, low_gate, low_out, high_in, high_gate, high_out = need(
+            values, *(f"{level}_{name}_{index}" for level in ("low", "high") for name in ("in", "gate", "out")))
+        gains.append(step_gain(low_in, low_out, high_in, high_out))
+        gate_gains.append((high_out - low_out) / (high_gate - low_gate))
+        steps.append(high_in - low_in)
+        divisions.append((high_gate - low_gate) / (high_in - low_in))
+    return gains, gate_gains, steps, divisions
+
+
+def replica_step(settings, code):
+    """The replica's gain across the step from the taps and at its gates, at the found code; the coupling division is printed apart."""
+    gains, gate_gains, _, divisions = step_trials(settings, [code])
+    print(f"coupling_division = {divisions[0]:.4f}")
+    return gains[0], gate_gains[0]
 
 
 def rounding_sweep(settings):
     """The replica's step gain at every code with half off, and the target that the ladder sets."""
-    vdd = float(settings["vdd"])
-    sources = {"mode": "vman man 0 {vdd}", "code": code_sources(0), "clock": "vclk clk 0 0"}
-    lines = ["op", "let threshold = v(xdut.xcore.refp) - v(xdut.xcore.refn)",
-             "let half_level = v(xdut.half)", "print threshold half_level"]
-    for code in range(CODES):
-        lines += code_alters(code, vdd)
-        for level, name in ((0, "low"), (vdd, "high")):
-            lines += [f"alter vclk dc = {level}", "op",
-                      f"let {name}_in_{code} = v(xdut.xcore.rinp) - v(xdut.xcore.rinn)",
-                      f"let {name}_out_{code} = v(xdut.xcore.repp) - v(xdut.xcore.repn)",
-                      f"print {name}_in_{code} {name}_out_{code}"]
-    body = circuit(settings, step_fixture(settings, half=False), sources) + "\n.control\n" + "\n".join(lines) + "\n.endc"
-    values = simulate(settings, "rounding_sweep", body)
-    threshold, half_level = need(values, "threshold", "half_level")
-    if half_level > 0.1 * vdd:
-        raise BenchError(f"half reads {half_level:.3f} V in the sweep, so the fixture did not hold it off")
-    gains, steps = [], []
-    for code in range(CODES):
-        low_in, low_out, high_in, high_out = need(values, *(f"{name}_{code}" for name in ("low_in", "low_out", "high_in", "high_out")))
-        gains.append(step_gain(low_in, low_out, high_in, high_out))
-        steps.append(high_in - low_in)
+    sources = {"mode": "vman man 0 {vdd}", "code": code_sources(0)}
+    body = circuit(settings, REST, sources) + """
+.control
+op
+let threshold = v(xdut.xcore.refp) - v(xdut.xcore.refn)
+print threshold
+.endc"""
+    threshold = need(simulate(settings, "rounding_threshold", body), "threshold")[0]
+    gains, _, steps, _ = step_trials(settings, list(range(CODES)), half=False)
     step = float(np.mean(steps))
     return gains, threshold, step, threshold / (step * SAMPLER_DIVISION)
 
@@ -430,8 +471,8 @@ def main():
             print(f"gain_drift_db = {far_db:.3f}")
             by_temperature[other] = far_db
         print(f"drift_db = {by_temperature[HOT] - by_temperature[COLD]:.3f}")
-        found_gain = replica_step(settings, code)
-        replica_db = 20 * np.log10(found_gain)
+        found_gain, gate_gain = replica_step(settings, code)
+        replica_db = 20 * np.log10(gate_gain)
         print(f"replica_step_db = {replica_db:.3f}")
         print(f"replica_vs_main_db = {replica_db - REPLICA_CORRECTION_DB - gain_db / 2:.3f}")
         if sweep:

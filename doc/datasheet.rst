@@ -15,8 +15,8 @@ stages. The gain then holds over process, 1.71 to 1.89 V and -40 to 85 C.
                              ^ vbleed       ^ vbleed
     bias_ref ─ nbias, pbias ─> trim_dac ─ vbleed ──────┐
                                  ^ code[4:0], half     v
-    vref ─> cal_ladder ─ step taps ─> replica_stage ─> cds_sampler ─> comparator ─ cmp ─┐
-               ^ step   └─ threshold taps, vcm ────────────^ ^ zero       ^ strobe       │
+    vref ─> cal_ladder ─ step taps ─> replica_input ─> replica_stage ─> cds_sampler ─> comparator ─ cmp ─┐
+               ^ step   └─ threshold taps, vcm ─────────────────────────────^ ^ zero       ^ strobe       │
     clk, rst_n, man, man_code[4:0] ──> sar_cal ─ code, half, step, zero, strobe, done ───┘
 
 The blocks are transistor netlists of the SKY130A PDK. ``sar_cal`` is
@@ -77,10 +77,14 @@ Modes
 With man low the part calibrates itself after each release of rst_n. The
 sequencer waits 4 cycles and then makes five decisions, MSB first, three
 cycles each. In the first cycle of a decision the trial code is applied with
-the half-LSB cell off and the sampling nodes held at vcm. In the second
-``zero`` falls. In the third the ladder's 100 mV step rises, the sampling
-capacitors take the replica's change across it, and the comparator decides
-on the falling clock edge. A high comparator output at the next rising edge
+the half-LSB cell off and the sampling nodes held at vcm, while ``zero``
+closes the replica on itself through its input switches and shorts the ladder
+taps, so the replica's gates settle at its own output CM, which is stage 2's
+input CM. In the second ``zero`` falls and the replica takes the low step
+through its coupling capacitors. In the third the sampling nodes are released
+as step rises, the ladder's 100 mV step follows a delay gate later, the
+sampling capacitors take the replica's change across it, and the comparator
+decides on the falling clock edge. A high comparator output at the next rising edge
 means that the trial gain is too high, and the bit is cleared. A last cycle
 applies the found code with the half-LSB cell on and raises done. The code is
 held until the next reset.
@@ -500,14 +504,16 @@ against the schematic).
      - extracted stages
      - met
 
-Two rows are not met:
+Three rows are not met:
 
-- replica_cm_shift. The replica's step gain moves between its own input CM
-  (0.875 V) and stage 2's (0.92 to 1.04 V), because the output conductance of
-  the tails and the pair and the vdd-referred triode degeneration move the
-  load current, which the bleed multiplies. The nominal part is folded into
-  the ladder ratio, and replica_match, which the shift feeds, is met (design
-  notes, section Replica gain against its input CM).
+- replica_match. The replica is zeroed at stage 2's input CM, and
+  replica_cm_shift holds at every corner, but the 100 mV step reads 0.02 to
+  0.28 dB above the replica's small-signal gain, most at the cold corners, so
+  slow_cold and fast_hot sit 0.02 dB outside 0.1 dB (design notes, section
+  Replica step gain against the main stages).
+- gain_tempco. The gain at the found code rises by 0.77 and 0.87 dB from
+  -40 C to 85 C at the two low-resistor corners, while gain_drift holds there
+  (design notes, section Triode degeneration referred to the source nodes).
 - span_low. The stage gain follows the load current to a power of only 0.26
   to 0.35, so the linear DAC reaches 0.817 of the tt stage gain at code 0
   (design notes, section Trim span). No run recorded here found a code
@@ -834,22 +840,23 @@ Corner crossings
 ----------------
 
 The crossings pair the ends of the specified ranges that the sign-off
-corners keep apart: ss at 1.71 V and -40 C with typical passives, ff at
-1.71 V and 85 C, and ss and ff at 27 C with the passives at the opposite
-corner. Every block works at every crossing, and calibration brings the gain
-to within 0.65 dB of 14 dB (see Gain before and after trim). Three project
+corners keep apart: ss at 1.71 V and -40 C and ff at 1.71 V and 85 C with
+typical passives, ss and ff at 27 C with the passives at the opposite corner,
+and the same two at both ends of the supply and temperature ranges. Every
+block works at every crossing, and calibration brings the gain to 13.90 to
+14.98 dB, and 13.72 to 14.94 dB at the far temperature end. Three project
 rows are missed there, which ``signoff/pending`` lists:
 
-- gain_tempco, +1.17 dB at ``ss_rc_low`` and -0.44 dB at ``ff_rc_high``,
-  against 0.4 dB. Calibrated at 27 C, the ``ss_rc_low`` part reads 15.29 dB
-  at 85 C, inside the gain window.
-- replica_match, -0.24 dB at ``ss_rc_low``, +0.15 dB at ``ff_rc_high`` and
-  -0.13 dB at ``ss_cold``, against 0.1 dB.
+- gain_tempco, +0.58 dB at ``ss_rc_low`` and +0.54 to +0.58 dB at its
+  1.89 V ends, against 0.4 dB.
+- replica_match, +0.19 dB at ``ff_rc_high_cold_1v71``, +0.13 dB at
+  ``ff_rc_high_cold_1v89`` and -0.13 dB at ``ss_rc_low_hot_1v89``, against
+  0.1 dB.
 - span_low and span_high, which are missed at tt too.
 
 These figures are recorded in Verification outside CI, section Corner
-crossings (``make crossings`` and the whole-circuit run at the crossings,
-extracted stages).
+crossings (``make crossings`` on 2026-12-24, gain stages extracted, no
+mismatch).
 
 Reference
 ---------

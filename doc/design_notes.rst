@@ -117,9 +117,10 @@ only 0.26 to 0.35, because the pair's output conductance and the moderate
 inversion of the load dilute the load's gm. A linear binary DAC that takes the
 load current from the found code to 2.6 times as much at code 0 must then put
 the found code near 22 to 24 at tt, or starve the load before code 31, while
-the found codes at every corner and sample must stay within 4 to 26. Three
-sizings were simulated code by code at tt, slow_cold and fast_hot, with the
-core at DC (scratch runs, schematic):
+the found codes at every corner and sample must stay within 4 to 26. The first
+three sizings were simulated code by code at tt, slow_cold and fast_hot, with
+the core at DC, and the fourth in the trimmed testbench (scratch runs,
+schematic):
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +139,12 @@ core at DC (scratch runs, schematic):
      - 0.72 at a found code of 20 and 0.68 at 22
      - 4.4 dB of peaking from the fourfold Cgs, and the bleed at 74 % of a
        side's current at the found code, which multiplies tail mismatch by 3.8
+   * - pair channel of 0.25 um and of 0.35 um in place of 0.15 um, with the
+       source-referred triode degeneration, to cut the pair's output
+       conductance
+     - 0.830 (0.25 um) and 0.789 at a found code of 18 (0.35 um)
+     - at 0.35 um the THD read -29.6 dBc at slow_cold and the chain lost
+       28 % of its bandwidth, and 0.25 um gained too little
 
 The row stays in ``signoff/pending`` with its best figure. The high end is
 met at tt and slow_cold (1.375 and 1.503) and reads 1.276 at fast_hot.
@@ -182,6 +189,14 @@ replica's lighter load), and the division is 0.902. For 7.0 dB per stage the
 ratio is 0.902 x 10^(7.35/20) = 2.10, which ``spice/cal_ladder.py --ratio 2.10``
 types into the string. The first integration, with the uncorrected 2.24,
 found code 20 and a 15.2 dB chain at tt.
+
+With the replica zeroed at its own output CM through coupling capacitors
+(section Replica gain against its input CM), the replica at tt lost the CM
+part and the step reaches its gates divided by 0.982. Its step gain from the
+taps then read 0.21 dB below the former figure at code 16 (replica_cm and a
+scratch deck, tt, schematic), so the ratio is now 2.10 x 10^(-0.21/20) = 2.05,
+and ``spice/cal_ladder.py --ratio 2.05`` types it in. The search then finds
+code 15 at tt, as before.
 
 Link testbench over its time budget
 -----------------------------------
@@ -304,16 +319,111 @@ Replica gain against its input CM
 ---------------------------------
 
 replica_cm_shift compares the replica's step gain at its own input CM with the
-same at stage 2's input CM, and misses its 0.05 dB at every corner. The first
-build read -0.19 to -0.32 dB with the taps at 0.835 V. With the taps at
-0.875 V and the pair in p-wells of its own it reads -0.17 to -0.44 dB, because
-stage 2's CM is now 0.92 to 1.04 V and the output conductance of the tails and
-the pair moves the load current, which the bleed multiplies. Tails of 448/2 in
-place of 224/1 halved it (-0.05 to -0.29 dB, scratch run) but doubled the
-tails' area and the capacitance on the source nodes, so they were not kept.
-The nominal part is folded into the ladder ratio, and the whole-circuit figure
-that it feeds, replica_match (replica against the mean stage gain), holds
-within -0.07 to -0.05 dB at the three corners.
+same at stage 2's input CM. The first build read -0.19 to -0.32 dB with the
+taps at 0.835 V. With the taps at 0.875 V and the pair in p-wells of its own
+it read -0.17 to -0.44 dB, because stage 2's CM is 0.86 to 1.10 V over the
+five corners and the output conductance of the tails and the pair moves the
+load current, which the bleed multiplies. Tails of 448/2 in place of 224/1
+halved it (-0.05 to -0.29 dB, scratch run) but doubled the tails' area and
+the capacitance on the source nodes, so they were not kept.
+
+The replica now takes the step through a coupling capacitor per side
+(replica_input). While zero is high, each replica gate is switched to the
+opposite output, so the replica sits in unity negative feedback and its gates
+settle at its own output CM, which is stage 1's output CM at the same code and
+so stage 2's input CM. The taps are shorted together at the same time, so the
+gates are zeroed with no difference across the plates and the step still runs
+from -50 mV to +50 mV about the zeroed point. The sampler tracks the replica
+while step is low and opens when step rises, and the ladder's switches see
+step through a delay gate, so the taps move only after the sampler has opened.
+The capacitors of about 1.9 pF divide the step by 0.980 to 0.984 on the way to
+the gates (``trimmed.coupling_division``), and the ladder ratio of 2.05 folds
+that division in. The auto-zero also takes out the replica's own offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Stage 2 input CM
+     - Replica gates less stage 2
+     - replica_cm_shift
+     - Replica against stage 2, small signal
+   * - tt
+     - 1.040 V
+     - -13.1 mV
+     - +0.008 dB
+     - -0.016 dB
+   * - slow_cold
+     - 0.954 V
+     - +3.9 mV
+     - -0.001 dB
+     - -0.019 dB
+   * - slow_cold_low_r
+     - 0.909 V
+     - +5.5 mV
+     - -0.005 dB
+     - -0.007 dB
+   * - slow_hot_low_r
+     - 0.857 V
+     - +5.7 mV
+     - -0.023 dB
+     - -0.022 dB
+   * - fast_hot
+     - 1.102 V
+     - -21.1 mV
+     - +0.018 dB
+     - -0.012 dB
+
+The figures come from ``signoff sim signoff/hunpeak.toml replica_cm`` at each
+corner, code 16, with the gain stages extracted and the replica, its input
+and the ladder on the schematic.
+
+Two designs failed on the way. A first cut zeroed the gates with the taps at
+the low step, so the step ran from 0 to +100 mV at the gates. The stage's gain
+rises with amplitude, and that step read 0.45 dB above the centred step at tt
+and 4.3 dB above it at slow_cold, so the taps are now shorted while zero is
+high. A second cut let the sampler track only between zero and step. The
+sampling nodes then floated through the auto-zero, the reset charge of about
+3 pC pulled vcm 130 mV above the threshold taps' common mode, and the
+comparator cleared a bit 6 mV below the threshold at slow_cold_low_r. The
+sampler now tracks through the whole time that step is low, as before.
+
+Replica step gain against the main stages
+-----------------------------------------
+
+replica_match takes the replica's step gain at its gates, at the found code,
+less a designed 0.10 dB, against half the chain gain at 100 MHz. The 0.10 dB
+is the centre of the five corners. The remaining spread is the step's own
+large-signal gain. The stage's gain rises with amplitude, and the 100 mV step
+reads above the replica's small-signal gain by 0.10 dB at tt, 0.28 dB at
+slow_cold, 0.15 dB at slow_cold_low_r, 0.02 dB at slow_hot_low_r and 0.05 dB
+at fast_hot (``replica_cm``, code 16), while the main stages are judged on
+their small-signal gain. Over the attempts below the extremes of the five
+corners came closer, and slow_cold and fast_hot still sit just outside
+0.1 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 54
+
+   * - Attempt
+     - replica_match at tt, slow_cold, slow_cold_low_r, slow_hot_low_r, fast_hot
+   * - vdd-gated triode units and high-poly units, taps at 0.875 V
+     - held at the three first corners, -0.24 dB (ss, low R and C) and
+       +0.15 dB (ff, high R and C) at the crossings
+   * - source-referred lvt triode units, taps at 0.875 V
+     - -0.23, -0.05, -0.27, -0.42, -0.24 dB with a 0.35 dB correction, a
+       spread of 0.37 dB
+   * - auto-zeroed coupling capacitors, replica at stage 2's CM
+     - -0.04, +0.12, -0.05, -0.06, -0.12 dB with a 0.10 dB correction, a
+       spread of 0.23 dB
+
+The last line comes from ``signoff sim signoff/hunpeak.toml trimmed`` at each
+corner without mismatch (gain stages extracted). A smaller step would shrink
+the large-signal part as its square, but the specification sets the step at
+100 mV and the threshold at 224 mV, so the row stays open in
+``signoff/pending`` with these figures.
 
 Kickback figures read zero
 --------------------------

@@ -255,11 +255,10 @@ The cases found are F1 to F7.
        calibrated gain at tt reads 14.37 dB at 1.71 V and 13.87 dB at 1.89 V,
        and more than half of replica_cm_shift comes from the triode units.
      - margin
-     - Not fixed yet. Referring the triode gates to each stage's source
-       voltage would remove it, at the cost of a bias branch in every stage
-       and a new drift balance. The three sign-off corners stay within
-       14 +/- 0.5 dB.
-     - ``trimmed``: gain at every corner; replica_cm_shift stays open
+     - Fixed in the second build (T2 below). The triode gates are referred
+       to each stage's own source nodes, and the replica's gates are zeroed
+       at its own output CM, which is stage 2's input CM.
+     - ``trimmed``: gain at every corner; ``replica_cm``: replica_cm_shift
    * - F3
      - The reset divider (about 11 kohm on 22 pF) recovers slowly from the
        reset charge of each trial code, so pair A sits 10 to 15 mV above
@@ -295,9 +294,50 @@ The cases found are F1 to F7.
      - The step switches' on-resistance reads up to 15 kohm at slow_cold at
        the taps' level, against the 0.7 kohm that the netlist stated.
      - minor
-     - The comment now says so. The step settles within 15 ns of the 25 ns
-       before the strobe.
+     - The comment now says so. The taps now drive only the coupling
+       capacitors in series with the replica gates, about 30 fF, and the
+       step settles within a few nanoseconds.
      - ``ladder``: settle_rise_ns
+
+Second build
+------------
+
+The third review read the first build against the crossings of the
+resistors' and the transistors' corners. Case T2 concerns the degeneration and
+the replica, and this build fixes it. The comparator (T1) and the model's
+distortion (T3) are still open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T2
+     - The triode units took their gates from vdd, so their share of the
+       degeneration followed the supply and the transistor corner while the
+       high-poly share followed the resistor corner. At the crossings the gain
+       at a fixed code moved by +1.17 dB (ss, low R and C) and -0.44 dB (ff,
+       high R and C) from -40 C to 85 C, and replica_match read -0.24 to
+       +0.15 dB. A gate bias that follows the constant-gm reference would
+       give a resistance proportional to the reference resistor and bring
+       back the first build's 1.6 dB drift. The replica's input CM was fixed
+       at 0.875 V while stage 2's moved from 0.86 to 1.10 V.
+     - blocking
+     - Every degeneration unit is an lvt triode device whose gate sits a
+       standard-threshold diode voltage above the stage's own source nodes,
+       at a quarter of the load's current density, and no poly is left. The
+       replica takes the step through coupling capacitors and is zeroed at
+       its own output CM, so replica_cm_shift reads -0.023 to +0.018 dB.
+       The fixed-code drift at the two low-resistor corners (+0.77 and
+       +0.87 dB) and replica_match at slow_cold and fast_hot (+0.12 and
+       -0.12 dB) stay open in ``signoff/pending``, with their attempts in the
+       design notes.
+     - ``trimmed``: gain, gain_drift, gain_tempco and replica_match at the
+       five corners; ``replica_cm``; ``make crossings``
 
 Planted faults
 --------------
@@ -319,9 +359,9 @@ copy of the project.
      - the B units of the drawn input pair take the A units' strap offsets
      - LVS of the drawn gain_stage
    * - ``replica_degeneration_unit``
-     - the first poly unit of the replica's degeneration is tied from sa to
-       sb, so the replica degenerates with one unit where it should have two
-       in series, and calibration sets the main stages 1.5 to 2.6 dB low
+     - four of the replica's eight triode units are left out, so its
+       degeneration is about twice the intended value and calibration sets
+       the main stages 3.6 dB high at tt
      - ``model``: the model_gain row, the fitted model's gain at the found
        code (model_agreement still holds, because the model is fitted to the
        same circuit)

@@ -406,11 +406,14 @@ The crossings pair the ends of the specification's ranges that the sign-off
 corners keep apart. ``bench/crossings.toml`` adds them as corners to the
 sign-off configuration. signoff reads a configuration outside ``signoff/``
 without a locked limits file of its own name (``signoff validate`` and
-``signoff sim`` both accept it).
+``signoff sim`` both accept it). Slow transistors with low resistors at 1.71 V
+are sign-off corners at both temperature ends (slow_cold_low_r and
+slow_hot_low_r), so their 1.89 V ends are here, with fast transistors and high
+resistors at both supply and temperature ends.
 
 .. list-table:: Crossing corners
    :header-rows: 1
-   :widths: 26 14 14 14 32
+   :widths: 30 12 14 14 30
 
    * - Corner
      - Process
@@ -437,272 +440,262 @@ without a locked limits file of its own name (``signoff validate`` and
      - 1.8 V
      - 27 C
      - high
+   * - ``ss_rc_low_cold_1v89``
+     - ss
+     - 1.89 V
+     - -40 C
+     - low R, high C
+   * - ``ss_rc_low_hot_1v89``
+     - ss
+     - 1.89 V
+     - 85 C
+     - low
+   * - ``ff_rc_high_cold_1v71``
+     - ff
+     - 1.71 V
+     - -40 C
+     - high
+   * - ``ff_rc_high_hot_1v71``
+     - ff
+     - 1.71 V
+     - 85 C
+     - high
+   * - ``ff_rc_high_cold_1v89``
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+   * - ``ff_rc_high_hot_1v89``
+     - ff
+     - 1.89 V
+     - 85 C
+     - high
 
 ``make crossings`` runs the bias, ladder, stage, dac, replica_cm, comparator,
-sampler and load testbenches at the four corners, with ``--samples 0`` and two
-jobs, and writes every figure to ``build/crossings/table.rst`` and signoff's
-verdict on every row to ``build/crossings/rows.txt``. The target fails when a
-run fails or a row is missed. The run below was made on 2026-12-24 with the
-drawn gain stages extracted and every other block on its schematic. Every
-block works at every crossing, and the only block row that is missed is
-replica_cm_shift, which is open at the sign-off corners too. The rows, as
-signoff printed them:
+sampler, load and trimmed testbenches at the ten corners, with ``--samples 0``
+and four jobs, and writes every figure to ``build/crossings/table.rst`` and
+signoff's verdict on every row to ``build/crossings/rows.txt``. The target
+fails when a run fails or a row is missed. The run below was made on
+2026-12-24 with the drawn gain stages extracted and every other block on its
+schematic. The rows, as signoff printed them:
 
 .. code-block:: text
 
-   row bias_startup, met on the schematic: 0.878314 us (at most 2) at ss_cold; 4 values from 0.33599 to 0.87831
-   row bias_stability, met on the schematic: 180 deg (at least 60) at ss_cold; 4 values from 180 to 180
-   row bias_current, met on the schematic: 7.93021 uA (at least 5, at most 20) at ff_rc_high; 4 values from 7.9302 to 13.507
-   row ladder_step, met on the schematic: 99.6735 mV (at least 99, at most 101) at ss_rc_low; 4 values from 99.674 to 99.757
-   row ladder_ratio, met on the schematic: 2.09952 (at least 2.0895, at most 2.1105) at ff_hot_low_vdd; 4 values from 2.0995 to 2.1003
-   row ladder_settling, met on the schematic: 0.00443552 dB (at most 0.02) at ff_rc_high; 4 values from 0.0010505 to 0.0044355
-   row dac_monotonic, met on the schematic: 1 (at least 1) at ss_cold; 4 values from 1 to 1
-   row replica_cm_shift, missed on the schematic: -0.510477 dB (at least -0.05, at most 0.05) at ff_rc_high; 4 values from -0.51048 to -0.11336, 4 outside
-   row sampler_division, met on the schematic: 0.911348 (at least 0.88, at most 0.92) at ff_rc_high; 4 values from 0.89119 to 0.91135
-   row load_copy, met on the schematic: 0.000242269 mV (at most 1) at ff_hot_low_vdd; 4 values from 0.00010387 to 0.00024227
+   row bias_startup, met on the schematic: 0.83436 us (at most 2) at ss_cold; 10 values from 0.22234 to 0.83436
+   row bias_stability, met on the schematic: 180 deg (at least 60) at ss_cold; 10 values from 180 to 180
+   row bias_current, met on the schematic: 5.67928 uA (at least 5, at most 20) at ff_rc_high_cold_1v71; 10 values from 5.6793 to 13.851
+   row ladder_step, met on the schematic: 99.6644 mV (at least 99, at most 101) at ss_rc_low_cold_1v89; 10 values from 99.664 to 99.765
+   row ladder_ratio, met on the schematic: 2.04981 (at least 2.0398, at most 2.0603) at ss_rc_low_cold_1v89; 10 values from 2.0498 to 2.0501
+   row ladder_settling, met on the schematic: 0.00581923 dB (at most 0.02) at ff_rc_high_hot_1v71; 10 values from 0.00012711 to 0.0058192
+   row dac_monotonic, met on the schematic: 1 (at least 1) at ss_cold; 10 values from 1 to 1
+   row replica_cm_shift, met on the schematic: 0.0168925 dB (at least -0.05, at most 0.05) at ss_rc_low_hot_1v89; 10 values from -0.00177 to 0.016893
+   row sampler_division, met on the schematic: 0.913404 (at least 0.88, at most 0.92) at ff_rc_high_hot_1v71; 10 values from 0.89119 to 0.9134
+   row load_copy, met on the schematic: 0.000239303 mV (at most 1) at ff_rc_high_cold_1v71; 10 values from 3.4314e-05 to 0.0002393
+   row bandwidth, met on the schematic: 1.2997 GHz (at least 0.9) at ff_rc_high_hot_1v89; 10 values from 1.2997 to 2.1435
+   row peaking, met on the schematic: 0.925 dB (at most 2) at ss_rc_low; 10 values from 0 to 0.925
+   row thd, met on the schematic: -31.03 dBc (at most -30) at ff_rc_high_cold_1v71; 10 values from -55.38 to -31.03
+   row noise, met on the schematic: 5.627 nV/rtHz (at most 12) at ff_rc_high_hot_1v71; 10 values from 3.77 to 5.627
+   row noise_typ, met on the schematic: 5.627 nV/rtHz (at most 8) at ff_rc_high_hot_1v71; 10 values from 3.77 to 5.627
+   row replica_match, missed on the schematic: 0.19 dB (at least -0.1, at most 0.1) at ff_rc_high_cold_1v71; 10 values from -0.127 to 0.19, 3 outside
+   row coupling_division, met on the schematic: 0.9802 (at least 0.975, at most 0.99) at ss_rc_low; 10 values from 0.9802 to 0.9841
+   row span_low, missed on the schematic: 0.8976 (at most 0.7) at ss_rc_low_hot_1v89; 10 values from 0.7921 to 0.8976, 10 outside
+   row span_high, missed on the schematic: 1.2332 (at least 1.3) at ff_hot_low_vdd; 10 values from 1.2332 to 1.5779, 3 outside
 
-The figures of each testbench:
+Every block works at every crossing, and replica_cm_shift holds at all ten
+(-0.002 to +0.017 dB). After calibration the gain reads 13.90 to 14.98 dB,
+and 13.72 to 14.94 dB at the far temperature end with the code found at the
+corner's own temperature, so gain_drift holds at every crossing. The lowest
+tail sink reads 190 mV. Three rows are missed where process and passives part
+(the rows at tt only are judged here at every crossing):
 
-==============  =========  ==============  =========  ==========
-bias            ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high
-==============  =========  ==============  =========  ==========
-i_expected_ua   8.161      11.17           13.51      7.93
-loop_gain_dc    0.5933     0.6145          0.6349     0.5877
-loop_gain_peak  0.5933     0.6145          0.6349     0.5877
-pm_deg          180        180             180        180
-i_ref_ua        8.161      11.17           13.51      7.93
-idd_ua          33.35      45.69           54.92      32.96
-kick_mv         18.22      28.97           20.89      37.62
-t_supply        1.1e-06    1.1e-06         1.1e-06    1.1e-06
-t_start         1.978e-06  1.824e-06       1.805e-06  1.436e-06
-start_us        0.8783     0.7239          0.7052     0.336
-==============  =========  ==============  =========  ==========
+- gain_tempco (``trimmed.drift_db``): +0.58, +0.58 and +0.54 dB at
+  ``ss_rc_low`` and its 1.89 V ends, against 0.4 dB. The source-referred
+  triode units brought the first build's +1.17 dB at ``ss_rc_low`` down, and
+  the fast, high-resistor crossings read -0.18 to -0.32 dB.
+- replica_match: +0.19 dB at ``ff_rc_high_cold_1v71``, +0.13 dB at
+  ``ff_rc_high_cold_1v89`` and -0.13 dB at ``ss_rc_low_hot_1v89``, against
+  0.1 dB. At the cold ends the 100 mV step reads up to 0.25 dB above the
+  replica's small-signal gain (``replica_cm``: replica_gain_db against
+  replica_ac_db), while the replica against stage 2 at small signal stays
+  within -0.026 to -0.009 dB.
+- span_low and span_high, which are missed at tt too (span_high is judged at
+  tt only and reads 1.23 to 1.58 here).
 
-==============  ========  ==============  =========  ==========
-ladder          ss_cold   ff_hot_low_vdd  ss_rc_low  ff_rc_high
-==============  ========  ==============  =========  ==========
-z_vcm_kohm      10.57     11.58           9.276      12.76
-z_refp_kohm     1.225     1.302           1.081      1.43
-z_refn_kohm     8.446     8.988           7.412      9.909
-z_rinp_kohm     14.92     3.843           3.853      3.586
-vcm_v           0.7692    0.7694          0.7689     0.7696
-refp_v          0.8725    0.8727          0.8721     0.8729
-refn_v          0.6631    0.6633          0.6628     0.6634
-threshold_mv    209.4     209.4           209.3      209.5
-i_string_ua     51.57     48.17           58.77      43.7
-low_before      -0.04986  -0.04987        -0.04984   -0.04988
-high            0.04986   0.04987         0.04984    0.04988
-low_after       -0.04986  -0.04987        -0.04984   -0.04988
-step_mv         99.71     99.73           99.67      99.76
-ratio           2.1       2.1             2.1        2.1
-settle_rise_ns  14.38     3.48            2.84       3.94
-settle_fall_ns  14.38     3.48            2.84       3.94
-settle_ns       14.38     3.48            2.84       3.94
-ratio_first     2.1       2.099           2.1        2.099
-settle_db       0.003123  0.001283        0.00105    0.004436
-==============  ========  ==============  =========  ==========
+These cases stand in ``signoff/pending`` as crossing_tempco and
+crossing_replica_match. The figures of each testbench:
 
-============  =========  ==============  =========  ==========
-stage         ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high
-============  =========  ==============  =========  ==========
-tail_vds_mv   137.3      262.2           148        266.1
-out_cm_v      0.9037     0.9112          0.919      1.05
-load_vov_mv   206.7      352.9           335.2      250
-idd_ma        2.136      3.044           3.528      2.18
-stage1_ma     0.8364     1.197           1.377      0.8495
-stage2_ma     0.8377     1.199           1.395      0.8677
-replica_ma    0.2021     0.295           0.325      0.2099
-dac_ma        0.2596     0.3532          0.4309     0.2531
-replica_cm_v  0.9111     0.9161          0.9416     1.058
-vbleed_v      0.309      0.4109          0.375      0.4979
-gain_db       14.55      12.77           15.54      12.41
-stage1_db     7.28       6.403           7.819      6.417
-stage2_db     7.271      6.372           7.719      5.989
-chain_max     15.17      13.18           16.29      12.46
-bw_hz         1.716e+09  1.728e+09       1.882e+09  1.551e+09
-input_cap_f   1.388e-13  1.331e-13       1.385e-13  1.342e-13
-bw_ghz        1.716      1.728           1.882      1.551
-peaking_db    0.6143     0.4091          0.7512     0.05007
-input_cap_ff  138.8      133.1           138.5      134.2
-============  =========  ==============  =========  ==========
+==============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+bias            ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high  ss_rc_low_cold_1v89  ss_rc_low_hot_1v89  ff_rc_high_cold_1v71  ff_rc_high_hot_1v71  ff_rc_high_cold_1v89  ff_rc_high_hot_1v89
+==============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+i_expected_ua   7.232      9.821           11.78      7.035       9.403                13.85               5.679                 8.04                 5.774                 8.137
+loop_gain_dc    0.5848     0.6025          0.6239     0.5777      0.6013               0.6371              0.5654                0.5841               0.5633                0.5834
+loop_gain_peak  0.5848     0.6025          0.6239     0.5777      0.6013               0.6371              0.5654                0.5841               0.5633                0.5834
+pm_deg          180        180             180        180         180                  180                 180                   180                  180                   180
+i_ref_ua        7.232      9.821           11.78      7.035       9.403                13.85               5.679                 8.04                 5.774                 8.137
+idd_ua          29.65      40.29           48.01      29.38       38.86                56.53               23.67                 33.19                24.68                 34.06
+kick_mv         19.59      31.22           22.53      40.85       28.27                28.74               29.16                 35.25                51.99                 53.19
+t_supply        1.1e-06    1.1e-06         1.1e-06    1.1e-06     1.1e-06              1.1e-06             1.1e-06               1.1e-06              1.1e-06               1.1e-06
+t_start         1.934e-06  1.785e-06       1.784e-06  1.419e-06   1.439e-06            1.64e-06            1.579e-06             1.664e-06            1.349e-06             1.322e-06
+start_us        0.8344     0.6853          0.6841     0.3187      0.3394               0.5402              0.4788                0.5637               0.2486                0.2223
+==============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
 
-==============  =========  ==============  =========  ==========
-dac             ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high
-==============  =========  ==============  =========  ==========
-monotonic       1          1               1          1
-span_low_pct    -18.43     -15.43          -16.81     -16.86
-span_high_pct   43.44      27.88           30.08      40.2
-min_step_db     0.08692    0.07734         0.08033    0.08242
-max_step_db     0.292      0.1694          0.1669     0.3004
-dac_lsb_ua      7.409      9.953           11.77      7.453
-dac_offset_ua   8.005      11.26           13.49      8.017
-half_lsb        0.4974     0.5014          0.5127     0.4852
-vhigh           0.3049     0.4074          0.3666     0.4967
-vback           0.5669     0.7864          0.7435     0.7974
-upcross         3.25e-08   1.871e-08       4.074e-08  2.157e-08
-downcross       9.792e-08  9.772e-08       9.349e-08  9.969e-08
-settle_up_ns    27.45      13.66           35.69      16.52
-settle_down_ns  42.87      42.67           38.44      44.64
-==============  =========  ==============  =========  ==========
+==============  ========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+ladder          ss_cold   ff_hot_low_vdd  ss_rc_low  ff_rc_high  ss_rc_low_cold_1v89  ss_rc_low_hot_1v89  ff_rc_high_cold_1v71  ff_rc_high_hot_1v71  ff_rc_high_cold_1v89  ff_rc_high_hot_1v89
+==============  ========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+z_vcm_kohm      10.57     11.58           9.276      12.76       9.021                9.576               12.41                 13.17                12.41                 13.17
+z_refp_kohm     1.225     1.302           1.081      1.43        1.053                1.114               1.393                 1.475                1.393                 1.475
+z_refn_kohm     8.327     8.866           7.308      9.772       7.11                 7.541               9.507                 10.08                9.507                 10.08
+z_rinp_kohm     14.92     3.843           3.853      3.586       2.954                3.037               5.119                 4.182                3.13                  3.379
+vcm_v           0.7692    0.7694          0.7689     0.7696      0.7688               0.769               0.7695                0.7696               0.7695                0.7696
+refp_v          0.8725    0.8727          0.8721     0.8729      0.8721               0.8722              0.8728                0.8729               0.8728                0.8729
+refn_v          0.6681    0.6682          0.6678     0.6684      0.6678               0.6679              0.6683                0.6684               0.6683                0.6684
+threshold_mv    204.4     204.5           204.3      204.5       204.3                204.3               204.5                 204.5                204.5                 204.5
+i_string_ua     51.58     48.16           58.77      43.7        60.41                56.95               44.92                 42.34                44.92                 42.34
+low_before      -0.04986  -0.04987        -0.04984   -0.04988    -0.04983             -0.04984            -0.04988              -0.04988             -0.04988              -0.04988
+high            0.04986   0.04987         0.04984    0.04988     0.04983              0.04984             0.04988               0.04988              0.04988               0.04988
+low_after       -0.04986  -0.04987        -0.04984   -0.04988    -0.04983             -0.04984            -0.04988              -0.04988             -0.04988              -0.04988
+step_mv         99.71     99.73           99.67      99.76       99.66                99.68               99.75                 99.76                99.75                 99.76
+ratio           2.05      2.05            2.05       2.05        2.05                 2.05                2.05                  2.05                 2.05                  2.05
+settle_rise_ns  14.38     3.48            2.84       3.94        2.94                 2.8                 4.02                  4.14                 3.78                  4.04
+settle_fall_ns  14.38     3.48            2.84       3.94        2.94                 2.8                 4.02                  4.14                 3.78                  4.04
+settle_ns       14.38     3.48            2.84       3.94        2.94                 2.8                 4.02                  4.14                 3.78                  4.04
+ratio_first     2.049     2.05            2.05       2.049       2.05                 2.05                2.049                 2.049                2.049                 2.049
+settle_db       0.00309   0.001212        0.001      0.004124    0.0007712            0.0001271           0.004162              0.005819             0.002979              0.004535
+==============  ========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
 
-=======================  =======  ==============  =========  ==========
-replica_cm               ss_cold  ff_hot_low_vdd  ss_rc_low  ff_rc_high
-=======================  =======  ==============  =========  ==========
-stage2_input_cm_v        0.904    0.9119          0.923      1.055
-replica_cm_v             0.9134   0.9165          0.9332     1.061
-replica_gain_db          7.509    6.499           7.989      6.554
-replica_gain_stagecm_db  7.394    6.386           7.735      6.044
-cm_shift_db              -0.1157  -0.1134         -0.2546    -0.5105
-replica_ac_db            7.327    6.444           7.917      6.44
-stage2_db                7.271    6.373           7.719      5.99
-replica_vs_stage2_db     0.0555   0.0714          0.198      0.4502
-=======================  =======  ==============  =========  ==========
+============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+stage         ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high  ss_rc_low_cold_1v89  ss_rc_low_hot_1v89  ff_rc_high_cold_1v71  ff_rc_high_hot_1v71  ff_rc_high_cold_1v89  ff_rc_high_hot_1v89
+============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+tail_vds_mv   231.2      382.5           273.1      502.1       365.2                341.9               396.5                 423.1                570.9                 596.4
+out_cm_v      0.9359     0.9609          0.9688     1.087       1.083                1.025               1.006                 0.99                 1.182                 1.165
+load_vov_mv   172.5      301.9           282.8      212.4       198.7                359.5               147.9                 272.3                148.1                 272.6
+idd_ma        2.035      2.87            3.343      2.071       2.686                3.966               1.642                 2.362                1.696                 2.42
+stage1_ma     0.7966     1.131           1.3        0.8089      1.033                1.528               0.6444                0.9292               0.6565                0.9421
+stage2_ma     0.8059     1.142           1.333      0.8294      1.079                1.593               0.6558                0.9412               0.6832                0.9714
+replica_ma    0.2015     0.2853          0.3329     0.2072      0.2694               0.3974              0.1638                0.2351               0.1706                0.2426
+dac_ma        0.2309     0.3117          0.3779     0.2251      0.3048               0.4479              0.1784                0.2563               0.1852                0.2635
+replica_cm_v  0.9361     0.9609          0.9692     1.087       1.083                1.026               1.006                 0.9901               1.182                 1.165
+vbleed_v      0.3293     0.4425          0.4079     0.5214      0.4697               0.5142              0.3878                0.4759               0.5615                0.6488
+gain_db       14.79      13.8            15.73      13.47       15.55                15.89               13.26                 13.16                13.48                 13.38
+stage1_db     7.401      6.916           7.898      6.766       7.808                8.013               6.647                 6.601                6.774                 6.737
+stage2_db     7.387      6.88            7.834      6.707       7.745                7.881               6.617                 6.561                6.709                 6.644
+chain_max     15.28      14.11           16.36      13.47       15.79                16.28               13.31                 13.25                13.49                 13.38
+bw_hz         1.738e+09  1.726e+09       1.934e+09  1.548e+09   1.958e+09            1.819e+09           1.65e+09              1.537e+09            1.515e+09             1.451e+09
+input_cap_f   1.47e-13   1.445e-13       1.458e-13  1.439e-13   1.471e-13            1.437e-13           1.482e-13             1.421e-13            1.467e-13             1.414e-13
+bw_ghz        1.738      1.726           1.934      1.548       1.958                1.819               1.65                  1.537                1.515                 1.451
+peaking_db    0.4889     0.3097          0.6256     0           0.2414               0.3857              0.0454                0.08278              0.00778               0.00262
+input_cap_ff  147        144.5           145.8      143.9       147.1                143.7               148.2                 142.1                146.7                 141.4
+============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
 
-===================  =========  ==============  =========  ==========
-comparator           ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high
-===================  =========  ==============  =========  ==========
-trip_in_mv           250.1      249.2           252.9      247.2
-offset_mv            0.1817     -0.0008101      0.1225     0.01706
-offset_dc_mv         1.344      1.133           1.266      1.185
-decision_ns          4.26       3.38            3.64       3
-supply_ua            24.26      30.7            29.72      34.08
-balance_in_mv        234.2      233.4           236.7      231.5
-decided_high         1          1               1          1
-resolve_ns           4.32       3.4             3.68       3.02
-kickback_mv          -0.01187   -0.06834        -0.01801   -0.02451
-kickback_strobe_mv   -11.55     -21.96          -20.77     -22.29
-kick_xp_mv           -0.3666    -0.5829         -0.471     -0.5437
-kick_xp_strobe_mv    -15.58     -28.85          -26.49     -30.26
-kick_xn_mv           -0.3577    -0.516          -0.4571    -0.5254
-kick_xn_strobe_mv    -4.021     -6.891          -5.716     -7.968
-kick_ref_mv          -0.004276  -0.006689       -0.007025  -0.003398
-kick_ref_strobe_mv   -0.4253    -0.8133         -0.7399    -0.8612
-kick_refp_mv         -0.03275   -0.05523        -0.04522   -0.04885
-kick_refp_strobe_mv  -1.361     -2.522          -2.211     -2.762
-kick_refn_mv         -0.02847   -0.04854        -0.03819   -0.04545
-kick_refn_strobe_mv  -0.9356    -1.708          -1.471     -1.901
-===================  =========  ==============  =========  ==========
+==============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+dac             ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high  ss_rc_low_cold_1v89  ss_rc_low_hot_1v89  ff_rc_high_cold_1v71  ff_rc_high_hot_1v71  ff_rc_high_cold_1v89  ff_rc_high_hot_1v89
+==============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+monotonic       1          1               1          1           1                    1                   1                     1                    1                     1
+span_low_pct    -18.24     -14.75          -16.21     -16.57      -17.81               -15.37              -17.88                -15.3                -18.33                -15.51
+span_high_pct   41.34      27.78           31.72      36.53       43.13                29.17               39.39                 31.68                43                    34.27
+min_step_db     0.08842    0.07367         0.07851    0.08205     0.08408              0.07511             0.08835               0.0752               0.09087               0.07615
+max_step_db     0.2797     0.1851          0.2019     0.262       0.3096               0.1865              0.2742                0.2224               0.3071                0.2491
+dac_lsb_ua      6.693      9.026           10.8       6.654       8.984                12.93               5.219                 7.524                5.472                 7.836
+dac_offset_ua   7.1        9.92            11.78      7.124       9.385                14.03               5.623                 8.145                5.834                 8.355
+half_lsb        0.4897     0.4881          0.4885     0.4843      0.4764               0.477               0.5006                0.4833               0.4913                0.4734
+vhigh           0.3272     0.4402          0.4041     0.5203      0.4684               0.5101              0.3874                0.474                0.5611                0.647
+vback           0.5729     0.7958          0.752      0.8049      0.7402               0.9266              0.6073                0.8075               0.7857                0.9859
+upcross         1.874e-08  1.918e-08       2.625e-08  2.142e-08   1.714e-08            1.621e-08           2.205e-08             2.123e-08            2.173e-08             2.11e-08
+downcross       9.821e-08  9.804e-08       9.418e-08  9.988e-08   9.461e-08            9.343e-08           1.002e-07             9.976e-08            9.991e-08             9.956e-08
+settle_up_ns    13.69      14.13           21.2       16.37       12.09                11.16               17                    16.18                16.68                 16.05
+settle_down_ns  43.16      42.99           39.13      44.83       39.56                38.38               45.12                 44.71                44.86                 44.51
+==============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
 
-================  ========  ==============  =========  ==========
-sampler           ss_cold   ff_hot_low_vdd  ss_rc_low  ff_rc_high
-================  ========  ==============  =========  ==========
-division          0.9013    0.9037          0.8912     0.9113
-c_ff              1962      1962            1732       2207
-cp_ff             214.8     209.1           211.4      214.7
-inject_mv         0.01877   -0.01721        0.02018    -0.003
-inject_cm_mv      -0.4095   0.3335          -0.3953    -0.01238
-reset_residue_mv  0.001141  0.0003598       0.0008613  0.0003325
-================  ========  ==============  =========  ==========
+=======================  ========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+replica_cm               ss_cold   ff_hot_low_vdd  ss_rc_low  ff_rc_high  ss_rc_low_cold_1v89  ss_rc_low_hot_1v89  ff_rc_high_cold_1v71  ff_rc_high_hot_1v71  ff_rc_high_cold_1v89  ff_rc_high_hot_1v89
+=======================  ========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+gate_low                 -0.04767  -0.04481        -0.04448   -0.04549    -0.04444             -0.04338            -0.04698              -0.04512             -0.04586              -0.04525
+gate_high                0.05066   0.05356         0.05367    0.05303     0.05407              0.05479             0.05151               0.05344              0.05262               0.0533
+out_low                  -0.114    -0.09937        -0.1103    -0.09946    -0.1098              -0.1079             -0.1029               -0.09659             -0.1014               -0.09789
+out_high                 0.1216    0.119           0.1334     0.1164      0.1347               0.1365              0.1134                0.1147               0.1173                0.1156
+replica_input_cm_v       0.9424    0.9529          0.9652     1.076       1.075                1.016               1.005                 0.9812               1.168                 1.151
+stage2_input_cm_v        0.938     0.9636          0.9759     1.093       1.092                1.04                1.009                 0.9933               1.189                 1.173
+gate_step_mv             98.33     98.37           98.15      98.53       98.5                 98.17               98.49                 98.55                98.48                 98.55
+replica_gain_db          7.59      6.927           7.898      6.813       7.897                7.924               6.832                 6.624                6.929                 6.714
+cm_offset_mv             4.351     -10.73          -10.71     -16.45      -16.8                -23.35              -4.34                 -12.05               -21.07                -22
+replica_gain_stagecm_db  7.591     6.918           7.889      6.802       7.886                7.907               6.827                 6.615                6.914                 6.699
+cm_shift_db              -0.00177  0.009233        0.0096     0.01093     0.01125              0.01689             0.004627              0.009371             0.01496               0.0151
+replica_ac_db            7.375     6.865           7.824      6.684       7.736                7.865               6.597                 6.538                6.684                 6.617
+stage2_db                7.388     6.88            7.834      6.708       7.745                7.881               6.617                 6.561                6.709                 6.643
+replica_vs_stage2_db     -0.01263  -0.01511        -0.01039   -0.0233     -0.009134            -0.01505            -0.02086              -0.02304             -0.02449              -0.02615
+=======================  ========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
 
-===============  =========  ==============  =========  ==========
-load             ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high
-===============  =========  ==============  =========  ==========
-load_current_ua  243.4      359             397.3      253.1
-copy_vgs_mv      0.0001079  0.0002423       0.0001159  0.0001039
-gate_r_ohm       1589       1538            1535       1345
-load_cgs_ff      34.85      34.83           35.62      34.14
-load_l_nh        18.71      18.48           17.77      14.83
-load_q           0.1192     0.1098          0.1182     0.08517
-zin_l_nh         19.93      20.97           18.61      17.02
-zin_q            0.1236     0.1225          0.1211     0.096
-===============  =========  ==============  =========  ==========
+===================  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+comparator           ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high  ss_rc_low_cold_1v89  ss_rc_low_hot_1v89  ff_rc_high_cold_1v71  ff_rc_high_hot_1v71  ff_rc_high_cold_1v89  ff_rc_high_hot_1v89
+===================  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+trip_in_mv           250.1      249.2           252.9      247.2       248.4                252.6               247.6                 246.5                248.5                 247
+offset_mv            0.1817     -0.0008101      0.1225     0.01706     0.3031               0.07032             0.1051                -0.01742             0.197                 -0.01287
+offset_dc_mv         1.344      1.133           1.266      1.185       1.471                1.211               1.295                 1.117                1.419                 1.155
+decision_ns          4.26       3.38            3.64       3           3.18                 3.34                3.46                  3.38                 2.58                  2.72
+supply_ua            24.26      30.7            29.72      34.08       33.42                35.21               27.39                 30.7                 38.35                 39.82
+balance_in_mv        228.7      228             231.2      226.2       226.8                231                 226.5                 225.6                227.2                 226.1
+decided_high         1          1               1          1           1                    1                   1                     1                    1                     1
+resolve_ns           4.38       3.42            3.72       3.06        3.32                 3.38                3.54                  3.42                 2.66                  2.74
+kickback_mv          -0.009997  -0.06614        -0.01673   -0.02331    0.02543              -0.0305             -0.01203              -0.06233             0.01867               -0.04897
+kickback_strobe_mv   -11.58     -21.52          -20.53     -21.82      -19.67               -24.19              -17.78                -19.6                -24.32                -22.83
+kick_xp_mv           -0.3884    -0.5926         -0.49      -0.5739     -0.4983              -0.5753             -0.4464               -0.5554              -0.6287               -0.6775
+kick_xp_strobe_mv    -15.63     -28.59          -26.36     -30         -25.54               -32.98              -22.62                -26                  -34.6                 -35.3
+kick_xn_mv           -0.3868    -0.5291         -0.4827    -0.5688     -0.5237              -0.5564             -0.4394               -0.496               -0.6474               -0.6373
+kick_xn_strobe_mv    -4.054     -7.07           -5.829     -8.177      -5.871               -8.789              -4.84                 -6.403               -10.28                -12.47
+kick_ref_mv          -0.0042    -0.006623       -0.006952  -0.003422   -0.004147            -0.007603           -0.002564             -0.005211            -0.002733             -0.004396
+kick_ref_strobe_mv   -0.4271    -0.7944         -0.7302    -0.8408     -0.7148              -0.8212             -0.6984               -0.7656              -0.927                -0.8572
+kick_refp_mv         -0.03416   -0.05604        -0.04666   -0.05067    -0.04081             -0.05621            -0.03989              -0.05076             -0.05198              -0.05884
+kick_refp_strobe_mv  -1.374     -2.521          -2.218     -2.763      -2.19                -2.819              -2.028                -2.362               -3.228                -3.358
+kick_refn_mv         -0.02996   -0.04942        -0.03971   -0.04725    -0.03667             -0.0486             -0.03733              -0.04555             -0.04924              -0.05445
+kick_refn_strobe_mv  -0.9465    -1.727          -1.488     -1.922      -1.476               -2.002              -1.33                 -1.597               -2.312                -2.53
+===================  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
 
-The whole circuit was also run at the crossings, once each and without
-mismatch::
+================  ========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+sampler           ss_cold   ff_hot_low_vdd  ss_rc_low  ff_rc_high  ss_rc_low_cold_1v89  ss_rc_low_hot_1v89  ff_rc_high_cold_1v71  ff_rc_high_hot_1v71  ff_rc_high_cold_1v89  ff_rc_high_hot_1v89
+================  ========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+division          0.9013    0.9037          0.8912     0.9113      0.9081               0.8917              0.9103                0.9134               0.9076                0.9117
+c_ff              1962      1962            1732       2207        2207                 1732                2207                  2207                 2207                  2207
+cp_ff             214.8     209.1           211.4      214.7       223.2                210.3               217.5                 209.2                224.8                 213.7
+inject_mv         0.01877   -0.01721        0.02018    -0.003      0.02187              0.01386             0.003432              -0.01428             0.01243               -0.007734
+inject_cm_mv      -0.4095   0.3335          -0.3953    -0.01238    -0.4698              -0.2848             -0.1642               0.2924               -0.3183               0.1228
+reset_residue_mv  0.001141  0.0003598       0.0008613  0.0003325   0.0006354            0.0007021           0.0004664             0.0003759            0.0003083             0.0003186
+================  ========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
 
-   signoff sim bench/crossings.toml trimmed --corner ss_cold,ff_hot_low_vdd,ss_rc_low,ff_rc_high --samples 0 -j 4
+===============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+load             ss_cold    ff_hot_low_vdd  ss_rc_low  ff_rc_high  ss_rc_low_cold_1v89  ss_rc_low_hot_1v89  ff_rc_high_cold_1v71  ff_rc_high_hot_1v71  ff_rc_high_cold_1v89  ff_rc_high_hot_1v89
+===============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+load_current_ua  224.4      329.1           364.3      233.6       286.1                424.6               187.4                 270                  188                   270.6
+copy_vgs_mv      4.195e-05  0.0001183       0.0001337  0.0001621   0.0001067            3.431e-05           0.0002393             5.52e-05             0.0001131             9.225e-05
+gate_r_ohm       1271       1231            1228       1076        1011                 1198                1103                  1231                 887.4                 1054
+load_cgs_ff      41.41      41.22           42.25      40.46       42.04                42.54               40.58                 40.55                40.59                 40.56
+load_l_nh        15.31      14.86           14.46      11.62       10.28                14.35               12.11                 14.99                7.906                 11.22
+load_q           0.1052     0.09552         0.1048     0.07174     0.07977              0.09796             0.0786                0.08842              0.05149               0.06633
+zin_l_nh         16.05      17.07           15.14      13.63       10.99                14.49               14.42                 16.88                9.694                 12.86
+zin_q            0.1072     0.1081          0.1075     0.083       0.0839               0.0972              0.0918                0.0976               0.0625                0.0752
+===============  =========  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
 
-.. list-table:: Whole circuit at the crossings, calibrated from power-up
-   :header-rows: 1
-   :widths: 32 17 17 17 17
-
-   * - Figure
-     - ss_cold
-     - ff_hot_low_vdd
-     - ss_rc_low
-     - ff_rc_high
-   * - ``trimmed.found_code``
-     - 15
-     - 22
-     - 11
-     - 20
-   * - ``trimmed.gain_db`` (dB)
-     - 14.394
-     - 14.236
-     - 14.629
-     - 13.576
-   * - ``trimmed.bw_ghz`` (GHz)
-     - 1.6987
-     - 1.4461
-     - 1.9796
-     - 1.3433
-   * - ``trimmed.peaking_db`` (dB)
-     - 0.624
-     - 0.058
-     - 1.073
-     - 0.000
-   * - ``trimmed.thd_dbc`` (dBc)
-     - -39.81
-     - -46.02
-     - -53.62
-     - -39.90
-   * - ``trimmed.noise_nv`` (nV/rtHz)
-     - 4.470
-     - 6.106
-     - 4.948
-     - 5.531
-   * - ``trimmed.tail_vds_mv`` (mV)
-     - 158.6
-     - 284.8
-     - 164.0
-     - 289.4
-   * - ``trimmed.replica_vs_main_db`` (dB)
-     - -0.129
-     - -0.087
-     - -0.240
-     - 0.152
-   * - ``trimmed.gain_drift_db`` (dB)
-     - 14.775
-     - 14.588
-     - 14.121 and 15.292
-     - 13.734 and 13.293
-   * - ``trimmed.drift_db`` (dB)
-     - 0.381
-     - -0.352
-     - 1.172
-     - -0.440
-   * - ``trimmed.span_low``
-     - 0.8272
-     - 0.7739
-     - 0.8883
-     - 0.7761
-   * - ``trimmed.span_high``
-     - 1.4720
-     - 1.1758
-     - 1.3944
-     - 1.3231
-
-Calibration brings the gain to within 0.65 dB of 14 dB at every crossing,
-with found codes from 11 to 22. Bandwidth, peaking, THD, noise and the tail
-headroom hold at every crossing. Three project rows are missed where process
-and passives part (the rows at tt only are judged here at every crossing):
-
-- gain_tempco: the gain at the found code rises by 1.17 dB from -40 C to
-  85 C at ``ss_rc_low`` and falls by 0.44 dB at ``ff_rc_high``, against
-  0.4 dB. The degeneration is half high-poly and half triode nfet, and the
-  drift is flat only while the two keep their ratio. Low poly resistance
-  gives the poly the larger share, and its small temperature coefficient lets
-  the gain rise with temperature as in the first build. After calibration at
-  27 C the gain at ``ss_rc_low`` reads 14.12 dB at -40 C and 15.29 dB at 85 C,
-  inside the gain window with 0.21 dB to spare.
-- replica_match: -0.24 dB at ``ss_rc_low``, +0.15 dB at ``ff_rc_high`` and
-  -0.13 dB at ``ss_cold``, against 0.1 dB, through the replica's
-  vdd-referred triode units and its fixed input CM.
-- span_low and span_high, which are missed at tt too.
-
-These cases stand in ``signoff/pending``. A degeneration of one element type
-with the right temperature coefficient, such as triode units whose gates are
-referred to the stage's source, would remove both, and is the planned fix.
+========================  =======  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+trimmed                   ss_cold  ff_hot_low_vdd  ss_rc_low  ff_rc_high  ss_rc_low_cold_1v89  ss_rc_low_hot_1v89  ff_rc_high_cold_1v71  ff_rc_high_hot_1v71  ff_rc_high_cold_1v89  ff_rc_high_hot_1v89
+========================  =======  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
+found_code                14       19              11         18          10                   11                  18                    20                   17                    19
+draw_difference_mv        0.0284   0.0063          0.0164     0.0153      0.0127               0.0247              0.0241                0.0255               0.0079                0.0108
+drift_draw_difference_mv  0.0284   0.0063          0.0164     0.0153      0.0127               0.0247              0.0241                0.0255               0.0079                0.0108
+gain_db                   14.36    14.56           14.74      14.11       14.22                14.98               13.96                 14.24                13.9                  14.22
+stage1_db                 7.185    7.31            7.388      7.092       7.114                7.533               7.002                 7.153                6.992                 7.174
+bw_ghz                    1.782    1.592           2.042      1.411       2.143                1.933               1.494                 1.353                1.413                 1.3
+peaking_db                0.549    0.094           0.925      0           0.553                0.62                0.004                 0                    0                     0
+noise_nv                  4.095    5.295           4.507      4.881       3.77                 5.043               4.132                 5.627                4.031                 5.53
+tail_vds_mv               195.3    329.6           205.8      330.8       190.2                222.3               300.4                 343.3                310.5                 353.6
+span_low                  0.8419   0.8178          0.8922     0.807       0.8941               0.8976              0.7921                0.798                0.8004                0.8066
+span_high                 1.472    1.233           1.412      1.33        1.578                1.378               1.359                 1.251                1.419                 1.292
+gain_drift_db             14.52    14.69           14.94      13.86       14.8                 14.44               13.74                 14.56                13.72                 14.46
+drift_db                  0.155    -0.12           0.583      -0.224      0.576                0.542               -0.226                -0.324               -0.182                -0.241
+coupling_division         0.9819   0.9819          0.9802     0.9837      0.9841               0.9804              0.9833                0.9839               0.9834                0.9839
+replica_step_db           7.325    7.339           7.376      7.168       7.149                7.463               7.271                 7.213                7.185                 7.162
+replica_vs_main_db        0.043    -0.043          -0.096     0.012       -0.061               -0.127              0.19                  -0.006               0.134                 -0.046
+thd_swing_mvppd           310.3    305.2           301.5      309.7       302.8                300.8               323.2                 307.9                319.8                 306.8
+thd_dbc                   -36.83   -44.77          -50.36     -38.34      -44.72               -55.38              -31.03                -40.96               -32.4                 -42.21
+========================  =======  ==============  =========  ==========  ===================  ==================  ====================  ===================  ====================  ===================
 
 Extracted stages against the schematic
 --------------------------------------

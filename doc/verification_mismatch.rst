@@ -82,10 +82,10 @@ times the charge division at the comparator, is below the ladder's threshold.
 The target of the replica's step gain is therefore the threshold over the
 step, divided by the division (0.902 at tt, from the sampler testbench). The
 sweep calibrates at tt without mismatch, then takes the replica's step gain
-from two operating points at every code from 0 to 31 with the half-LSB cell
-held off, and at the found code with it on. A copy of the sequencer's table at
-rest, in which step follows the clock pin and half is held low, stands in for
-the sequencer in the sweep. In the same run the comparator's input is sampled
+from the taps at every code from 0 to 31 with the half-LSB cell held off, and
+at the found code with it on, in one transient of one trial a code. A copy of
+the sequencer's table at rest, in which zero follows rst_n low, step follows
+the clock pin and half is held low, stands in for the sequencer in the sweep. In the same run the comparator's input is sampled
 just before each strobe, so you can compare each decision with what the
 comparator saw. Run it with:
 
@@ -93,7 +93,7 @@ comparator saw. Run it with:
 
    make rounding-sweep
 
-It takes about 25 s. The command prints the whole sweep and fails when the
+It takes about six minutes. The command prints the whole sweep and fails when the
 found code plus half an LSB is not the nearest value to the target.
 
 .. image:: rounding_sweep.png
@@ -101,7 +101,7 @@ found code plus half an LSB is not the nearest value to the target.
 
 .. begin rounding
 
-Run on 2026-12-24 at tt, with the drawn gain stages extracted and the other blocks on their schematics, by ``make rounding-sweep``, without mismatch. The search found code 17. At the operating point the threshold (refp - refn) is 209.41 mV and the step 99.72 mV, so with the division of 0.902 the target is 2.3282 (7.340 dB).
+Run on 2026-12-24 at tt, with the drawn gain stages extracted and the other blocks on their schematics, by ``make rounding-sweep``, without mismatch. The search found code 15. At the operating point the threshold (refp - refn) is 204.42 mV and the step 99.72 mV, so with the division of 0.902 the target is 2.2726 (7.130 dB).
 
 .. list-table::
    :header-rows: 1
@@ -111,48 +111,48 @@ Run on 2026-12-24 at tt, with the drawn gain stages extracted and the other bloc
      - Gain
      - Gain (dB)
      - From target (dB)
+   * - 12
+     - off
+     - 2.1629
+     - 6.701
+     - -0.430
+   * - 13
+     - off
+     - 2.1916
+     - 6.815
+     - -0.315
    * - 14
      - off
-     - 2.2215
-     - 6.933
-     - -0.407
+     - 2.2218
+     - 6.934
+     - -0.196
    * - 15
      - off
-     - 2.2558
-     - 7.066
-     - -0.274
+     - 2.2536
+     - 7.058
+     - -0.073
    * - 16
      - off
-     - 2.2918
-     - 7.203
-     - -0.137
+     - 2.2868
+     - 7.185
+     - +0.054
    * - 17
      - off
-     - 2.3305
-     - 7.349
-     - +0.009
+     - 2.3223
+     - 7.319
+     - +0.188
    * - 18
      - off
-     - 2.3718
-     - 7.501
-     - +0.161
-   * - 19
-     - off
-     - 2.4162
-     - 7.663
-     - +0.322
-   * - 20
-     - off
-     - 2.4632
-     - 7.830
-     - +0.489
-   * - 17
+     - 2.3599
+     - 7.458
+     - +0.328
+   * - 15
      - on
-     - 2.3492
-     - 7.418
-     - +0.078
+     - 2.2688
+     - 7.116
+     - -0.014
 
-The target lies between codes 16 and 17 with half off, so decisions exactly at this target would have given code 16, not 17. Code 17 with half on is not the nearest value to the target: it lies +0.078 dB from it, and code 17 with half off +0.009 dB.
+The target lies between codes 15 and 16 with half off, as the search decided. Code 15 with half on is the nearest value to the target (-0.014 dB).
 
 The comparator saw the following at each decision of the same run, 0.2 ns before the strobe rises.
 
@@ -164,32 +164,32 @@ The comparator saw the following at each decision of the same run, 0.2 ns before
      - refp - refn (mV)
      - Kept
    * - 16
-     - 206.62
-     - 209.80
+     - 205.90
+     - 204.81
+     - no
+   * - 8
+     - 185.20
+     - 204.63
      - yes
-   * - 24
-     - 243.27
-     - 209.72
-     - no
-   * - 20
-     - 221.61
-     - 209.57
-     - no
-   * - 18
-     - 213.20
-     - 209.48
-     - no
-   * - 17
-     - 209.43
-     - 209.43
+   * - 12
+     - 194.47
+     - 204.54
+     - yes
+   * - 14
+     - 199.76
+     - 204.47
+     - yes
+   * - 15
+     - 202.59
+     - 204.44
      - yes
 
 Every decision follows the sign of the sampled change less the threshold.
 
 .. end rounding
 
-In the run above the target sits 0.009 dB below the replica's gain at code 17
-with half off, and at that decision the sampled change equalled the threshold
-to 0.01 mV, so the search kept code 17 on its boundary. The applied value then
-lies 0.078 dB per stage above the target, where code 16 with half on would lie
-about 0.064 dB below it. The miss stays listed in ``signoff/pending``.
+In the run above the target sits between codes 15 and 16 with half off, as
+the search decided, and code 15 with half on lies 0.014 dB per stage below it,
+the nearest value. A decision taken within the comparator's resolution can
+still miss the nearest code, and the bound that the design holds is not built
+yet, so the item stays listed in ``signoff/pending``.

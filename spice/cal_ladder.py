@@ -158,11 +158,11 @@ def netlist(ratio, current, layout):
     for index in range(RESET_UNITS):
         lines.append(resistor(f"reset{index + 1}", nodes[index], nodes[index + 1], reset_length, "reset unit", RESET_MODEL))
 
-    lines += ["", "* step switches", "* At the taps (0.85 to 0.9 V) the nfet is weak at slow_cold, and a switch reads up to 15 kohm there.", "* The replica gates are its only load, so the step still settles within 15 ns of the 25 ns before the strobe."]
+    lines += ["", "* step switches", "* At the taps (0.85 to 0.9 V) the nfet is weak at slow_cold, and a switch reads up to 15 kohm there.", "* Their only load is the coupling capacitors in series with the replica gates, about 30 fF,", "* so the step settles within 2 ns of the 24 ns before the strobe."]
     routes = [("rinp_low", "rinp", "rn", "stepb", "step"), ("rinp_high", "rinp", "vref", "step", "stepb"),
               ("rinn_low", "rinn", "vref", "stepb", "step"), ("rinn_high", "rinn", "rn", "step", "stepb")]
     for name, output, tap, on_high, on_low in routes:
-        lines.append(switch(f"{name}_n", output, on_high, tap, "vss", "nfet", "4 um, settles the replica gates"))
+        lines.append(switch(f"{name}_n", output, on_high, tap, "vss", "nfet", "4 um, settles the coupling capacitors"))
         lines.append(switch(f"{name}_p", output, on_low, tap, "vdd", "pfet", "same width, so its charge roughly cancels the nfet charge"))
 
     lines += ["", "* decoupling"]

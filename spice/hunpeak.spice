@@ -17,14 +17,22 @@ xwells1 midn midp sa1 sb1 vdd stage_wells
 xwells2 outn outp sa2 sb2 vdd stage_wells
 
 * calibration path
-xladder vdd vss vref step stepb rinp rinn refp refn vcm cal_ladder
+xladder vdd vss vref stepd stepdb tapp tapn refp refn vcm cal_ladder
+xinput vdd vss zero zerob tapp tapn rinp rinn repp repn replica_input
 xreplica vdd vss rinp rinn repp repn nbias pbias vbleed replica_stage
-xsampler vdd vss zero zerob vcm repp repn xp xn cds_sampler
+xsampler vdd vss sample sampleb vcm repp repn xp xn cds_sampler
 xcomparator vdd vss strobe xp xn refp refn cmp cmpb comparator
 
+* time the sampler against the step
+* The sampler tracks while step is low, so it holds the replica's output at the low step after
+* the auto-zero. The taps move a delay gate after step, once the sampler has opened.
+xsample step vss vss vdd vdd sample sky130_fd_sc_hd__inv_2
+xstepd step vss vss vdd vdd stepd sky130_fd_sc_hd__dlygate4sd3_1
+
 * complements for the switches
-xstepb step vss vss vdd vdd stepb sky130_fd_sc_hd__inv_2
+xstepdb stepd vss vss vdd vdd stepdb sky130_fd_sc_hd__inv_2
 xzerob zero vss vss vdd vdd zerob sky130_fd_sc_hd__inv_2
+xsampleb sample vss vss vdd vdd sampleb sky130_fd_sc_hd__inv_2
 
 * wiring estimates
 cwire_midp midp vss 8f
@@ -33,6 +41,8 @@ cwire_outp outp vss 10f
 cwire_outn outn vss 10f
 cwire_repp repp vss 5f
 cwire_repn repn vss 5f
+cwire_rinp rinp vss 3f
+cwire_rinn rinn vss 3f
 cwire_vbleed vbleed vss 20f
 cwire_nbias nbias vss 20f
 

@@ -13,8 +13,8 @@ process, 1.71 to 1.89 V and -40 to 85 C.
                           ^ vbleed       ^ vbleed
  bias_ref ─ nbias, pbias ─> trim_dac ─ vbleed ──────┐
                               ^ code[4:0], half     v
- vref ─> cal_ladder ─ step taps ─> replica_stage ─> cds_sampler ─> comparator ─ cmp ─┐
-            ^ step   └─ threshold taps, vcm ────────────^ ^ zero       ^ strobe       │
+ vref ─> cal_ladder ─ step taps ─> replica_input ─> replica_stage ─> cds_sampler ─> comparator ─ cmp ─┐
+            ^ step   └─ threshold taps, vcm ─────────────────────────────^ ^ zero       ^ strobe       │
  clk, rst_n, man, man_code[4:0] ──> sar_cal (d_cosim) ─ code, half, step, zero, strobe, done
 ```
 
@@ -124,9 +124,9 @@ The runs outside CI are make targets, each of which rewrites its record:
 | `make datasheet-plots` | draws the datasheet's plots into `doc/` from a sign-off run (`SIGNOFF_OUT`, default `build/signoff/hunpeak`) |
 | `make mismatch` | trimmed with 30 samples at every corner on seed 7 |
 | `make rounding-sweep` | the replica's step gain at every code against the found code at tt |
-| `make crossings` | each block's shortest testbench at the four corner crossings |
+| `make crossings` | each block's shortest testbench and the whole circuit at the ten corner crossings |
 | `make model-thd`, `make model-compression` | fit the model at every corner, then sweep its THD against output level and its gain against input level at 150 MHz |
-| `make untrimmed` | the whole circuit at code 16, before trim, at the three corners and the crossings |
+| `make untrimmed` | the whole circuit at code 16, before trim, at the five corners and the crossings |
 | `make bias-ramps`, `make bias-stability` | the reference's start-up over supply ramps of 1 us to 10 ms, and its loop gain and phase |
 | `make kickback-strongarm` | the kickback of a plain StrongARM on the sampling nodes, for comparison |
 
@@ -149,23 +149,27 @@ The runs outside CI are make targets, each of which rewrites its record:
 
 After rst_n rises, `sar_cal` waits 4 cycles and then makes five decisions,
 MSB first, three cycles each. In the first cycle the trial code is applied
-with half off, the ladder's step is low and `zero` holds the sampling nodes
-at vcm. In the second `zero` falls. In the third the step rises, so the
-sampling capacitors take the change of the replica output across a 100 mV
-differential input step, and the comparator decides on the falling clock edge.
+with half off, the ladder's step is low, the sampling nodes are held at vcm,
+and `zero` closes the replica on itself through its input switches, so its
+gates settle at its own output CM, which is stage 2's input CM. In the second
+`zero` falls and the replica takes the low step through its coupling
+capacitors. In the third the step rises, so the sampling capacitors take the
+change of the replica output across a 100 mV differential step, and the
+comparator decides on the falling clock edge.
 A high `cmp` at the next rising edge means that the trial gain is too high, and
 the bit is cleared. A last cycle applies the found code with half on, which
 adds half an LSB, and raises done. Calibration takes 20 cycles, 1 us at 20 MHz.
 
 A higher code draws more bleed current beside each load, which lowers the
 load's gm and raises the gain. The threshold-to-step ratio of the ladder is
-2.10 (design notes, section Ladder ratio correction), so the main stages
-settle at 7 dB each. Calibration runs at start-up only. About half of each
-stage's degeneration is triode devices, whose resistance rises with
-temperature as the transistors' 1/gm does, so the gain at the found code
-changes by less than 0.25 dB between -40 C and 85 C at the sign-off corners.
-Where the resistors and the transistors sit at opposite process corners it
-changes by up to 1.2 dB, which `signoff/pending` lists.
+2.05 (design notes, section Ladder ratio correction), so the main stages
+settle near 7 dB each. Calibration runs at start-up only. Each stage's
+degeneration is lvt triode devices whose gates sit a diode voltage above the
+stage's own source nodes, so their resistance rises with temperature as the
+transistors' 1/gm does. The gain at the found code changes by -0.13 to
++0.24 dB between -40 C and 85 C at tt, slow_cold and fast_hot, and by up to
+0.87 dB with slow transistors and low resistors, which `signoff/pending`
+lists.
 
 The ladder divides vref with three strings: the threshold string (refp and
 refn about its centre), the step string whose top two units give the
