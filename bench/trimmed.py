@@ -334,7 +334,7 @@ def step_trials(settings, codes, half=True):
         points = []
         for begin, code in zip(times, codes):
             level = vdd if code >> bit & 1 else 0
-            points += [(max(begin, 0), level), (begin + 3 * CLOCK - 100e-12, level)]
+            points += [(begin, level), (begin + 3 * CLOCK - 100e-12, level)]
         code_lines.append(f"vcode{bit} mc{bit} 0 pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")")
 
     # Zero the replica in the first clock, hold the low step in the second and raise it in the third
