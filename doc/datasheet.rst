@@ -114,7 +114,7 @@ With vref rising together with vdd and rst_n at its minimum delay, the
 ladder's threshold-to-step ratio at the first decision lies within
 0.0025 dB per stage of its value with vref held from time zero, and the found
 code was the same in all 16 samples of the power_up testbench (8 at tt and 8
-at slow_cold, CI run of commit 0f4c668).
+at slow_cold, CI run of commit 3a73059).
 
 Timing
 ------
@@ -150,13 +150,13 @@ Timing
 
 In the link testbench rst_n rises 25 ns before a rising clock edge, so the
 first strobe comes 0.35 us after rst_n, and the measured count is 19.5 cycles
-and not 20. The decision time comes from the CI run of commit 0f4c668.
+and not 20. The decision time comes from the CI run of commit 3a73059.
 
 Characteristics
 ---------------
 
 Unless a table says otherwise, the figures come from the CI run of commit
-0f4c668, made by ``.ci/run`` in a clean clone, which runs ``signoff run
+3a73059 on 2026-12-24, made by ``.ci/run`` in a clean clone, which runs ``signoff run
 signoff/hunpeak.toml`` and ``signoff run signoff/gain_stage.toml`` through
 ``make test``. In every testbench that holds them, both gain stages are the
 extracted layout of ``layout/gain_stage.tcl`` (Magic, capacitance only), and
@@ -186,6 +186,16 @@ gain stage's netlist.
      - 1.71 V
      - -40 C
      - high
+   * - slow_cold_low_r
+     - ss
+     - 1.71 V
+     - -40 C
+     - low R, high C
+   * - slow_hot_low_r
+     - ss
+     - 1.71 V
+     - 85 C
+     - low
    * - fast_hot
      - ff
      - 1.89 V
@@ -194,12 +204,9 @@ gain stage's netlist.
 
 A row with samples is judged on every mismatch sample, with signoff's fixed
 seeds. A figure is the worst over the corners and samples unless a range is
-given. The model, logic and flow rows come from ``signoff sim
-signoff/hunpeak.toml model --corner tt,slow_cold,fast_hot``, ``logic`` and
-``flow`` at commit e49ee80, because the CI run of commit 0f4c668 did not
-hold those parts yet.
+given.
 
-.. list-table:: Specification rows, ``signoff/hunpeak.toml``, CI run of commit 0f4c668
+.. list-table:: Specification rows, ``signoff/hunpeak.toml``, CI run of commit 3a73059
    :header-rows: 1
    :widths: 16 22 18 14 14 10 6
 
@@ -212,78 +219,78 @@ hold those parts yet.
      - Status
    * - gain
      - 12.5 to 15.5 dB, 8 samples per corner
-     - 13.517 to 14.433 dB
-     - all, worst slow_cold sample 3
+     - 13.717 to 14.945 dB
+     - all, worst fast_hot sample 1
      - extracted stages
      - ``trimmed``
      - met
    * - bandwidth
      - at least 0.9 GHz
-     - 1.504 GHz
+     - 1.517 GHz
      - slow_cold
      - extracted stages
      - ``trimmed``
      - met
    * - peaking
      - at most 2.0 dB
-     - 0.304 dB
-     - slow_cold
+     - 1.306 dB
+     - slow_cold_low_r
      - extracted stages
      - ``trimmed``
      - met
    * - thd
      - at most -30 dBc at 300 mVppd out, 150 MHz
-     - -36.97 dBc
+     - -33.31 dBc
      - slow_cold
      - extracted stages
      - ``trimmed``
      - met
    * - noise
      - at most 12 nV/rtHz at 500 MHz
-     - 5.514 nV/rtHz
-     - fast_hot
+     - 5.199 nV/rtHz
+     - slow_hot_low_r
      - extracted stages
      - ``trimmed``
      - met
    * - noise_typ (stretch)
      - at most 8 nV/rtHz at tt
-     - 5.247 nV/rtHz
+     - 4.722 nV/rtHz
      - tt
      - extracted stages
      - ``trimmed``
      - met
    * - tail_headroom
-     - at least 150 mV, 8 samples
-     - 166.5 mV
-     - slow_cold sample 2
+     - at least 150 mV at slow_cold and slow_cold_low_r, 8 samples
+     - 168.0 mV
+     - slow_cold_low_r sample 8
      - extracted stages
      - ``trimmed``
      - met
    * - calibration
      - at most 40 cycles
      - 19.505 cycles
-     - slow_cold
+     - every corner
      - extracted stages
      - ``link``
      - met
    * - power
      - at most 11 mW at tt
-     - 5.001 mW
+     - 4.716 mW
      - tt
      - extracted stages
      - ``link``
      - met
    * - function_tt
      - eye at least 11.5 dB at tt
-     - 14.299 dB
+     - 14.503 dB
      - tt
      - extracted stages
      - ``link``
      - met
    * - function
      - eye at least 11.5 dB
-     - 14.016 dB
-     - slow_cold
+     - 14.324 dB
+     - slow_cold_low_r
      - extracted stages
      - ``link``
      - met
@@ -296,8 +303,8 @@ hold those parts yet.
      - met
    * - bias_startup
      - at most 2 us
-     - 0.791 us
-     - slow_cold
+     - 0.902 us
+     - slow_cold_low_r
      - schematic
      - ``bias``
      - met
@@ -310,67 +317,67 @@ hold those parts yet.
      - met
    * - input_offset (stretch)
      - reported, sigma of 30 samples
-     - 2.794 mV (CI run of commit 16f4c7c, after the offset testbench was tightened)
+     - 2.417 mV
      - tt
      - extracted stages
      - ``offset``
      - reported
    * - stage_area (stretch)
      - reported
-     - 2925 um2 (78.0 x 37.5 um)
+     - 3375 um2
      - none
      - layout
      - layout
      - reported
    * - model_agreement
      - at most 0.5 dB
-     - 0.008 dB (0.004 to 0.008)
-     - fast_hot
+     - 0.020 dB (0.004 to 0.020)
+     - slow_cold_low_r
      - model
      - ``model``
-     - not built
+     - met
    * - p1db (stretch)
      - at least 500 mVppd
-     - 1226 mVppd (1226 to 1543)
+     - 1155 mVppd (1155 to 1545)
      - slow_cold
      - model
      - ``model``
-     - not built
+     - met
    * - logic_bench
      - 0 failures
      - 0 of 18355 checks in each simulator
      - tt
      - RTL, Verilator and Icarus
      - ``logic``
-     - not built
+     - met
    * - logic_reset
      - 0 unknown outputs
      - 0 of 10 lines, 294 samples
      - tt
      - RTL, Icarus
      - ``logic``
-     - not built
+     - met
    * - flow_setup
      - slack at least 0 ns
      - 12.947 ns (slow)
      - slow and fast, 5 % derate
      - routed layout, OpenRCX parasitics
      - ``flow``
-     - not built
+     - met
    * - flow_hold
      - slack at least 0 ns
      - 0.115 ns (fast)
      - slow and fast, 5 % derate
      - routed layout, OpenRCX parasitics
      - ``flow``
-     - not built
+     - met
    * - flow_route
      - 0 violations
      - 0 (163 cells, 1224 um2)
      - tt
      - routed layout
      - ``flow``
-     - not built
+     - met
 
 The input offset is taken before trim at code 16. Calibration does not
 correct it, because the search measures the replica, not the main stages. The noise row is a ``.noise`` analysis
@@ -378,7 +385,7 @@ with the code frozen. With the gain stages on their schematic it reads
 5.530 nV/rtHz at fast_hot (Verification outside CI, section Extracted stages
 against the schematic).
 
-.. list-table:: Drawn gain stage, ``signoff/gain_stage.toml``, CI run of commit 0f4c668
+.. list-table:: Drawn gain stage, ``signoff/gain_stage.toml``, CI run of commit 3a73059
    :header-rows: 1
    :widths: 16 30 24 14 16
 
@@ -394,16 +401,16 @@ against the schematic).
      - layout
    * - lvs
      - match
-     - 36 devices and 8 ports match
+     - 80 devices and 11 ports match
      - none
      - layout against schematic
    * - bandwidth
      - at least 0.9 GHz, two drawn stages at code 26, 100 fF per output
-     - 0.987 GHz (1.170 at tt, 1.393 at fast_hot)
+     - 1.517 GHz
      - slow_cold
      - extracted, ``chain``
 
-.. list-table:: Project rows, ``signoff/hunpeak.toml``, CI run of commit 0f4c668
+.. list-table:: Project rows, ``signoff/hunpeak.toml``, CI run of commit 3a73059
    :header-rows: 1
    :widths: 18 28 20 14 12 8
 
@@ -415,31 +422,37 @@ against the schematic).
      - Status
    * - found_code
      - 4 to 26, 8 samples per corner
-     - 14 to 19
+     - 8 to 17
      - all
      - extracted stages
      - met
    * - replica_match
      - -0.1 to 0.1 dB
-     - -0.063 to -0.031 dB
+     - -0.117 to 0.116 dB
      - all
      - extracted stages
+     - not met
+   * - coupling_division
+     - 0.975 to 0.990
+     - 0.9798 to 0.9840
+     - all
+     - schematic
      - met
    * - ladder_step
      - 99 to 101 mV
-     - 99.69 to 99.75 mV
+     - 99.66 to 99.75 mV
      - all
      - schematic
      - met
    * - ladder_ratio
-     - 2.0895 to 2.1105
-     - 2.0999 to 2.1002
+     - 2.0398 to 2.0603
+     - 2.0498 to 2.0500
      - all
      - schematic
      - met
    * - ladder_settling
      - at most 0.02 dB at the first decision
-     - 0.0061 dB
+     - 0.0058 dB
      - slow_cold
      - schematic
      - met
@@ -451,8 +464,8 @@ against the schematic).
      - met
    * - replica_cm_shift
      - -0.05 to 0.05 dB
-     - -0.179 dB at best, -0.435 dB at worst
-     - slow_cold, fast_hot
+     - -0.023 to 0.018 dB
+     - all
      - extracted stages
      - not met
    * - sampler_division
@@ -463,45 +476,51 @@ against the schematic).
      - met
    * - bias_current
      - 5 to 20 uA
-     - 6.72 to 14.88 uA
+     - 5.98 to 13.63 uA
      - all
      - schematic
      - met
    * - load_copy
      - at most 1 mV
-     - 0.00025 mV
-     - slow_cold
+     - 0.0002 mV
+     - tt
      - extracted stages
      - met
    * - gain_drift
      - 12.5 to 15.5 dB at the far temperature, 8 samples
-     - 13.472 to 14.304 dB
-     - all
+     - 13.556 to 15.187 dB
+     - all, worst slow_cold_low_r sample 4
      - extracted stages
      - met
    * - gain_tempco
      - -0.4 to 0.4 dB from -40 C to 85 C, 8 samples
-     - -0.159 to 0.217 dB
-     - all
+     - -0.114 to 0.955 dB
+     - all, worst slow_hot_low_r sample 2
      - extracted stages
-     - met
+     - not met
    * - span_low
      - code 0 at most 0.70 of the stage gain
-     - 0.817
+     - 0.8463
      - tt
      - extracted stages
      - not met
    * - span_high
      - code 31 at least 1.30 of the stage gain
-     - 1.374
+     - 1.3839
      - tt
      - extracted stages
      - met
    * - power_up_ratio
      - -0.02 to 0.02 dB, 8 samples
-     - 0.0003 to 0.0025 dB
-     - tt, slow_cold
+     - at most 0.0022 dB
+     - tt and slow_cold
      - extracted stages
+     - met
+   * - model_gain
+     - 12.5 to 15.5 dB, the model at the found code
+     - 14.134 to 14.881 dB
+     - all
+     - model
      - met
 
 Three rows are not met:
@@ -528,85 +547,125 @@ Gain before and after trim
 The gain before trim is the whole circuit in manual mode at code 16, the
 centre of the code range, with the half-LSB cell on. ``make untrimmed`` runs
 the untrimmed testbench (``bench/untrimmed.py``), which takes the frozen runs
-of the trimmed testbench at code 16 without a calibration, at the three
+of the trimmed testbench at code 16 without a calibration, at the five
 corners and at the crossings, without mismatch. Both runs use the extracted
 stages, and the gain is read at 100 MHz as in the gain row. The code-16
-figures below were made at commit 0f4c668 by the same frozen runs, and the
-untrimmed testbench reads the same 14.006 dB at tt.
+figures below come from ``make untrimmed`` at commit 3a73059.
 
 .. list-table:: Chain gain at 100 MHz, extracted stages
    :header-rows: 1
-   :widths: 20 20 16 20 24
+   :widths: 20 16 12 16 20 16
 
    * - Corner
      - Code 16, nominal (dB)
      - Found code, nominal
      - After trim, nominal (dB)
      - After trim, 8 samples (dB)
+     - Found code, 8 samples
    * - tt
-     - 14.006
-     - 17
-     - 14.252
-     - 13.736 to 14.334
-   * - slow_cold
-     - 14.203
+     - 14.668
      - 15
-     - 13.900
-     - 13.517 to 14.037
+     - 14.432
+     - 14.294 to 14.601
+     - 15 to 16
+   * - slow_cold
+     - 14.447
+     - 15
+     - 14.138
+     - 13.717 to 14.179
+     - 14 to 15
+   * - slow_cold_low_r
+     - 15.504
+     - 11
+     - 14.296
+     - 14.055 to 14.432
+     - 10 to 12
+   * - slow_hot_low_r
+     - 15.961
+     - 9
+     - 14.730
+     - 14.511 to 14.810
+     - 8 to 11
    * - fast_hot
-     - 13.924
-     - 18
-     - 14.336
-     - 14.014 to 14.433
+     - 14.890
+     - 16
+     - 14.890
+     - 14.587 to 14.945
+     - 15 to 17
 
 The found code and the gain after trim come from the CI run of commit
-0f4c668, and the found codes of the 8 samples are 15 to 17 (tt), 14 to 16
-(slow_cold) and 17 to 19 (fast_hot). At the three sign-off corners code 16
-already lies within 0.21 dB of 14 dB, and calibration leaves the gain within
-0.34 dB of it. The trim matters where process and passives part. At the
-corner crossings (Verification outside CI, section Corner crossings) code 16
-gives 12.52 to 15.64 dB, and the calibrated gain lies within 13.58 to
-14.63 dB:
+3a73059. Code 16 gives 14.45 to 15.96 dB over the five corners, and
+calibration brings the gain to 13.72 to 14.95 dB over their 8 samples. The
+low-resistor corners need the trim most, because they carry the most
+reference current. At the corner crossings (Verification outside CI, section
+Corner crossings) code 16 gives 13.26 to 15.99 dB, and the calibrated gain
+lies within 13.90 to 14.98 dB:
 
 .. list-table:: Chain gain at the crossings, extracted stages
    :header-rows: 1
-   :widths: 24 22 18 36
+   :widths: 30 22 16 32
 
    * - Corner
      - Code 16 (dB)
      - Found code
      - After trim (dB)
    * - ss_cold
-     - 14.678
-     - 15
-     - 14.394
+     - 14.918
+     - 14
+     - 14.36
    * - ff_hot_low_vdd
-     - 12.868
-     - 22
-     - 14.236
+     - 13.891
+     - 19
+     - 14.56
    * - ss_rc_low
-     - 15.639
+     - 15.835
      - 11
-     - 14.629
+     - 14.74
    * - ff_rc_high
-     - 12.517
+     - 13.623
+     - 18
+     - 14.11
+   * - ss_rc_low_cold_1v89
+     - 15.675
+     - 10
+     - 14.22
+   * - ss_rc_low_hot_1v89
+     - 15.990
+     - 11
+     - 14.98
+   * - ff_rc_high_cold_1v71
+     - 13.367
+     - 18
+     - 13.96
+   * - ff_rc_high_hot_1v71
+     - 13.264
      - 20
-     - 13.576
+     - 14.24
+   * - ff_rc_high_cold_1v89
+     - 13.615
+     - 17
+     - 13.90
+   * - ff_rc_high_hot_1v89
+     - 13.483
+     - 19
+     - 14.22
 
-The code-16 column comes from ``make untrimmed``. The found code and
-the gain after trim come from the crossings run recorded in Verification
-outside CI, section Corner crossings.
+The code-16 column comes from ``make untrimmed``. The found code and the
+gain after trim come from the crossings run recorded in Verification outside
+CI, section Corner crossings.
 
 Gain against temperature
 ------------------------
 
 Calibration runs once, at start-up. The trimmed testbench then keeps the
 found code and moves only the temperature to the far ends of -40 to 85 C, at
-the corner's process and supply.
+the corner's process and supply. slow_cold_low_r and slow_hot_low_r share
+process, supply and passives' resistance and differ in temperature and
+capacitors, so at code 16 they give the same two ends.
 
 .. list-table:: Chain gain at 100 MHz at a fixed code, without mismatch, extracted stages
    :header-rows: 1
-   :widths: 26 12 14 14 14 20
+   :widths: 28 10 14 14 14 20
 
    * - Corner and code
      - Code
@@ -615,67 +674,100 @@ the corner's process and supply.
      - 85 C (dB)
      - 85 C less -40 C (dB)
    * - tt, found
-     - 17
-     - 14.199
-     - 14.252
-     - 14.178
-     - -0.021
+     - 15
+     - 14.274
+     - 14.432
+     - 14.348
+     - 0.075
    * - slow_cold, found
      - 15
-     - 13.900
+     - 14.138
      - not run
-     - 13.804
-     - -0.096
+     - 14.009
+     - -0.129
+   * - slow_cold_low_r, found
+     - 11
+     - 14.296
+     - not run
+     - 15.068
+     - 0.772
+   * - slow_hot_low_r, found
+     - 9
+     - 13.858
+     - not run
+     - 14.730
+     - 0.872
    * - fast_hot, found
-     - 18
-     - 14.176
+     - 16
+     - 14.652
      - not run
-     - 14.336
-     - 0.160
+     - 14.890
+     - 0.238
    * - tt, manual
      - 16
-     - 13.923
-     - 14.006
-     - 13.957
-     - 0.034
+     - 14.538
+     - 14.668
+     - 14.563
+     - 0.025
    * - slow_cold, manual
      - 16
-     - 14.203
+     - 14.447
      - not run
-     - 14.033
-     - -0.170
+     - 14.252
+     - -0.195
+   * - slow_cold_low_r, manual
+     - 16
+     - 15.504
+     - not run
+     - 15.961
+     - 0.457
+   * - slow_hot_low_r, manual
+     - 16
+     - 15.504
+     - not run
+     - 15.961
+     - 0.457
    * - fast_hot, manual
      - 16
-     - 13.669
+     - 14.652
      - not run
-     - 13.924
-     - 0.255
+     - 14.890
+     - 0.238
 
-The found-code rows come from the CI run of commit 0f4c668 and the code-16
-rows from ``make untrimmed``. Over the 8 mismatch samples
-of each corner in the CI run, gain_drift (the gain at the far temperature)
-and gain_tempco (85 C less -40 C) read:
+The found-code rows come from the CI run of commit 3a73059 and the code-16
+rows from ``make untrimmed``. Over the 8 mismatch samples of each corner in
+the CI run, gain_drift (the gain at the far temperature) and gain_tempco
+(85 C less -40 C) read:
 
-.. list-table:: gain_drift and gain_tempco, 8 samples per corner, CI run of commit 0f4c668, extracted stages
+.. list-table:: gain_drift and gain_tempco, 8 samples per corner, CI run of commit 3a73059, extracted stages
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 22 40 38
 
    * - Corner
      - gain_drift (dB)
      - gain_tempco (dB)
    * - tt
-     - 13.638 to 14.288 (both ends)
-     - -0.027 to 0.064
+     - 14.119 to 14.488 (both ends)
+     - 0.051 to 0.108
    * - slow_cold
-     - 13.472 to 13.884 (85 C)
-     - -0.159 to -0.045
+     - 13.670 to 14.080 (85 C)
+     - -0.114 to -0.047
+   * - slow_cold_low_r
+     - 14.879 to 15.187 (85 C)
+     - 0.689 to 0.859
+   * - slow_hot_low_r
+     - 13.556 to 14.031 (-40 C)
+     - 0.738 to 0.955
    * - fast_hot
-     - 13.803 to 14.304 (-40 C)
-     - 0.129 to 0.217
+     - 14.280 to 14.708 (-40 C)
+     - 0.232 to 0.307
 
-Where the resistors and the transistors sit at opposite process corners the
-drift is larger, +1.17 dB at ``ss_rc_low`` and -0.44 dB at ``ff_rc_high``
-(Verification outside CI, section Corner crossings).
+gain_drift holds at every corner. gain_tempco is missed at the two
+low-resistor corners, where the found code is lowest and the gain at a fixed
+code rises by up to 0.96 dB from -40 C to 85 C (design notes, section Triode
+degeneration referred to the source nodes). At the crossings with slow
+transistors and low resistors it reads +0.54 to +0.58 dB (Verification
+outside CI, section Corner crossings).
 
 Loads
 -----
@@ -690,7 +782,7 @@ The L and Q at 500 MHz are those that the testbench's post script prints
 ``python3 -m hunpeak.load RAW --at 1e9``. The model column takes L and Q from
 the copy's gm, Cgs and gate resistance, as the testbench prints them.
 
-.. list-table:: Load at code 16, CI run of commit 0f4c668
+.. list-table:: Load at code 16, CI run of commit 3a73059
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -702,63 +794,63 @@ the copy's gm, Cgs and gate resistance, as the testbench prints them.
      - fast_hot
      -
    * - Load current (uA)
-     - 310.3
+     - 284.9
      -
-     - 200.9
+     - 185.8
      -
-     - 469.6
+     - 426.9
      -
    * - Gate resistance (ohm), Cgs (fF)
-     - 1436
-     - 34.8
-     - 1589
-     - 34.4
-     - 1318
-     - 35.6
+     - 1149
+     - 41.3
+     - 1271
+     - 40.9
+     - 1054
+     - 42.1
    * - L (nH) and Q from Zin at 500 MHz
-     - 17.67
-     - 0.106
-     - 20.25
-     - 0.115
-     - 16.12
-     - 0.105
+     - 14.18
+     - 0.092
+     - 16.01
+     - 0.097
+     - 13.06
+     - 0.093
    * - L (nH) and Q from Zin at 1 GHz
-     - 15.48
-     - 0.170
-     - 17.85
-     - 0.183
-     - 14.61
-     - 0.177
+     - 12.11
+     - 0.145
+     - 12.99
+     - 0.142
+     - 11.65
+     - 0.153
    * - L (nH) and Q from gm, Cgs and R at 500 MHz
-     - 16.39
-     - 0.101
-     - 19.39
-     - 0.113
-     - 14.17
-     - 0.094
+     - 13.13
+     - 0.087
+     - 15.71
+     - 0.098
+     - 11.31
+     - 0.081
 
 .. figure:: load_zin.png
    :alt: Magnitude and phase of the load's Zin at tt, slow_cold and fast_hot
 
    Zin of the load copy at tt, slow_cold and fast_hot, from load.raw of the
-   load testbench, CI run of commit 0f4c668. The dotted line marks 500 MHz.
+   load testbench, CI run of commit 3a73059. The dotted line marks 500 MHz.
 
 Frequency response and eye
 --------------------------
 
 .. figure:: gain_corners.png
-   :alt: Chain gain against frequency at the three corners
+   :alt: Chain gain against frequency at tt, slow_cold and fast_hot
 
    Chain gain at the found code, 100 fF per output, at tt, slow_cold and
    fast_hot, from frozen_ac.raw of the trimmed testbench, CI run of commit
-   0f4c668, extracted stages. The dotted line marks 0.9 GHz.
+   3a73059, extracted stages. The dotted line marks 0.9 GHz.
 
 .. figure:: eye_tt.png
    :alt: Eye diagram of the PRBS7 output at tt
 
    Differential output of the 1.25 Gb/s PRBS7 at 40 mVppd in, at tt, after
    calibration from power-up, from link.raw of the link testbench, CI run of
-   commit 0f4c668, extracted stages. The traces are folded about the best
+   commit 3a73059, extracted stages. The traces are folded about the best
    sampling delay that ``hunpeak.link`` finds, and the arrow is the inner eye
    height that it reads.
 
@@ -834,7 +926,7 @@ section Gain spread under mismatch (run on 2026-12-24, extracted stages).
      - 0.38
 
 The comparator's offset sigma is 0.88 mV and the input offset sigma
-2.79 mV, both over 30 samples at tt, the latter in the CI run of commit 16f4c7c.
+2.42 mV, both over 30 samples at tt in the CI run of commit 3a73059.
 
 Corner crossings
 ----------------
@@ -896,15 +988,19 @@ vref is an input that the ladder loads. Its three strings run from vref to
 vss, so vref sources their current, and the source that drives vref must
 supply it:
 
-.. list-table:: Current sourced by vref, ladder testbench, CI run of commit 0f4c668, schematic
+.. list-table:: Current sourced by vref, ladder testbench, CI run of commit 3a73059, schematic
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 14 14 14 14 14
 
    * - Figure
      - tt
      - slow_cold
+     - slow_cold_low_r
+     - slow_hot_low_r
      - fast_hot
    * - vref current (uA)
      - 49.9
      - 45.3
+     - 60.4
+     - 57.0
      - 56.4

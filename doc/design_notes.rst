@@ -698,7 +698,14 @@ resistor 8 % longer, +40 mV; four more tail units for the diodes' current
 (below), -23 mV. The whole change leaves +4 mV at code 16 and -30 mV at
 code 10, where calibration lands at that corner. Wider loads were not kept
 (below), so stage 2 still sits at the edge of saturation there, and the
-replica's match at slow_hot_low_r reads about 0.2 dB below that at tt.
+replica's match at slow_hot_low_r read about 0.2 dB below that at tt.
+
+With the replica zeroed at stage 2's input CM, the replica sees the same
+level as stage 2 and its match at slow_hot_low_r reads within 0.02 dB of tt's.
+Calibration lands at codes 8 to 11 there, and stage 2's lowest sink reads
+144 mV at the nominal sample and 133 to 167 mV over the 8 samples (CI run of
+commit 3a73059, extracted stages). The tail_headroom row is judged at 1.71 V,
+slow and -40 C, where it reads at least 168 mV.
 
 Chain bandwidth at the top code with the diode current
 ------------------------------------------------------

@@ -21,36 +21,37 @@ process, 1.71 to 1.89 V and -40 to 85 C.
 ## Results
 
 The figures below come from `signoff run signoff/hunpeak.toml` and
-`signoff run signoff/gain_stage.toml` in the CI run of commit 16f4c7c on 2026-12-24, with `sar_cal` in
+`signoff run signoff/gain_stage.toml` in the CI run of commit 3a73059 on 2026-12-24, with `sar_cal` in
 ngspice's `d_cosim`. Both gain stages are the extracted layout of
 `layout/gain_stage.tcl` (Magic, capacitance only), and every other block is
 its transistor schematic with junction areas, well junctions and estimated
-wire loads. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, high R
-and C) and fast_hot (ff, 1.89 V, 85 C, low R and C). Mismatch rows use
-signoff's fixed seeds.
+wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C,
+high R and C), slow_cold_low_r (ss, 1.71 V, -40 C, low R, high C),
+slow_hot_low_r (ss, 1.71 V, 85 C, low R and C) and fast_hot (ff, 1.89 V,
+85 C, low R and C). Mismatch rows use signoff's fixed seeds.
 
 | Row | Limit | Figure | Status | Testbench |
 |---|---|---|---|---|
-| gain | 12.5 to 15.5 dB, 8 samples per corner | 13.52 to 14.43 dB | met, extracted stages | `trimmed` |
-| bandwidth | at least 0.9 GHz | 1.50 GHz (slow_cold) | met, extracted stages | `trimmed` |
-| peaking | at most 2.0 dB | 0.30 dB (slow_cold) | met, extracted stages | `trimmed` |
-| thd | at most -30 dBc | -37.0 dBc (slow_cold) | met, extracted stages | `trimmed` |
-| noise | at most 12 nV/rtHz | 5.51 nV/rtHz (fast_hot) | met, extracted stages | `trimmed` |
-| noise_typ (stretch) | at most 8 nV/rtHz at tt | 5.25 nV/rtHz | met | `trimmed` |
-| tail_headroom | at least 150 mV at slow_cold, 8 samples | 166.5 mV | met, extracted stages | `trimmed` |
+| gain | 12.5 to 15.5 dB, 8 samples per corner | 13.72 to 14.95 dB | met, extracted stages | `trimmed` |
+| bandwidth | at least 0.9 GHz | 1.52 GHz (slow_cold) | met, extracted stages | `trimmed` |
+| peaking | at most 2.0 dB | 1.31 dB (slow_cold_low_r) | met, extracted stages | `trimmed` |
+| thd | at most -30 dBc | -33.3 dBc (slow_cold) | met, extracted stages | `trimmed` |
+| noise | at most 12 nV/rtHz | 5.20 nV/rtHz (slow_hot_low_r) | met, extracted stages | `trimmed` |
+| noise_typ (stretch) | at most 8 nV/rtHz at tt | 4.72 nV/rtHz | met | `trimmed` |
+| tail_headroom | at least 150 mV at slow_cold and slow_cold_low_r, 8 samples | 168.0 mV (slow_cold_low_r) | met, extracted stages | `trimmed` |
 | calibration | at most 40 cycles | 19.5 cycles | met | `link` |
-| power | at most 11 mW at tt | 5.00 mW | met | `link` |
-| function_tt | eye at least 11.5 dB at tt | 14.30 dB | met | `link` |
-| function | eye at least 11.5 dB | 14.02 dB (slow_cold) | met | `link` |
+| power | at most 11 mW at tt | 4.72 mW | met | `link` |
+| function_tt | eye at least 11.5 dB at tt | 14.50 dB | met | `link` |
+| function | eye at least 11.5 dB | 14.32 dB (slow_cold_low_r) | met | `link` |
 | comparator_offset | sigma at most 2 mV, 30 samples | 0.88 mV | met, schematic | `comparator` |
-| bias_startup | at most 2 us | 0.79 us (slow_cold) | met, schematic | `bias` |
-| bias_stability | at least 60 deg | 180 deg (loop gain at most 0.64) | met, schematic | `bias` |
-| input_offset (stretch) | reported, 30 samples | 2.79 mV sigma | reported | `offset` |
-| stage_area (stretch) | reported | 2925 um2 (78.0 x 37.5 um) | reported | layout |
-| model_agreement | at most 0.5 dB | 0.008 dB (fast_hot) | met, model against extracted stages | `model` |
-| p1db (stretch) | at least 500 mVppd | 1226 mVppd (slow_cold) | met, model | `model` |
+| bias_startup | at most 2 us | 0.90 us (slow_cold_low_r) | met, schematic | `bias` |
+| bias_stability | at least 60 deg | 180 deg (loop gain below unity) | met, schematic | `bias` |
+| input_offset (stretch) | reported, 30 samples | 2.42 mV sigma | reported | `offset` |
+| stage_area (stretch) | reported | 3375 um2 | reported | layout |
+| model_agreement | at most 0.5 dB | 0.02 dB (slow_cold_low_r) | met, model against extracted stages | `model` |
+| p1db (stretch) | at least 500 mVppd | 1155 mVppd (slow_cold) | met, model | `model` |
 | logic_bench | 0 failures | 0 of 18355 checks, Verilator and Icarus | met | `logic` |
-| logic_reset | 0 unknown outputs | 0 of 10 lines | met | `logic` |
+| logic_reset | 0 unknown outputs | 0 | met | `logic` |
 | flow_setup, flow_hold | slack at least 0 ns | 12.95 ns (slow), 0.115 ns (fast) | met, routed | `flow` |
 | flow_route | 0 violations | 0 | met | `flow` |
 
@@ -59,29 +60,30 @@ The drawn gain stage has a configuration of its own, `signoff/gain_stage.toml`:
 | Row | Limit | Figure | Status | Testbench |
 |---|---|---|---|---|
 | drc | no violation | none in the kit's deck and in Magic's rules | met | layout |
-| lvs | match | 36 devices and 8 ports | met | layout |
-| bandwidth | at least 0.9 GHz, two drawn stages at code 26 | 0.987 GHz (slow_cold) | met, extracted | `chain` |
+| lvs | match | 80 devices and 11 ports | met | layout |
+| bandwidth | at least 0.9 GHz, two drawn stages at code 26 | 1.011 GHz (slow_cold) | met, extracted | `chain` |
 
 The project's own rows cover the runs of the design reviews:
 
 | Row | Limit | Figure | Status | Testbench |
 |---|---|---|---|---|
-| found_code | 4 to 26, 8 samples per corner | 14 to 19 | met | `trimmed` |
-| replica_match | -0.1 to 0.1 dB | -0.063 to -0.031 dB | met | `trimmed` |
-| gain_drift | 12.5 to 15.5 dB at the far temperature, 8 samples | 13.47 to 14.30 dB | met | `trimmed` |
-| gain_tempco | -0.4 to 0.4 dB from -40 C to 85 C at the found code | -0.16 to 0.22 dB | met | `trimmed` |
-| span_low | code 0 at most 0.70 of the tt stage gain | 0.817 | open | `trimmed` |
-| span_high | code 31 at least 1.30 of the tt stage gain | 1.374 | met | `trimmed` |
-| ladder_step | 99 to 101 mV | 99.69 to 99.75 mV | met | `ladder` |
-| ladder_ratio | 2.10 within 0.5 % | 2.0999 to 2.1002 | met | `ladder` |
+| found_code | 4 to 26, 8 samples per corner | 8 to 17 | met | `trimmed` |
+| replica_match | -0.1 to 0.1 dB | -0.117 to +0.116 dB | open | `trimmed` |
+| coupling_division | 0.975 to 0.990 | 0.980 to 0.984 | met | `trimmed` |
+| gain_drift | 12.5 to 15.5 dB at the far temperature, 8 samples | 13.56 to 15.19 dB | met | `trimmed` |
+| gain_tempco | -0.4 to 0.4 dB from -40 C to 85 C at the found code, 8 samples | -0.11 to +0.96 dB | open | `trimmed` |
+| span_low | code 0 at most 0.70 of the tt stage gain | 0.846 | open | `trimmed` |
+| span_high | code 31 at least 1.30 of the tt stage gain | 1.384 | met | `trimmed` |
+| ladder_step | 99 to 101 mV | 99.66 to 99.75 mV | met | `ladder` |
+| ladder_ratio | 2.05 within 0.5 % | 2.0498 to 2.0500 | met | `ladder` |
 | ladder_settling | at most 0.02 dB at the first decision | 0.006 dB | met | `ladder` |
-| power_up_ratio | -0.02 to 0.02 dB, 8 samples at tt and slow_cold | at most 0.0025 dB | met | `power_up` |
+| power_up_ratio | -0.02 to 0.02 dB, 8 samples at tt and slow_cold | at most 0.0022 dB | met | `power_up` |
 | dac_monotonic | monotonic | monotonic at every corner | met | `dac` |
-| replica_cm_shift | -0.05 to 0.05 dB | -0.44 to -0.18 dB | open | `replica_cm` |
+| replica_cm_shift | -0.05 to 0.05 dB | -0.023 to +0.018 dB | met | `replica_cm` |
 | sampler_division | 0.88 to 0.92 | 0.890 to 0.911 | met | `sampler` |
-| bias_current | 5 to 20 uA | 6.7 to 14.9 uA | met | `bias` |
-| load_copy | at most 1 mV | 0.0003 mV | met | `load` |
-| model_gain | 12.5 to 15.5 dB, the model at the found code | 13.90 to 14.33 dB | met, model | `model` |
+| bias_current | 5 to 20 uA | 5.98 to 13.63 uA | met | `bias` |
+| load_copy | at most 1 mV | 0.0002 mV | met | `load` |
+| model_gain | 12.5 to 15.5 dB, the model at the found code | 14.13 to 14.88 dB | met, model | `model` |
 
 Every row that is not met, and every part of the specification that is not
 built yet, is listed with its reason in `signoff/pending`, which CI prints.
@@ -137,7 +139,7 @@ The runs outside CI are make targets, each of which rewrites its record:
 | vdd, vss | supply | 1.71 to 1.89 V |
 | inp, inn | input | differential input, common mode at vref |
 | outp, outn | output | differential output, up to 100 fF each |
-| vref | input | 0.9 V reference; it sources about 50 uA into the calibration ladder (45 to 56 uA over the corners) |
+| vref | input | 0.9 V reference; it sources about 50 uA into the calibration ladder (45 to 60 uA over the corners) |
 | clk | input | 20 MHz calibration clock |
 | rst_n | input | active-low reset; must rise at least 2 us after vdd settles |
 | man | input | high: the code is man_code and no calibration runs |
