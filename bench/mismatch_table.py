@@ -15,7 +15,7 @@ from bench.document import list_table, write_block  # noqa: E402
 from hunpeak.measure import MeasurementError, spread  # noqa: E402
 
 DOCUMENT = ROOT / "doc/verification_mismatch.rst"
-CORNERS = ["tt", "slow_cold", "fast_hot"]
+CORNERS = ["tt", "slow_cold", "slow_cold_low_r", "slow_hot_low_r", "fast_hot"]
 GAIN_LIMITS = (12.5, 15.5)
 SAMPLES = 30
 

@@ -534,9 +534,9 @@ Three rows are not met:
   -40 C to 85 C at the two low-resistor corners, while gain_drift holds there
   (design notes, section Triode degeneration referred to the source nodes).
 - span_low. The stage gain follows the load current to a power of only 0.26
-  to 0.35, so the linear DAC reaches 0.817 of the tt stage gain at code 0
-  (design notes, section Trim span). No run recorded here found a code
-  outside 11 to 22, so the short low end has not limited the calibrated gain.
+  to 0.35, so the linear DAC reaches 0.846 of the tt stage gain at code 0
+  (design notes, section Trim span). The runs recorded here found codes 8 to
+  20, so the short low end has not limited the calibrated gain.
 
 Other runs of the link testbench in the same CI run give a supply power of
 3.11 mW at slow_cold and 7.88 mW at fast_hot, with calibration running.
@@ -898,7 +898,7 @@ section Gain spread under mismatch (run on 2026-12-24, extracted stages).
 
 .. list-table:: Calibrated gain over 30 samples per corner, ``make mismatch``
    :header-rows: 1
-   :widths: 16 14 14 20 16 20
+   :widths: 20 14 14 20 14 18
 
    * - Corner
      - Gain mean (dB)
@@ -907,23 +907,38 @@ section Gain spread under mismatch (run on 2026-12-24, extracted stages).
      - Code mean
      - Code sigma
    * - tt
-     - 14.10
-     - 0.147
-     - 13.66 to 14.54
-     - 16.4
+     - 14.46
+     - 0.160
+     - 13.98 to 14.94
+     - 15.1
      - 0.63
    * - slow_cold
-     - 13.88
-     - 0.079
-     - 13.65 to 14.12
-     - 15.0
-     - 0.18
-   * - fast_hot
+     - 14.01
+     - 0.182
+     - 13.47 to 14.56
+     - 14.6
+     - 0.57
+   * - slow_cold_low_r
      - 14.30
-     - 0.087
-     - 14.04 to 14.56
-     - 17.8
-     - 0.38
+     - 0.150
+     - 13.85 to 14.75
+     - 11.1
+     - 0.61
+   * - slow_hot_low_r
+     - 14.71
+     - 0.151
+     - 14.26 to 15.16
+     - 9.0
+     - 0.98
+   * - fast_hot
+     - 14.89
+     - 0.180
+     - 14.35 to 15.42
+     - 16.0
+     - 0.87
+
+The mean +/-3 sigma of the gain lies within 12.5 to 15.5 dB at every corner,
+with 0.08 dB to spare at fast_hot, where the found code sits highest.
 
 The comparator's offset sigma is 0.88 mV and the input offset sigma
 2.42 mV, both over 30 samples at tt in the CI run of commit 3a73059.

@@ -110,9 +110,10 @@ Trim span
 ---------
 
 The DAC must take code 0 to at most 0.70 and code 31 to at least 1.30 of the
-stage gain at the tt found code. The circuit reaches 0.817 and 1.375 at tt
-(``trimmed.span_low`` and ``span_high``, found code 17, schematic), and the
-low end stays open. The stage gain varies as the load current to a power of
+stage gain at the tt found code. The first build reached 0.817 and 1.375 at
+tt (``trimmed.span_low`` and ``span_high``, found code 17, schematic), and the
+present one 0.846 and 1.384 (found code 15, CI run of commit 3a73059,
+extracted stages). The low end stays open. The stage gain varies as the load current to a power of
 only 0.26 to 0.35, because the pair's output conductance and the moderate
 inversion of the load dilute the load's gm. A linear binary DAC that takes the
 load current from the found code to 2.6 times as much at code 0 must then put
@@ -147,7 +148,8 @@ schematic):
        28 % of its bandwidth, and 0.25 um gained too little
 
 The row stays in ``signoff/pending`` with its best figure. The high end is
-met at tt and slow_cold (1.375 and 1.503) and reads 1.276 at fast_hot.
+met at tt (1.384) and reads 1.496 at slow_cold and 1.272 at fast_hot (nominal
+samples, CI run of commit 3a73059), where it is not judged.
 
 Comparator kickback and offset
 ------------------------------

@@ -14,8 +14,8 @@ are the extracted layout, and every other block is its schematic.
 Gain spread under mismatch
 --------------------------
 
-The trimmed testbench is run with 30 mismatch samples at tt, slow_cold and
-fast_hot, on seed 7, which differs from the fixed seeds of CI. Each sample
+The trimmed testbench is run with 30 mismatch samples at each of the five
+corners, on seed 7, which differs from the fixed seeds of CI. Each sample
 calibrates from power-up and reports the chain gain at 100 MHz and the found
 code. The mean and sample sigma of each corner are taken over its 30 samples.
 The mean +/-3 sigma of the gain must lie within the specification's 12.5 to
@@ -25,14 +25,15 @@ The mean +/-3 sigma of the gain must lie within the specification's 12.5 to
 
    make mismatch
 
-The run makes 93 trimmed runs (30 samples and one nominal run per corner),
-which took about 19 minutes on 7 cores. The command fails when a sample gives
+The run makes 155 trimmed runs (30 samples and one nominal run per corner),
+which took about 58 minutes with six jobs (``MISMATCH`` set on the make
+command line). The command fails when a sample gives
 no value, or when the mean +/-3 sigma leaves the window after it has written
 the table.
 
 .. begin mismatch
 
-Run on 2026-12-24 with the drawn gain stages extracted and the other blocks on their schematics, by ``make mismatch``, which runs ``signoff sim signoff/hunpeak.toml trimmed --samples 30 --seed 7 -j 7``, with 30 samples per corner.
+Run on 2026-12-24 with the drawn gain stages extracted and the other blocks on their schematics, by ``make mismatch``, which runs ``signoff sim signoff/hunpeak.toml trimmed --samples 30 --seed 7 -j 6``, with 30 samples per corner.
 
 .. list-table::
    :header-rows: 1
@@ -46,29 +47,45 @@ Run on 2026-12-24 with the drawn gain stages extracted and the other blocks on t
      - Code sigma
      - Code mean +/-3 sigma
    * - tt
-     - 14.10
-     - 0.147
-     - 13.66
-     - 14.54
-     - 16.4
+     - 14.46
+     - 0.160
+     - 13.98
+     - 14.94
+     - 15.1
      - 0.63
-     - 14.6 to 18.3
+     - 13.2 to 17.0
    * - slow_cold
-     - 13.88
-     - 0.079
-     - 13.65
-     - 14.12
-     - 15.0
-     - 0.18
-     - 14.4 to 15.5
-   * - fast_hot
-     - 14.30
-     - 0.087
-     - 14.04
+     - 14.01
+     - 0.182
+     - 13.47
      - 14.56
-     - 17.8
-     - 0.38
-     - 16.7 to 19.0
+     - 14.6
+     - 0.57
+     - 12.9 to 16.3
+   * - slow_cold_low_r
+     - 14.30
+     - 0.150
+     - 13.85
+     - 14.75
+     - 11.1
+     - 0.61
+     - 9.3 to 12.9
+   * - slow_hot_low_r
+     - 14.71
+     - 0.151
+     - 14.26
+     - 15.16
+     - 9.0
+     - 0.98
+     - 6.1 to 11.9
+   * - fast_hot
+     - 14.89
+     - 0.180
+     - 14.35
+     - 15.42
+     - 16.0
+     - 0.87
+     - 13.4 to 18.6
 
 At every corner the mean +/-3 sigma of the gain lies within 12.5 to 15.5 dB.
 
