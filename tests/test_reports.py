@@ -42,7 +42,7 @@ def run_folder(folder, sigma, count=30, skip=None):
     rng = np.random.default_rng(3)
     (folder / "tt").mkdir(parents=True)
     (folder / "tt" / "command.log").write_text("found_code = 17\ngain_db = 14.4\n")
-    for corner in ("tt", "slow_cold", "fast_hot"):
+    for corner in mismatch_table.CORNERS:
         for sample in range(1, count + 1):
             run = folder / f"{corner}_sample_{70000 + sample}"
             run.mkdir()
