@@ -22,7 +22,8 @@ XFPN inn zerob outp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 * short the taps while zero is high
 * The gates are zeroed with no difference across the plates, so the step below runs from
 * -50 mV to +50 mV about the zeroed point, centred as the DC step was.
-* switch: 4 um, about 1 kohm, a thirtieth of the two step switches in series
+* switch: 4 um, about a tenth of the two step switches in series, so about 4 mV of the 50 mV
+* stays between the taps at tt and the step sits that far off centre
 XSN tapp zero tapn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSP tapp zerob tapn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
