@@ -11,6 +11,9 @@ MISMATCH_SEED ?= 7
 MISMATCH := signoff sim $(CONFIG) trimmed --samples 30 --seed $(MISMATCH_SEED) -j 2
 ROUNDING := signoff sim $(CONFIG) trimmed --corner tt --samples 0 -j 1
 MISMATCH_OUT ?= build/mismatch
+PACKAGES := build/requirements.installed
+STUDY_JOBS ?= 2
+MODEL_JOBS ?= 2
 ROUNDING_OUT ?= build/rounding-sweep
 STUDIES := bench/studies.toml
 CORNERS := tt,slow_cold,slow_cold_low_r,slow_hot_low_r,fast_hot
@@ -22,13 +25,21 @@ MODEL_SWEEPS ?= build/model
 DATASHEET_PLOTS ?= gain,eye,load,thd,compression
 
 MODEL := build/model
-MODEL_FIT := signoff sim $(CONFIG) model --corner $(CORNERS) -j 2
+MODEL_FIT := signoff sim $(CONFIG) model --corner $(CORNERS) -j $(MODEL_JOBS)
 # Give MODEL_FITS a folder of an earlier model run (its spec/model) to sweep without refitting
 MODEL_FITS ?=
 
-.PHONY: all cosim model model-fits model-thd model-compression layout layout-png datasheet-plots test pytest signoff logic flow link-tt bias-ramps bias-stability kickback-strongarm untrimmed crossings mismatch rounding-sweep clean
+.PHONY: all packages cosim model model-fits model-thd model-compression layout layout-png datasheet-plots test pytest signoff logic flow link-tt bias-ramps bias-stability kickback-strongarm untrimmed crossings mismatch rounding-sweep clean
 
 all: cosim model
+
+# Python packages of the scripts and tests, installed again when requirements.txt changes
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 cosim: $(COSIM)/sar_cal_cosim.so $(COSIM)/sar_cal_cosim.spice $(COSIM)/sar_cal_rest.spice
 
@@ -72,13 +83,22 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(LAYOUT)/gain_stage.gds doc/gain_stage_layout.png
 
 # Datasheet plots from a sign-off run of signoff/hunpeak.toml and the model's sweeps
-datasheet-plots:
+# The sign-off run and the sweeps are made only when they are missing, because the run takes half an hour.
+datasheet-plots: packages $(SIGNOFF_OUT)/report.json $(if $(findstring thd,$(DATASHEET_PLOTS)),$(MODEL_SWEEPS)/thd_sweep.csv) \
+		$(if $(findstring compression,$(DATASHEET_PLOTS)),$(MODEL_SWEEPS)/compression.csv)
 	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_OUT) --model-sweeps $(MODEL_SWEEPS) --only $(DATASHEET_PLOTS)
 
-pytest:
+$(SIGNOFF_OUT)/report.json: | cosim model layout packages
+	signoff run -v $(CONFIG) --out $(SIGNOFF_OUT)
+
+# Fit once for both sweeps
+$(MODEL_SWEEPS)/thd_sweep.csv $(MODEL_SWEEPS)/compression.csv &:
+	$(MAKE) model-thd model-compression
+
+pytest: cosim packages
 	$(PYTHON) -m pytest -v tests
 
-signoff: cosim model layout
+signoff: cosim model layout packages
 	signoff run -v $(CONFIG)
 	signoff run -v signoff/gain_stage.toml
 
@@ -92,31 +112,31 @@ flow:
 	flow/run_flow.sh
 
 # Main job on the link bench at tt
-link-tt: cosim
+link-tt: cosim layout packages
 	signoff sim $(CONFIG) link --corner tt
 
-# Records outside CI, at the three corners of the sign-off configuration
+# Records outside CI, at the corners of the sign-off configuration
 bias-ramps:
-	signoff sim $(CONFIG) bias_ramps --corner $(CORNERS) -j 2
+	signoff sim $(CONFIG) bias_ramps --corner $(CORNERS) -j $(STUDY_JOBS)
 
 bias-stability:
-	signoff sim $(STUDIES) bias_stability --corner $(CORNERS) -j 2
+	signoff sim $(STUDIES) bias_stability --corner $(CORNERS) -j $(STUDY_JOBS)
 	@for corner in $(subst $(comma), ,$(CORNERS)); do \
 		echo "$$corner:"; \
 		grep -h "loop gain at\|unity crossing\|stays below" build/signoff/studies.sim.bias_stability/spec/bias_stability/$$corner/run.log; \
 	done
 
 # Gain before trim, the whole circuit at the centre code, at the corners and the crossings
-untrimmed: cosim
-	signoff sim $(STUDIES) untrimmed --corner $(CORNERS) --samples 0 -j 2
-	signoff sim bench/crossings.toml untrimmed --corner $(CROSSINGS) --samples 0 -j 2
+untrimmed: cosim layout packages
+	signoff sim $(STUDIES) untrimmed --corner $(CORNERS) --samples 0 -j $(STUDY_JOBS)
+	signoff sim bench/crossings.toml untrimmed --corner $(CROSSINGS) --samples 0 -j $(STUDY_JOBS)
 
 kickback-strongarm:
-	signoff sim $(STUDIES) kickback_strongarm --corner $(CORNERS) -j 2
+	signoff sim $(STUDIES) kickback_strongarm --corner $(CORNERS) -j $(STUDY_JOBS)
 
 # Shortest bench of each block and the whole circuit at the crossings, without mismatch.
 # Every bench runs even when an earlier one misses a row, and the target fails at the end.
-crossings:
+crossings: cosim layout packages
 	mkdir -p build/crossings
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
@@ -132,13 +152,13 @@ crossings:
 	exit $$status
 
 # Gain spread over 30 samples per corner, recorded in doc/verification_mismatch.rst
-mismatch: cosim
+mismatch: cosim layout packages
 	mkdir -p $(MISMATCH_OUT)
 	$(MISMATCH) --out $(MISMATCH_OUT) | tee $(MISMATCH_OUT).log
 	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT)/spec/trimmed --command "$(MISMATCH)"
 
 # Replica step gain at every code against the found code, recorded in doc/verification_mismatch.rst
-rounding-sweep: cosim
+rounding-sweep: cosim layout packages
 	mkdir -p $(ROUNDING_OUT)
 	HUNPEAK_SWEEP=rounding $(ROUNDING) --out $(ROUNDING_OUT) | tee $(ROUNDING_OUT).log
 	$(PYTHON) bench/rounding_report.py $(ROUNDING_OUT)/spec/trimmed/tt --command "make rounding-sweep"
@@ -146,7 +166,7 @@ rounding-sweep: cosim
 # Model fitted at every corner, then swept outside CI; recorded in doc/verification.rst
 ifeq ($(MODEL_FITS),)
 MODEL_FITS := $(MODEL)/fits/spec/model
-model-fits: cosim model layout
+model-fits: cosim model layout packages
 	rm -rf $(MODEL)/fits
 	$(MODEL_FIT) --out $(MODEL)/fits
 else
@@ -154,10 +174,10 @@ model-fits:
 	@echo "model: parameters from $(MODEL_FITS)"
 endif
 
-model-thd: model model-fits
+model-thd: model model-fits packages
 	$(PYTHON) bench/model_sweeps.py thd $(MODEL_FITS)
 
-model-compression: model model-fits
+model-compression: model model-fits packages
 	$(PYTHON) bench/model_sweeps.py compression $(MODEL_FITS)
 
 clean:

@@ -117,6 +117,10 @@ make test
 Run the logic testbenches of `sar_cal` and its OpenROAD flow alone, as the
 `logic` and `flow` testbenches of CI do, with `make logic` and `make flow`.
 
+Every target builds what it needs first (the cosimulation library, the
+model, the drawn stage and the Python packages, which `make packages`
+installs from `requirements.txt`).
+
 The runs outside CI are make targets, each of which rewrites its record:
 
 | Target | What it runs |
