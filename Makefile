@@ -14,6 +14,8 @@ MISMATCH_OUT ?= build/mismatch
 PACKAGES := build/requirements.installed
 STUDY_JOBS ?= 2
 MODEL_JOBS ?= 2
+CENTRE_OUT ?= build/centre
+CENTRE_JOBS ?= 2
 ROUNDING_OUT ?= build/rounding-sweep
 STUDIES := bench/studies.toml
 CORNERS := tt,slow_cold,slow_cold_low_r,slow_hot_low_r,fast_hot
@@ -29,7 +31,7 @@ MODEL_FIT := signoff sim $(CONFIG) model --corner $(CORNERS) -j $(MODEL_JOBS)
 # Give MODEL_FITS a folder of an earlier model run (its spec/model) to sweep without refitting
 MODEL_FITS ?=
 
-.PHONY: all packages cosim model model-fits model-thd model-compression layout layout-png datasheet-plots test pytest signoff logic flow link-tt bias-ramps bias-stability kickback-strongarm untrimmed crossings mismatch rounding-sweep clean
+.PHONY: all packages cosim model model-fits model-thd model-compression layout layout-png datasheet-plots test pytest signoff logic flow link-tt bias-ramps bias-stability kickback-strongarm untrimmed crossings mismatch rounding-sweep centre-ladder clean
 
 all: cosim model
 
@@ -162,6 +164,13 @@ rounding-sweep: cosim layout packages
 	mkdir -p $(ROUNDING_OUT)
 	HUNPEAK_SWEEP=rounding $(ROUNDING) --out $(ROUNDING_OUT) | tee $(ROUNDING_OUT).log
 	$(PYTHON) bench/rounding_report.py $(ROUNDING_OUT)/spec/trimmed/tt --command "make rounding-sweep"
+
+# Ladder ratio set so that the lowest and highest corners' calibrated gains sit about 14.0 dB, then checked on its testbench
+centre-ladder: cosim layout packages
+	rm -rf $(CENTRE_OUT)
+	signoff sim $(CONFIG) trimmed --corner $(CORNERS) --samples 0 -j $(CENTRE_JOBS) --out $(CENTRE_OUT)/trimmed
+	$(PYTHON) bench/centre_ladder.py $(CENTRE_OUT)/trimmed/spec/trimmed
+	signoff sim $(CONFIG) ladder --corner $(CORNERS) -j $(CENTRE_JOBS) --out $(CENTRE_OUT)/ladder
 
 # Model fitted at every corner, then swept outside CI; recorded in doc/verification.rst
 ifeq ($(MODEL_FITS),)

@@ -168,8 +168,13 @@ adds half an LSB, and raises done. Calibration takes 20 cycles, 1 us at 20 MHz.
 
 A higher code draws more bleed current beside each load, which lowers the
 load's gm and raises the gain. The threshold-to-step ratio of the ladder is
-2.05 (design notes, section Ladder ratio correction), so the main stages
-settle near 7 dB each. Calibration runs at start-up only. Each stage's
+1.99 (design notes, section Ladder ratio correction), which puts the
+calibrated gain of the lowest and highest corners symmetric about 14.0 dB
+with the main stages near 7 dB each. After a change to the stages, run
+`make centre-ladder` to set the ratio again. It runs trimmed at every corner
+without mismatch, retypes `spice/cal_ladder.spice`, moves the ladder_ratio
+row and the ladder's planted fault with it, and runs the ladder testbench.
+Calibration runs at start-up only. Each stage's
 degeneration is lvt triode devices whose gates sit a diode voltage above the
 stage's own source nodes, so their resistance rises with temperature as the
 transistors' 1/gm does. The gain at the found code changes by -0.13 to
