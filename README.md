@@ -68,6 +68,7 @@ The project's own rows cover the runs of the design reviews:
 | Row | Limit | Figure | Status | Testbench |
 |---|---|---|---|---|
 | found_code | 4 to 26, 8 samples per corner | 8 to 17 | met | `trimmed` |
+| gain_centre | 13.5 to 14.5 dB, nominal sample | 13.59 to 14.32 dB | met | `trimmed` |
 | replica_match | -0.1 to 0.1 dB | -0.117 to +0.116 dB | open | `trimmed` |
 | coupling_division | 0.975 to 0.990 | 0.980 to 0.984 | met | `trimmed` |
 | gain_drift | 12.5 to 15.5 dB at the far temperature, 8 samples | 13.56 to 15.19 dB | met | `trimmed` |
@@ -75,11 +76,12 @@ The project's own rows cover the runs of the design reviews:
 | span_low | code 0 at most 0.70 of the tt stage gain | 0.846 | open | `trimmed` |
 | span_high | code 31 at least 1.30 of the tt stage gain | 1.384 | met | `trimmed` |
 | ladder_step | 99 to 101 mV | 99.66 to 99.75 mV | met | `ladder` |
-| ladder_ratio | 2.05 within 0.5 % | 2.0498 to 2.0500 | met | `ladder` |
+| ladder_ratio | 1.985 within 0.5 % | 1.9850 to 1.9851 | met | `ladder` |
 | ladder_settling | at most 0.02 dB at the first decision | 0.006 dB | met | `ladder` |
 | power_up_ratio | -0.02 to 0.02 dB, 8 samples at tt and slow_cold | at most 0.0022 dB | met | `power_up` |
 | dac_monotonic | monotonic | monotonic at every corner | met | `dac` |
 | replica_cm_shift | -0.05 to 0.05 dB | -0.023 to +0.018 dB | met | `replica_cm` |
+| replica_step_gain | 6.8 to 8.1 dB at code 16 | 7.34 to 8.00 dB | met | `replica_cm` |
 | sampler_division | 0.88 to 0.92 | 0.890 to 0.911 | met | `sampler` |
 | bias_current | 5 to 20 uA | 5.98 to 13.63 uA | met | `bias` |
 | load_copy | at most 1 mV | 0.0002 mV | met | `load` |
@@ -168,7 +170,7 @@ adds half an LSB, and raises done. Calibration takes 20 cycles, 1 us at 20 MHz.
 
 A higher code draws more bleed current beside each load, which lowers the
 load's gm and raises the gain. The threshold-to-step ratio of the ladder is
-1.99 (design notes, section Ladder ratio correction), which puts the
+1.985 (design notes, section Ladder ratio correction), which puts the
 calibrated gain of the lowest and highest corners symmetric about 14.0 dB
 with the main stages near 7 dB each. After a change to the stages, run
 `make centre-ladder` to set the ratio again. It runs trimmed at every corner
@@ -177,9 +179,9 @@ row and the ladder's planted fault with it, and runs the ladder testbench.
 Calibration runs at start-up only. Each stage's
 degeneration is lvt triode devices whose gates sit a diode voltage above the
 stage's own source nodes, so their resistance rises with temperature as the
-transistors' 1/gm does. The gain at the found code changes by -0.13 to
-+0.24 dB between -40 C and 85 C at tt, slow_cold and fast_hot, and by up to
-0.87 dB with slow transistors and low resistors, which `signoff/pending`
+transistors' 1/gm does. The gain at the found code changes by -0.03 to
++0.36 dB between -40 C and 85 C at tt, slow_cold and fast_hot, and by up to
+0.96 dB with slow transistors and low resistors, which `signoff/pending`
 lists.
 
 The ladder divides vref with three strings: the threshold string (refp and
