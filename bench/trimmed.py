@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hunpeak.measure import MeasurementError, gain_at, lowest_headroom, response, rising_edges, thd  # noqa: E402
+from hunpeak.measure import MeasurementError, gain_at, harmonic_dbc, lowest_headroom, response, rising_edges, thd  # noqa: E402
 from hunpeak.raw import RawFileError, axis, read_raw, trace  # noqa: E402
 
 COSIM = ROOT / "build/cosim/sar_cal_cosim.spice"
@@ -179,6 +179,11 @@ print found_code done_level nbias_mv pbias_mv
     return int(round(code)), (nbias, pbias)
 
 
+def tail_lines(prefix):
+    """Control lines that read every tail sink's drain in mV at the last operating point."""
+    return [f"let {prefix}_{index}_mv = v(xdut.xcore.{node}) * 1000" for index, node in enumerate(TAILS.values())]
+
+
 def other_temperatures(temperature):
     """The ends of the temperature range other than the corner's own."""
     return [end for end in (COLD, HOT) if abs(end - temperature) > 1e-6]
@@ -197,7 +202,7 @@ def frozen(settings, code):
     }
     vdd = float(settings["vdd"])
     temperature = float(settings["temp"])
-    drains = "\n".join(f"let tail_{index}_mv = v(xdut.xcore.{node}) * 1000" for index, node in enumerate(TAILS.values()))
+    drains = "\n".join(tail_lines("tail"))
     tails = " ".join(f"tail_{index}_mv" for index in range(len(TAILS)))
 
     # Step the code at the corner's temperature, then move only the temperature
@@ -210,7 +215,9 @@ def frozen(settings, code):
     span += code_alters(code, vdd)
     drift = []
     for other in other_temperatures(temperature):
-        drift += [f"option temp = {other:g}"] + applied(far_name(other), vdd) + ["ac dec 10 10meg 1g", "let chain = v(outp) - v(outn)", f"write {far_name(other)}.raw chain"]
+        far_tails = " ".join(f"{far_name(other)}_tail_{index}_mv" for index in range(len(TAILS)))
+        drift += [f"option temp = {other:g}"] + applied(far_name(other), vdd) + tail_lines(f"{far_name(other)}_tail")
+        drift += [f"print {far_tails}", "ac dec 40 10meg 30g", "let chain = v(outp) - v(outn)", f"write {far_name(other)}.raw chain"]
     drift += [f"option temp = {temperature:g}", "op", "let nbias_back_mv = v(xdut.xcore.nbias) * 1000",
               "let pbias_back_mv = v(xdut.xcore.pbias) * 1000", "print nbias_back_mv pbias_back_mv"]
     steps = "\n".join(span + drift)
@@ -255,35 +262,38 @@ write frozen_noise.raw inoise_spectrum
     for name in ("span_low", "span_high"):
         traces = read_raw(folder / f"{name}.raw")
         result[name] = gain_at(axis(traces), trace(traces, "first"))
-    result["far"] = {}
+    result["far"], result["far_response"] = {}, {}
     for other in other_temperatures(temperature):
         traces = read_raw(folder / f"{far_name(other)}.raw")
-        result["far"][other] = gain_at(axis(traces), trace(traces, "chain"))
+        result["far"][other], bandwidth, peaking = response(axis(traces), trace(traces, "chain"))
+        far_tails = need(values, *(f"{far_name(other)}_tail_{index}_mv" for index in range(len(TAILS))))
+        result["far_response"][other] = {"bandwidth": bandwidth, "peaking": peaking,
+                                          "tails": {sink: volts / 1e3 for sink, volts in zip(TAILS, far_tails)}}
     return result
 
 
-def distortion(settings, code, gain_at_thd):
-    """THD at 300 mVppd out and 150 MHz."""
+def distortion(settings, code, gain_at_thd, name="distortion", cm_offset=0.0):
+    """THD, second and third harmonic at 300 mVppd out and 150 MHz, with the input CM moved from vref if asked."""
     amplitude = THD_OUTPUT_PPD / gain_at_thd / 2
     period = 1 / THD_FREQUENCY
     sources = {
         "mode": "vman man 0 {vdd}",
         "code": code_sources(code),
-        "input": (f"vin_p inp_drive 0 sin({{vref}} {amplitude / 2:.6g} {THD_FREQUENCY:.6g})\n"
-                  f"vin_n inn_drive 0 sin({{vref}} {-amplitude / 2:.6g} {THD_FREQUENCY:.6g})"),
+        "input": (f"vin_p inp_drive 0 sin({{vref{cm_offset:+g}}} {amplitude / 2:.6g} {THD_FREQUENCY:.6g})\n"
+                  f"vin_n inn_drive 0 sin({{vref{cm_offset:+g}}} {-amplitude / 2:.6g} {THD_FREQUENCY:.6g})"),
     }
     body = circuit(settings, REST, sources) + f"""
 .save v(outp) v(outn)
 .control
 tran {period / 200:.4g} {14 * period:.6g} 0 {period / 200:.4g}
 let vod = v(outp) - v(outn)
-write distortion.raw vod
+write {name}.raw vod
 .endc"""
-    simulate(settings, "distortion", body)
-    traces = read_raw(Path(settings["dir"]) / "distortion.raw")
+    simulate(settings, name, body)
+    traces = read_raw(Path(settings["dir"]) / f"{name}.raw")
     time, output = axis(traces), np.real(trace(traces, "vod"))
     swing = output[time > 4 * period].max() - output[time > 4 * period].min()
-    return thd(time, output, THD_FREQUENCY, periods=10), swing
+    return thd(time, output, THD_FREQUENCY, periods=10), harmonic_dbc(time, output, THD_FREQUENCY, periods=10), swing
 
 
 def step_fixture(settings, half=True):
@@ -467,8 +477,14 @@ def main():
         temperature = float(settings["temp"])
         by_temperature = {temperature: gain_db}
         for other, far_db in result["far"].items():
-            print(f"gain at {other:g} C, calibrated at {temperature:g} C")
+            far = result["far_response"][other]
+            print(f"at {other:g} C, calibrated at {temperature:g} C")
             print(f"gain_drift_db = {far_db:.3f}")
+            print(f"bw_drift_ghz = {far['bandwidth'] / 1e9:.4f}")
+            print(f"peaking_drift_db = {far['peaking']:.3f}")
+            sink, lowest = lowest_headroom(far["tails"])
+            print(f"lowest tail sink at {other:g} C: {sink}")
+            print(f"tail_drift_mv = {lowest * 1e3:.1f}")
             by_temperature[other] = far_db
         print(f"drift_db = {by_temperature[HOT] - by_temperature[COLD]:.3f}")
         found_gain, gate_gain = replica_step(settings, code)
@@ -477,9 +493,11 @@ def main():
         print(f"replica_vs_main_db = {replica_db - REPLICA_CORRECTION_DB - gain_db / 2:.3f}")
         if sweep:
             record_sweep(settings, code, found_gain)
-        distortion_dbc, swing = distortion(settings, code, result["at_thd"])
+        distortion_dbc, (second, third), swing = distortion(settings, code, result["at_thd"])
         print(f"thd_swing_mvppd = {swing * 1e3:.1f}")
         print(f"thd_dbc = {distortion_dbc:.2f}")
+        print(f"h2_dbc = {second:.2f}")
+        print(f"h3_dbc = {third:.2f}")
     except (BenchError, RawFileError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

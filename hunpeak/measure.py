@@ -140,6 +140,20 @@ def rising_edges(time, signal, level):
 
 def thd(time, signal, fundamental, periods=None, harmonics=9, points_per_period=256):
     """Total harmonic distortion (dBc) from a windowed FFT over the last whole periods."""
+    power = harmonic_powers(time, signal, fundamental, periods, harmonics, points_per_period)
+    return 10 * np.log10(max(sum(power[1:]), 1e-300) / power[0])
+
+
+def harmonic_dbc(time, signal, fundamental, orders=(2, 3), periods=None, points_per_period=256):
+    """Level (dBc) of each harmonic order asked for, from the same spectrum as thd."""
+    power = harmonic_powers(time, signal, fundamental, periods, max(orders), points_per_period)
+    if len(power) < max(orders):
+        raise MeasurementError(f"harmonic {max(orders)} lies above the Nyquist frequency")
+    return [10 * np.log10(max(power[order - 1], 1e-300) / power[0]) for order in orders]
+
+
+def harmonic_powers(time, signal, fundamental, periods=None, harmonics=9, points_per_period=256):
+    """Power around the fundamental and each harmonic below the Nyquist frequency, windowed over the last whole periods."""
     time, signal = _check_transient(time, signal, 4)
     whole = int(np.floor((time[-1] - time[0]) * fundamental + 1e-9))
     periods = whole if periods is None else periods
@@ -166,7 +180,7 @@ def thd(time, signal, fundamental, periods=None, harmonics=9, points_per_period=
         raise MeasurementError("no harmonic lies below the Nyquist frequency")
     if power[0] <= 0:
         raise MeasurementError("the fundamental is absent")
-    return 10 * np.log10(max(sum(power[1:]), 1e-300) / power[0])
+    return power
 
 
 def prbs7(count, state=0x7F):

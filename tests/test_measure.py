@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hunpeak.measure import (MeasurementError, eye_height, gain_at, load_lq, lowest_headroom, prbs7, response,
-                             rising_edges, rounding, spread, thd)
+from hunpeak.measure import (MeasurementError, eye_height, gain_at, harmonic_dbc, load_lq, lowest_headroom, prbs7,
+                             response, rising_edges, rounding, spread, thd)
 from hunpeak.raw import RawFileError, axis, read_raw, trace
 
 CASES = Path(__file__).parent / "cases"
@@ -251,6 +251,19 @@ def test_thd_of_known_harmonics():
     signal = (np.sin(2 * np.pi * f0 * time) + 0.01 * np.sin(4 * np.pi * f0 * time + 0.3)
               + 0.02 * np.sin(6 * np.pi * f0 * time + 1.1))
     assert thd(time, signal, f0, periods=16) == pytest.approx(10 * np.log10(0.01**2 + 0.02**2), abs=0.3)
+
+
+def test_second_and_third_harmonic_apart():
+    f0 = 150e6
+    time = np.sort(np.random.default_rng(1).uniform(0, 20 / f0, 6000))
+    signal = (np.sin(2 * np.pi * f0 * time) + 0.01 * np.sin(4 * np.pi * f0 * time + 0.3)
+              + 0.02 * np.sin(6 * np.pi * f0 * time + 1.1))
+    second, third = harmonic_dbc(time, signal, f0, periods=16)
+    assert second == pytest.approx(-40.0, abs=0.3)
+    assert third == pytest.approx(20 * np.log10(0.02), abs=0.3)
+    with pytest.raises(MeasurementError, match="Nyquist"):
+        harmonic_dbc(np.linspace(0, 12 / f0, 50), np.sin(2 * np.pi * f0 * np.linspace(0, 12 / f0, 50)), f0,
+                     orders=(2, 3), periods=10, points_per_period=4)
 
 
 def test_thd_tells_a_factor_of_two():
