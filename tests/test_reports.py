@@ -37,9 +37,14 @@ def test_missing_or_doubled_block_fails(document, tmp_path):
 
 # Mismatch table
 
-def run_folder(folder, sigma, count=30, skip=None):
-    """Command logs of 30 samples per corner, as a signoff sim run leaves them."""
+def run_folder(folder, sigma, count=30, skip=None, thd_sigma=None, far=None):
+    """Command logs of 30 samples per corner, as a signoff sim run leaves them.
+
+    The far-temperature figures of sample 5 are replaced by far[corner] where given, and tt prints them
+    once for each far end, the cold end worse.
+    """
     rng = np.random.default_rng(3)
+    thd_sigma, far = thd_sigma or {}, far or {}
     (folder / "tt").mkdir(parents=True)
     (folder / "tt" / "command.log").write_text("found_code = 17\ngain_db = 14.4\n")
     for corner in mismatch_table.CORNERS:
@@ -50,6 +55,13 @@ def run_folder(folder, sigma, count=30, skip=None):
             lines = ["running calibrate", f"found_code = {17 + rng.integers(-1, 2)}", "running frozen"]
             if (corner, sample) != skip:
                 lines.append(f"gain_db = {gain:.3f}")
+            ends = [(1.4, 1.3, 175.0), (1.2, 1.5, 190.0)] if corner == "tt" else [(1.3, 1.4, 180.0)]
+            if sample == 5 and corner in far:
+                ends[0] = far[corner]
+            for peaking, bandwidth, tail in ends:
+                lines += [f"gain_drift_db = {gain:.3f}", f"bw_drift_ghz = {bandwidth:.4f}",
+                          f"peaking_drift_db = {peaking:.3f}", f"tail_drift_mv = {tail:.1f}"]
+            lines.append(f"thd_dbc = {-34.0 + thd_sigma.get(corner, 0.5) * rng.standard_normal():.2f}")
             (run / "command.log").write_text("\n".join(lines) + "\n")
     return folder
 
@@ -65,6 +77,27 @@ def test_mismatch_table_says_when_three_sigma_leaves_the_window(document, tmp_pa
     folder = run_folder(tmp_path / "trimmed", {"slow_cold": 0.8})
     assert mismatch_table.main([str(folder), "--command", "make mismatch", "--document", str(document)]) == 1
     assert "leaves 12.5 to 15.5 dB at slow_cold," in document.read_text()
+
+
+def test_mismatch_table_gives_thd_mean_plus_three_sigma(document, tmp_path):
+    folder = run_folder(tmp_path / "trimmed", {})
+    assert mismatch_table.main([str(folder), "--command", "make mismatch", "--document", str(document)]) == 0
+    text = document.read_text()
+    assert "THD mean +3 sigma (dBc)" in text and "mean +3 sigma of the THD lies at or below -30 dBc" in text
+    folder = run_folder(tmp_path / "spread", {}, thd_sigma={"slow_cold": 1.5})
+    assert mismatch_table.main([str(folder), "--command", "make mismatch", "--document", str(document)]) == 1
+    assert "lies above -30 dBc at slow_cold," in document.read_text()
+
+
+def test_mismatch_table_gives_the_worst_far_temperature_sample(document, tmp_path):
+    folder = run_folder(tmp_path / "trimmed", {})
+    assert mismatch_table.main([str(folder), "--command", "make mismatch", "--document", str(document)]) == 0
+    tt = document.read_text().split("   * - tt")[-1].split("   * - slow_cold")[0]
+    assert "1.400" in tt and "1.300" in tt and "175.0" in tt
+    folder = run_folder(tmp_path / "cooled", {}, far={"slow_hot_low_r": (2.1, 1.4, 145.0), "slow_cold": (1.3, 1.4, 140.0)})
+    assert mismatch_table.main([str(folder), "--command", "make mismatch", "--document", str(document)]) == 1
+    text = document.read_text()
+    assert "misses peaking and tail headroom at slow_hot_low_r." in text and "at slow_cold" not in text.split("far temperature")[-1]
 
 
 def test_mismatch_table_fails_on_a_missing_figure_or_run(document, tmp_path):
@@ -118,3 +151,4 @@ def test_rounding_report_names_a_decision_against_the_input(document, tmp_path):
     (folder / "decisions.csv").write_text(decisions)
     assert run_report(folder, document) == 0
     assert "code 17 was kept although xp - xn was 2.00 mV above refp - refn" in document.read_text()
+
