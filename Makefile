@@ -144,6 +144,17 @@ rounding-sweep: cosim
 	HUNPEAK_SWEEP=rounding $(ROUNDING) --out $(ROUNDING_OUT) | tee $(ROUNDING_OUT).log
 	$(PYTHON) bench/rounding_report.py $(ROUNDING_OUT)/spec/trimmed/tt --command "make rounding-sweep"
 
+# Gain, tail headroom and THD of the calibrated chain with the input CM moved from vref
+INPUT_CM_MV ?= -50,0,50
+INPUT_CM_OUT ?= build/input-cm
+INPUT_CM := signoff sim $(STUDIES) input_cm --corner slow_cold,slow_cold_low_r --samples 0 -j 2
+
+.PHONY: input-cm
+input-cm: cosim layout
+	mkdir -p $(INPUT_CM_OUT)
+	HUNPEAK_INPUT_CM_MV=$(INPUT_CM_MV) $(INPUT_CM) --out $(INPUT_CM_OUT) | tee $(INPUT_CM_OUT).log
+	$(PYTHON) bench/input_cm_report.py $(INPUT_CM_OUT)/spec/input_cm | tee $(INPUT_CM_OUT)/report.txt
+
 # Model fitted at every corner, then swept outside CI; recorded in doc/verification.rst
 ifeq ($(MODEL_FITS),)
 MODEL_FITS := $(MODEL)/fits/spec/model

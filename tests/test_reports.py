@@ -1,9 +1,9 @@
-"""Known answers for the mismatch and rounding reports"""
+"""Known answers for the mismatch, rounding and input CM reports"""
 
 import numpy as np
 import pytest
 
-from bench import mismatch_table, rounding_report
+from bench import input_cm_report, mismatch_table, rounding_report
 from bench.document import DocumentError, replace_block
 
 SKELETON = "Title\n=====\n\n.. begin mismatch\n\nold\n\n.. end mismatch\n\n.. begin rounding\n\nold\n\n.. end rounding\n"
@@ -152,3 +152,36 @@ def test_rounding_report_names_a_decision_against_the_input(document, tmp_path):
     assert run_report(folder, document) == 0
     assert "code 17 was kept although xp - xn was 2.00 mV above refp - refn" in document.read_text()
 
+
+# Input CM report
+
+def cm_folder(folder, tails):
+    """Command logs of two corners, each with the input CM at vref -50, 0 and +50 mV."""
+    for corner, corner_tails in tails.items():
+        run = folder / corner
+        run.mkdir(parents=True)
+        lines = ["running calibrate", "found_code = 14"]
+        for offset, tail in zip((-50, 0, 50), corner_tails):
+            name = f"cm_{'m' if offset < 0 else 'p' if offset > 0 else ''}{abs(offset)}"
+            lines += [f"input CM at vref {offset:+d} mV", f"{name}_offset_mv = {offset}", f"{name}_gain_db = 14.1",
+                      f"{name}_bw_ghz = 1.45", f"{name}_peaking_db = 1.2", f"{name}_tail_vds_mv = {tail}",
+                      f"{name}_thd_dbc = -33.0", f"{name}_h2_dbc = -60.0", f"{name}_h3_dbc = -33.2"]
+        (run / "command.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_input_cm_report_gives_the_range_that_holds(tmp_path, capsys):
+    folder = cm_folder(tmp_path / "input_cm", {"slow_cold": (152.0, 204.0, 255.0), "slow_cold_low_r": (141.0, 196.0, 250.0)})
+    assert input_cm_report.main([str(folder)]) == 0
+    printed = capsys.readouterr().out
+    assert "At slow_cold gain, tail headroom and THD hold from vref -50 mV to vref +50 mV." in printed
+    assert "At slow_cold_low_r gain, tail headroom and THD hold from vref to vref +50 mV." in printed
+    assert "     - tail headroom" in printed
+
+
+def test_input_cm_report_fails_on_a_missing_figure(tmp_path):
+    folder = cm_folder(tmp_path / "input_cm", {"slow_cold": (152.0, 204.0, 255.0)})
+    log = folder / "slow_cold" / "command.log"
+    log.write_text(log.read_text().replace("cm_p50_thd_dbc = -33.0\n", ""))
+    assert input_cm_report.main([str(folder)]) == 1
+    assert input_cm_report.main([str(tmp_path / "absent")]) == 1
