@@ -8,7 +8,8 @@ LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MISMATCH_SEED ?= 7
-MISMATCH := signoff sim $(CONFIG) trimmed --samples 30 --seed $(MISMATCH_SEED) -j 2
+MISMATCH_JOBS ?= 2
+MISMATCH := signoff sim $(CONFIG) trimmed --samples 30 --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS)
 ROUNDING := signoff sim $(CONFIG) trimmed --corner tt --samples 0 -j 1
 MISMATCH_OUT ?= build/mismatch
 PACKAGES := build/requirements.installed
@@ -172,6 +173,18 @@ centre-ladder: cosim layout packages
 		|| echo "centre-ladder: trimmed missed a row; its gains are read all the same"
 	$(PYTHON) bench/centre_ladder.py $(CENTRE_OUT)/trimmed/spec/trimmed
 	signoff sim $(CONFIG) ladder --corner $(CORNERS) -j $(CENTRE_JOBS) --out $(CENTRE_OUT)/ladder
+
+# Gain, tail headroom and THD of the calibrated chain with the input CM moved from vref
+INPUT_CM_MV ?= -50,0,50
+INPUT_CM_OUT ?= build/input-cm
+INPUT_CM_JOBS ?= 2
+INPUT_CM := signoff sim $(STUDIES) input_cm --corner slow_cold,slow_cold_low_r --samples 0 -j $(INPUT_CM_JOBS)
+
+.PHONY: input-cm
+input-cm: cosim layout packages
+	mkdir -p $(INPUT_CM_OUT)
+	HUNPEAK_INPUT_CM_MV=$(INPUT_CM_MV) $(INPUT_CM) --out $(INPUT_CM_OUT) | tee $(INPUT_CM_OUT).log
+	$(PYTHON) bench/input_cm_report.py $(INPUT_CM_OUT)/spec/input_cm | tee $(INPUT_CM_OUT)/report.txt
 
 # Model fitted at every corner, then swept outside CI; recorded in doc/verification.rst
 ifeq ($(MODEL_FITS),)
