@@ -175,7 +175,7 @@ centre-ladder: cosim layout packages
 	signoff sim $(CONFIG) ladder --corner $(CORNERS) -j $(CENTRE_JOBS) --out $(CENTRE_OUT)/ladder
 
 # Gain, tail headroom and THD of the calibrated chain with the input CM moved from vref
-INPUT_CM_MV ?= -50,0,50
+INPUT_CM_MV ?= -50,-30,0,50
 INPUT_CM_OUT ?= build/input-cm
 INPUT_CM_JOBS ?= 2
 INPUT_CM := signoff sim $(STUDIES) input_cm --corner slow_cold,slow_cold_low_r --samples 0 -j $(INPUT_CM_JOBS)

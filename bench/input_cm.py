@@ -15,7 +15,7 @@ from trimmed import REST, TAILS, BenchError, applied, check_applied, circuit, co
 from hunpeak.measure import MeasurementError, lowest_headroom, response  # noqa: E402
 from hunpeak.raw import RawFileError, axis, read_raw, trace  # noqa: E402
 
-OFFSETS_MV = (-50, 0, 50)
+OFFSETS_MV = (-50, -30, 0, 50)
 
 
 def offsets():
