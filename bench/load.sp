@@ -55,16 +55,16 @@ Xwells2 outn outp sa2 sb2 vdd stage_wells
 * as the drawn stage extracts, because the kit's corner shifts scale with an instance's
 * finger count.
 .subckt load_copy vdd vss out
-Xload1 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.5 nf=1 ad=1.1455 as=1.1455 pd=8.48 ps=8.48
-Xload2 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.5 nf=1 ad=1.1455 as=1.1455 pd=8.48 ps=8.48
-Xload3 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.5 nf=1 ad=1.1455 as=1.1455 pd=8.48 ps=8.48
-Xload4 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.5 nf=1 ad=1.1455 as=1.1455 pd=8.48 ps=8.48
-Xwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=50.9
-Xgate1 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgate2 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgate3 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgate4 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgate5 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xload1 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+Xload2 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+Xload3 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+Xload4 vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+Xwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=53
+Xgate1 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgate2 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgate3 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgate4 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgate5 gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 .ends load_copy
 
 * copy one side's bleed, so that the stage 1 load current follows from the stage's supply current

@@ -66,10 +66,10 @@ Vcopy1a copy1a 0 {vref}
 Vcopy1b copy1b 0 {vref}
 Vcopy2a copy2a 0 {vref}
 Vcopy2b copy2b 0 {vref}
-Xcopy1a vddcopy vddcopy copy1a copy1a sky130_fd_pr__nfet_01v8_lvt w=15.8 l=0.5 nf=4 ad=4.582 as=4.582 pd=33.92 ps=33.92
-Xcopy1b vddcopy vddcopy copy1b copy1b sky130_fd_pr__nfet_01v8_lvt w=15.8 l=0.5 nf=4 ad=4.582 as=4.582 pd=33.92 ps=33.92
-Xcopy2a vddcopy vddcopy copy2a copy2a sky130_fd_pr__nfet_01v8_lvt w=15.8 l=0.5 nf=4 ad=4.582 as=4.582 pd=33.92 ps=33.92
-Xcopy2b vddcopy vddcopy copy2b copy2b sky130_fd_pr__nfet_01v8_lvt w=15.8 l=0.5 nf=4 ad=4.582 as=4.582 pd=33.92 ps=33.92
+Xcopy1a vddcopy vddcopy copy1a copy1a sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
+Xcopy1b vddcopy vddcopy copy1b copy1b sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
+Xcopy2a vddcopy vddcopy copy2a copy2a sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
+Xcopy2b vddcopy vddcopy copy2b copy2b sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
 
 * close the replica on itself, as its auto-zero holds it
 * Each gate takes the opposite output, so the gates sit at the replica's own output CM.

@@ -4,22 +4,22 @@
 # The tunable sizes can be set within the range given, and the drawing follows them.
 # deg_n must be even, because each of the two triode rows holds half of the units, and
 # tail_n a multiple of four, because each tail row alternates its drains between the sides.
-set pair_w 6.0          ;# nfet_01v8_lvt, 16 fingers a side in two islands of 8 (tunable, 5 to 6 um)
+set pair_w 5.0          ;# nfet_01v8_lvt, 16 fingers a side in two islands of 8 (tunable, 5 to 6 um)
 set pair_l 0.15
 set tail_n 60           ;# nfet_01v8 fingers a side, over two rows
 set tail_w 4.0
 set tail_l 1.0
-set deg_n 28            ;# nfet_01v8_lvt triode units from sa to sb (tunable, 28 to 36, even)
-set deg_w 2.35
+set deg_n 32            ;# nfet_01v8_lvt triode units from sa to sb (tunable, 28 to 36, even)
+set deg_w 2.45
 set deg_l 0.5
 set dio_w 2.0           ;# nfet_01v8 triode gate diodes, four to sa and four to sb (tunable, 1.5 to 2.5 um)
 set dio_l 0.5
 set src_w 8.0           ;# pfet_01v8 triode gate sources, four a side
 set src_l 1.0
-set load_w 3.95         ;# nfet_01v8_lvt, 4 fingers
+set load_w 4.25         ;# nfet_01v8_lvt, 4 fingers
 set load_l 0.5
 set gate_n 5            ;# pfet_01v8 gate resistor units a side, drawn as the fingers of one device
-set gatemos_w 1.4
+set gatemos_w 1.6
 set gatemos_l 0.5
 set bleed_w 5.5         ;# pfet_01v8 bleed units, 4 fingers, four a side
 set bleed_l 1.0

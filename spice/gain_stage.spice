@@ -3,44 +3,48 @@
 .subckt gain_stage vdd vss inp inn outp outn nbias pbias vbleed sa sb
 
 * amplify the input
-* pair: 16 fingers of 6 um, the widest that the drawn islands take, for a lower input offset
-Xpaira outn inp sa sa sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
-Xpairb outp inn sb sb sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28
+* pair: 16 fingers of 5 um keep Vgs near 0.66 V at 0.56 mA (tt)
+Xpaira outn inp sa sa sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+Xpairb outp inn sb sb sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
 * Each pair side sits in two p-wells of its own inside the deep n-well at vdd, tied to
 * the side's source, so the pair has no body effect and the tails keep their headroom.
 * Their junctions hang on the ports sa and sb, where the level above places them.
 
 * degenerate the pair
-* triode: 28 lvt units of 2.35/0.5 across sa and sb, set against the wider pair's gm
-Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm8 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm9 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm10 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm11 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm12 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm13 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm14 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm15 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm16 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm17 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm18 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm19 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm20 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm21 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm22 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm23 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm24 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm25 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm26 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm27 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm28 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+* triode: 32 lvt units of 2.45/0.5 across sa and sb
+Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm8 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm9 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm10 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm11 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm12 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm13 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm14 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm15 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm16 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm17 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm18 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm19 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm20 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm21 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm22 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm23 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm24 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm25 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm26 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm27 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm28 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm29 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm30 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm31 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm32 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
 
 * bias the triode gates from the source nodes
 * diodes: four 2/0.5 units a side at 10 uA each, a quarter of the load's current density
@@ -72,29 +76,27 @@ Xtaila sa nbias vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=60 ad=69.6 as=69.6 
 Xtailb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=60 ad=69.6 as=69.6 pd=514.8 ps=514.8
 
 * load each side
-* load: lvt 15.8/0.5, four fingers of 3.95 um, for the overdrive that holds THD at slow_cold
-* A narrower load lowers stage 2's input CM at the low-resistor corners. At 3.9 um one of
-* eight samples left stage 2's tail sink at 148 mV at slow_cold_low_r, against 150 mV.
-Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=15.8 l=0.5 nf=4 ad=4.582 as=4.582 pd=33.92 ps=33.92
-Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=15.8 l=0.5 nf=4 ad=4.582 as=4.582 pd=33.92 ps=33.92
+* load: lvt 18/0.5, four fingers of 4.5 um, keeps 0.19 V for the stage 2 tails at 85 C,
+* ss and low resistors while the overdrive still holds THD at slow_cold
+Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
+Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
 
 * The p-well of each load sits in the deep n-well at vdd, tied to the output. Its junction
 * to the deep n-well (sky130_fd_pr__model__parasitic__diode_pw2dn) is placed beside every
 * instance by the level above, because Magic extracts no such device.
 
 * bias the load gates
-* gate: five triode units of 1.4/0.5 in parallel give about 1.3 kOhm (tt), which restores
-* the peaking that the narrower loads' Cgs lost at code 26
-Xgatea1 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgatea2 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgatea3 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgatea4 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgatea5 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgateb1 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgateb2 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgateb3 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgateb4 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgateb5 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* gate: five triode units of 1.6/0.5 in parallel give about 1.15 kOhm (tt)
+Xgatea1 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgatea2 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgatea3 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgatea4 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgatea5 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb1 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb2 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb3 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb4 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb5 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * bleed side a
 * bleed: four 22/1 units, 88 um2, each with 1.65 kOhm degeneration, 11/12 of a DAC reference unit

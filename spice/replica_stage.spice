@@ -3,25 +3,26 @@
 .subckt replica_stage vdd vss inp inn outp outn nbias pbias vbleed
 
 * amplify the input
-* pair: 4 fingers of the 6 um gain-stage pair unit
-Xpaira outn inp sa sa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-Xpairb outp inn sb sb sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+* pair: 4 fingers of the 5 um gain-stage pair unit
+Xpaira outn inp sa sa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+Xpairb outp inn sb sb sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * isolate the pair wells
 * Each side of the pair sits in p-well of its own, tied to its source, so the pair has no
-* body effect and the replica's tails keep 150 mV at slow_cold. Same junction model as the loads, about 26 fF at zero bias, one well of about 39 um2.
-Xpwella sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=69
-Xpwellb sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=69
+* body effect and the replica's tails keep 150 mV at slow_cold. Same junction model as the loads, about 23 fF at zero bias, one well of about 35 um2.
+Xpwella sa vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=62
+Xpwellb sb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=62
 
 * degenerate the pair
-* triode: seven gain-stage units, four times the gain-stage value
-Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
-Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.5 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+* triode: eight gain-stage units, four times the gain-stage value
+Xdegm1 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm2 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm3 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm4 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm5 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm6 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm7 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+Xdegm8 sa degate sb vss sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.5 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
 
 * bias the triode gates from the source nodes
 * diodes: one gain-stage diode unit a side
@@ -67,21 +68,21 @@ Xtailb14 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 Xtailb15 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load each side
-* load: one 3.95/0.5 finger of the gain-stage load
-Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.5 nf=1 ad=1.1455 as=1.1455 pd=8.48 ps=8.48
-Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.5 nf=1 ad=1.1455 as=1.1455 pd=8.48 ps=8.48
+* load: one 4.25/0.5 finger of the gain-stage load
+Xloada vdd gatea outn outn sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+Xloadb vdd gateb outp outp sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 
 * isolate the load wells
-* Area is set near zero and the perimeter raised to give the estimated 15 fF (29.9 um2, 21.9 um) at 0.8 V reverse bias.
+* Area is set near zero and the perimeter raised to give the estimated 15 fF (31 um2, 22.5 um) at 0.8 V reverse bias.
 * At true area the kit card puts the junction behind about 1e-11 ohm, which stops every transient.
-Xwella outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=49.5
-Xwellb outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=49.5
+Xwella outn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=51.5
+Xwellb outp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=51.5
 
 * bias the load gates
-* gate: one triode unit of 1.4/0.5, about 6.5 kOhm (tt), where a quarter of the gain stage's five
+* gate: one triode unit of 1.6/0.5, about 5.7 kOhm (tt), where a quarter of the gain stage's five
 * would be one and a quarter; the step is read after the gate has settled
-Xgatea1 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xgateb1 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xgatea1 gatea vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xgateb1 gateb vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * bleed both sides
 * bleed: one 22/1 unit of the gain stage's, with its 1.65 kOhm degeneration
