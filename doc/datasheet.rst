@@ -41,7 +41,7 @@ Ports
      - 1.71 to 1.89 V
    * - inp, inn
      - input
-     - differential input, common mode at vref
+     - differential input, common mode vref - 10 mV to vref + 50 mV (section Input common mode)
    * - outp, outn
      - output
      - differential output, up to 100 fF each
@@ -219,50 +219,50 @@ given.
      - Status
    * - gain
      - 12.5 to 15.5 dB, 8 samples per corner
-     - 13.717 to 14.945 dB
-     - all, worst fast_hot sample 1
+     - @GAIN_RANGE@ dB
+     - all, worst @GAIN_WORST@
      - extracted stages
      - ``trimmed``
      - met
    * - bandwidth
-     - at least 0.9 GHz
-     - 1.517 GHz
-     - slow_cold
+     - at least 0.9 GHz, 8 samples per corner
+     - 1.452 GHz
+     - slow_cold sample 6
      - extracted stages
      - ``trimmed``
      - met
    * - peaking
-     - at most 2.0 dB
-     - 1.306 dB
-     - slow_cold_low_r
+     - at most 2.0 dB, 8 samples per corner
+     - 1.631 dB
+     - slow_cold_low_r sample 8
      - extracted stages
      - ``trimmed``
      - met
    * - thd
-     - at most -30 dBc at 300 mVppd out, 150 MHz
-     - -33.31 dBc
-     - slow_cold
+     - at most -30 dBc at 300 mVppd out, 150 MHz, 8 samples per corner
+     - -29.87 dBc
+     - slow_cold sample 7
      - extracted stages
      - ``trimmed``
-     - met
+     - not met
    * - noise
      - at most 12 nV/rtHz at 500 MHz
-     - 5.199 nV/rtHz
+     - 5.262 nV/rtHz
      - slow_hot_low_r
      - extracted stages
      - ``trimmed``
      - met
    * - noise_typ (stretch)
      - at most 8 nV/rtHz at tt
-     - 4.722 nV/rtHz
+     - 4.784 nV/rtHz
      - tt
      - extracted stages
      - ``trimmed``
      - met
    * - tail_headroom
      - at least 150 mV at slow_cold and slow_cold_low_r, 8 samples
-     - 168.0 mV
-     - slow_cold_low_r sample 8
+     - 160.0 mV
+     - slow_cold_low_r sample 2
      - extracted stages
      - ``trimmed``
      - met
@@ -422,13 +422,13 @@ against the schematic).
      - Status
    * - found_code
      - 4 to 26, 8 samples per corner
-     - 8 to 17
+     - @CODE_RANGE@
      - all
      - extracted stages
      - met
    * - replica_match
      - -0.1 to 0.1 dB
-     - -0.117 to 0.116 dB
+     - -0.123 to 0.052 dB
      - all
      - extracted stages
      - not met
@@ -445,8 +445,8 @@ against the schematic).
      - schematic
      - met
    * - ladder_ratio
-     - 2.0398 to 2.0603
-     - 2.0498 to 2.0500
+     - 1.9751 to 1.9949 (1.985 within 0.5 %)
+     - 1.9850 to 1.9851
      - all
      - schematic
      - met
@@ -467,7 +467,7 @@ against the schematic).
      - -0.023 to 0.018 dB
      - all
      - extracted stages
-     - not met
+     - met
    * - sampler_division
      - 0.88 to 0.92
      - 0.890 to 0.911
@@ -488,25 +488,55 @@ against the schematic).
      - met
    * - gain_drift
      - 12.5 to 15.5 dB at the far temperature, 8 samples
-     - 13.556 to 15.187 dB
-     - all, worst slow_cold_low_r sample 4
+     - @DRIFT_RANGE@ dB
+     - all, worst slow_hot_low_r sample 2
      - extracted stages
      - met
    * - gain_tempco
      - -0.4 to 0.4 dB from -40 C to 85 C, 8 samples
-     - -0.114 to 0.955 dB
+     - @TEMPCO_RANGE@ dB
      - all, worst slow_hot_low_r sample 2
      - extracted stages
      - not met
+   * - gain_centre
+     - 13.5 to 14.5 dB, the nominal sample after calibration
+     - 13.589 to 14.319 dB
+     - all
+     - extracted stages
+     - met
+   * - peaking_drift
+     - at most 2.0 dB at the far temperature, 8 samples
+     - 1.924 dB
+     - slow_hot_low_r sample 2
+     - extracted stages
+     - met
+   * - bandwidth_drift
+     - at least 0.9 GHz at the far temperature, 8 samples
+     - 1.403 GHz
+     - slow_cold sample 6
+     - extracted stages
+     - met
+   * - tail_drift
+     - at least 150 mV at -40 C of a part calibrated at 85 C, 8 samples
+     - 145.9 mV
+     - slow_hot_low_r sample 2
+     - extracted stages
+     - not met
+   * - replica_stage_match
+     - -0.1 to 0.1 dB, the replica's small-signal gain less stage 2's at code 16
+     - -0.022 to -0.007 dB
+     - all
+     - extracted stages
+     - met
    * - span_low
      - code 0 at most 0.70 of the stage gain
-     - 0.8463
+     - 0.8693
      - tt
      - extracted stages
      - not met
    * - span_high
      - code 31 at least 1.30 of the stage gain
-     - 1.3839
+     - 1.4217
      - tt
      - extracted stages
      - met
@@ -518,25 +548,31 @@ against the schematic).
      - met
    * - model_gain
      - 12.5 to 15.5 dB, the model at the found code
-     - 14.134 to 14.881 dB
+     - @MODEL_GAIN@ dB
      - all
      - model
      - met
 
-Three rows are not met:
+Five rows are not met:
 
+- thd. The untrimmed input offset (2.42 mV sigma) leaves up to 34 mV at the
+  output of a 3 sigma part, and the stages' curvature turns it into a second
+  harmonic as large as the third, so one slow_cold sample reads -29.87 dBc
+  (design notes, section Linearity under mismatch).
+- tail_drift. A part calibrated at slow_hot_low_r finds codes 4 to 8, and
+  cooled to -40 C two samples leave 145.9 and 147.8 mV on stage 2's tails
+  (design notes, section Calibrated gain above the centre).
 - replica_match. The replica is zeroed at stage 2's input CM, and
-  replica_cm_shift holds at every corner, but the 100 mV step reads 0.02 to
-  0.28 dB above the replica's small-signal gain, most at the cold corners, so
-  slow_cold and fast_hot sit 0.02 dB outside 0.1 dB (design notes, section
-  Replica step gain against the main stages).
-- gain_tempco. The gain at the found code rises by 0.77 and 0.87 dB from
-  -40 C to 85 C at the two low-resistor corners, while gain_drift holds there
+  replica_cm_shift holds at every corner, but the 100 mV step reads above the
+  replica's small-signal gain, so fast_hot sits 0.02 dB outside 0.1 dB
+  (design notes, section Replica step gain against the main stages).
+- gain_tempco. The gain at the found code rises by up to 1.03 dB from -40 C
+  to 85 C at the two low-resistor corners, while gain_drift holds there
   (design notes, section Triode degeneration referred to the source nodes).
 - span_low. The stage gain follows the load current to a power of only 0.26
-  to 0.35, so the linear DAC reaches 0.846 of the tt stage gain at code 0
-  (design notes, section Trim span). The runs recorded here found codes 8 to
-  20, so the short low end has not limited the calibrated gain.
+  to 0.35, so the linear DAC reaches 0.869 of the tt stage gain at code 0
+  (design notes, section Trim span). The runs recorded here found codes
+  @CODE_RANGE@, so the short low end has not limited the calibrated gain.
 
 Other runs of the link testbench in the same CI run give a supply power of
 3.11 mW at slow_cold and 7.88 mW at fast_hot, with calibration running.
@@ -564,39 +600,40 @@ figures below come from ``make untrimmed`` at commit 3a73059.
      - Found code, 8 samples
    * - tt
      - 14.668
-     - 15
-     - 14.432
-     - 14.294 to 14.601
-     - 15 to 16
+     - 13
+     - 13.977
+     - @TT_GAIN@
+     - @TT_CODE@
    * - slow_cold
      - 14.447
-     - 15
-     - 14.138
-     - 13.717 to 14.179
-     - 14 to 15
+     - 13
+     - 13.589
+     - 13.355 to 13.654
+     - 12 to 14
    * - slow_cold_low_r
      - 15.504
-     - 11
-     - 14.296
-     - 14.055 to 14.432
-     - 10 to 12
+     - 9
+     - 13.861
+     - 13.554 to 13.994
+     - 8 to 10
    * - slow_hot_low_r
      - 15.961
-     - 9
-     - 14.730
-     - 14.511 to 14.810
-     - 8 to 11
+     - 6
+     - 14.216
+     - 13.833 to 14.348
+     - 4 to 8
    * - fast_hot
      - 14.890
-     - 16
-     - 14.890
-     - 14.587 to 14.945
-     - 15 to 17
+     - 13
+     - 14.319
+     - @FH_GAIN@
+     - @FH_CODE@
 
 The found code and the gain after trim come from the CI run of commit
-3a73059. Code 16 gives 14.45 to 15.96 dB over the five corners, and
-calibration brings the gain to 13.72 to 14.95 dB over their 8 samples. The
-low-resistor corners need the trim most, because they carry the most
+@CI@, with the ladder ratio of 1.985. Code 16 gives 14.45 to 15.96 dB over
+the five corners, and calibration brings the gain to @GAIN_RANGE@ dB over their
+8 samples and 13.59 to 14.32 dB at the nominal sample (the gain_centre row).
+The low-resistor corners need the trim most, because they carry the most
 reference current. At the corner crossings (Verification outside CI, section
 Corner crossings) code 16 gives 13.26 to 15.99 dB, and the calibrated gain
 lies within 13.90 to 14.98 dB:
@@ -674,35 +711,35 @@ capacitors, so at code 16 they give the same two ends.
      - 85 C (dB)
      - 85 C less -40 C (dB)
    * - tt, found
-     - 15
-     - 14.274
-     - 14.432
-     - 14.348
-     - 0.075
+     - 13
+     - 13.737
+     - 13.977
+     - 13.932
+     - 0.195
    * - slow_cold, found
-     - 15
-     - 14.138
+     - 13
+     - 13.589
      - not run
-     - 14.009
-     - -0.129
+     - 13.559
+     - -0.029
    * - slow_cold_low_r, found
-     - 11
-     - 14.296
-     - not run
-     - 15.068
-     - 0.772
-   * - slow_hot_low_r, found
      - 9
-     - 13.858
+     - 13.861
      - not run
-     - 14.730
-     - 0.872
+     - 14.729
+     - 0.869
+   * - slow_hot_low_r, found
+     - 6
+     - 13.251
+     - not run
+     - 14.216
+     - 0.964
    * - fast_hot, found
-     - 16
-     - 14.652
+     - 13
+     - 13.964
      - not run
-     - 14.890
-     - 0.238
+     - 14.319
+     - 0.355
    * - tt, manual
      - 16
      - 14.538
@@ -734,37 +771,62 @@ capacitors, so at code 16 they give the same two ends.
      - 14.890
      - 0.238
 
-The found-code rows come from the CI run of commit 3a73059 and the code-16
+The found-code rows come from the CI run of commit @CI@ and the code-16
 rows from ``make untrimmed``. Over the 8 mismatch samples of each corner in
 the CI run, gain_drift (the gain at the far temperature) and gain_tempco
 (85 C less -40 C) read:
 
-.. list-table:: gain_drift and gain_tempco, 8 samples per corner, CI run of commit 3a73059, extracted stages
+.. list-table:: Far temperature, 8 samples per corner, CI run of commit @CI@, extracted stages
    :header-rows: 1
-   :widths: 22 40 38
+   :widths: 18 18 14 14 14 22
 
    * - Corner
      - gain_drift (dB)
      - gain_tempco (dB)
+     - bandwidth (GHz)
+     - peaking (dB)
+     - lowest tail VDS (mV)
    * - tt
-     - 14.119 to 14.488 (both ends)
-     - 0.051 to 0.108
+     - @TT_DRIFT@ (both ends)
+     - @TT_TEMPCO@
+     - @TT_BWD@
+     - @TT_PKD@
+     - @TT_TAILD@
    * - slow_cold
-     - 13.670 to 14.080 (85 C)
-     - -0.114 to -0.047
+     - 13.349 to 13.641 (85 C)
+     - -0.053 to 0.002
+     - 1.403 to 1.548
+     - 0.155 to 0.402
+     - 244.4 to 251.6
    * - slow_cold_low_r
-     - 14.879 to 15.187 (85 C)
-     - 0.689 to 0.859
+     - 14.511 to 14.844 (85 C)
+     - 0.786 to 0.956
+     - 1.932 to 2.025
+     - 1.075 to 1.303
+     - 134.0 to 161.1
    * - slow_hot_low_r
-     - 13.556 to 14.031 (-40 C)
-     - 0.738 to 0.955
+     - 12.808 to 13.452 (-40 C)
+     - 0.877 to 1.025
+     - 2.174 to 2.504
+     - 1.326 to 1.924
+     - 145.9 to 174.9
    * - fast_hot
-     - 14.280 to 14.708 (-40 C)
-     - 0.232 to 0.307
+     - @FH_DRIFT@ (-40 C)
+     - @FH_TEMPCO@
+     - @FH_BWD@
+     - @FH_PKD@
+     - @FH_TAILD@
 
-gain_drift holds at every corner. gain_tempco is missed at the two
+The bandwidth, peaking and lowest tail VDS are read at the far temperature
+in the same run. The peaking_drift (at most 2 dB) and bandwidth_drift (at
+least 0.9 GHz) rows hold at every corner. tail_drift (at least 150 mV) is
+judged at slow_hot_low_r alone, whose far end is the -40 C, 1.71 V case of
+the tail headroom row, and it is missed there in two samples that find codes
+4 and 5 (design notes, section Calibrated gain above the centre). The
+slow_cold_low_r figure at 85 C is not judged, because the tail headroom is
+set cold. gain_drift holds at every corner. gain_tempco is missed at the two
 low-resistor corners, where the found code is lowest and the gain at a fixed
-code rises by up to 0.96 dB from -40 C to 85 C (design notes, section Triode
+code rises by up to 1.03 dB from -40 C to 85 C (design notes, section Triode
 degeneration referred to the source nodes). At the crossings with slow
 transistors and low resistors it reads +0.54 to +0.58 dB (Verification
 outside CI, section Corner crossings).
@@ -887,6 +949,63 @@ Redraw the plots from a sign-off run with ``make datasheet-plots``.
 plots, which are gain, eye and load until the model's sweeps exist. The
 script fails when an input of a plot that was asked for is missing or cannot
 be read.
+
+Input common mode
+-----------------
+
+Every testbench drives the input common mode at vref, and stage 1's tails
+follow it at about 0.92 mV per mV. ``make input-cm`` calibrates the chain at
+slow_cold and slow_cold_low_r with the input CM moved from vref, then reads
+the gain, the lowest tail VDS and the THD at the found code (nominal sample,
+extracted stages, run of 2026-12-25 in a fresh clone of commit @XCOMMIT@).
+
+.. list-table:: Calibrated chain against the input CM, nominal sample
+   :header-rows: 1
+   :widths: 22 18 14 22 24
+
+   * - Corner
+     - CM from vref (mV)
+     - Gain (dB)
+     - Lowest tail VDS (mV)
+     - THD (dBc)
+   * - slow_cold
+     - -50
+     - 13.610
+     - 157.5
+     - -34.65
+   * - slow_cold
+     - +50
+     - 13.583
+     - 246.6
+     - -34.71
+   * - slow_cold_low_r
+     - -50
+     - 13.895
+     - 136.9
+     - -44.07
+   * - slow_cold_low_r
+     - -30
+     - 13.876
+     - 155.0
+     - -44.10
+   * - slow_cold_low_r
+     - 0
+     - 13.861
+     - 169.2
+     - -44.12
+   * - slow_cold_low_r
+     - +50
+     - 13.849
+     - 166.1
+     - -44.15
+
+Gain and THD move by less than 0.05 dB over vref ± 50 mV. The range is set by
+stage 1's tails at slow_cold_low_r, which carries the most reference current.
+At the nominal sample the tail headroom holds from vref - 30 mV to
+vref + 50 mV, and above vref stage 2's own tail becomes the lowest. Under
+mismatch the lowest of the 8 samples reads 160.0 mV at vref, 9 mV below the
+nominal sample, so you must hold the input CM within vref - 10 mV and
+vref + 50 mV for the tail headroom row to hold in every sample.
 
 Mismatch
 --------

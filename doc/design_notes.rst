@@ -198,7 +198,8 @@ part and the step reaches its gates divided by 0.982. Its step gain from the
 taps then read 0.21 dB below the former figure at code 16 (replica_cm and a
 scratch deck, tt, schematic), so the ratio is now 2.10 x 10^(-0.21/20) = 2.05,
 and ``spice/cal_ladder.py --ratio 2.05`` types it in. The search then finds
-code 15 at tt, as before.
+code 15 at tt, as before. The ratio was later lowered to 1.985 to centre the
+calibrated gain (section Calibrated gain above the centre).
 
 Link testbench over its time budget
 -----------------------------------
@@ -339,8 +340,8 @@ from -50 mV to +50 mV about the zeroed point. The sampler tracks the replica
 while step is low and opens when step rises, and the ladder's switches see
 step through a delay gate, so the taps move only after the sampler has opened.
 The capacitors of about 1.9 pF divide the step by 0.980 to 0.984 on the way to
-the gates (``trimmed.coupling_division``), and the ladder ratio of 2.05 folds
-that division in. The auto-zero also takes out the replica's own offset.
+the gates (``trimmed.coupling_division``), and the ladder ratio (2.05 then,
+1.985 now) folds that division in. The auto-zero also takes out the replica's own offset.
 
 .. list-table::
    :header-rows: 1
@@ -742,3 +743,170 @@ VGS away from the load at tt. The triode gate bias draws 80 uA from the
 stage's supply and returns it through sa and sb, not through the loads. The
 testbench now copies one source and diode of that bias, with the diode's
 source held at sb1, and takes four times its current out.
+
+Linearity under mismatch
+------------------------
+
+With the eight mismatch samples judged at every corner, two slow_cold samples
+read -29.73 and -28.79 dBc at 300 mVppd and 150 MHz (trimmed at slow_cold,
+extracted stages, ladder ratio 2.05). Sample 7 sits 33.6 mV off zero at the
+output, and its second harmonic (-31.1 dBc) is as large as its third
+(-32.8 dBc).
+
+Cause: nearly all of the chain's distortion at slow_cold comes from stage 2.
+At code 15 stage 1's output carries a third harmonic of -54.6 dBc while the
+chain output reads -33.9 dBc (a two-stage deck of the schematic). The load's
+current-to-voltage curve is expansive and the degenerated pair compresses, so
+the third harmonic follows the loads' overdrive at the found code. The
+untrimmed input offset turns the same curvature into second harmonic, with H2
+near H3 + 20 log(6 x0 / A) for an output offset x0 and a peak swing A. A
+3 sigma part (about 40 mV against 150 mV) puts H2 3 to 4 dB above H3. The
+degeneration is not the cause: an ideal resistor in place of the triode units,
+at the value that puts slow_cold at code 18, gave a worse third harmonic
+(-31.5 dBc in the same deck).
+
+Every change that raises the loads' overdrive at slow_cold also lowers stage
+2's input CM at the low-resistor corners and their found codes. Load width,
+unit count, tail count and pair width each trade about 1 dB of H2 (under a
+7.3 mV input offset) for 4 mV of stage 2's tail VDS at slow_cold_low_r. Three
+attempts were run (trimmed with 8 samples, extracted stages, ratio 2.05):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Result
+     - Why it was not kept
+   * - 6 um pair fingers, 28 triode units of 2.45 um, 3.9 um load fingers,
+       1.4 um load gate units
+     - slow_cold nominal H3 -36.7 dBc, worst sample -31.22 dBc; drawn chain
+       0.903 GHz
+     - stage 2's tail read 148.1 mV in one slow_cold_low_r sample, and the
+       fixed-code drift at slow_cold moved by -0.40 to -0.48 dB
+   * - a linear share of the load, 8 kOhm of high poly across the outputs
+       with 3.6 um loads (two-stage deck, schematic)
+     - H2 -36.2 dBc under a 7.3 mV input offset with 165 mV of tail
+     - span_high fell to 1.215 at tt and fast_hot found code 25; poly from
+       vdd to each output raised the gain and dropped the codes to 0 to 7
+   * - the first attempt with 3.95 um load fingers and 2.35 um triode units
+     - thd held at all five corners over 8 samples (worst -33.17 dBc at
+       slow_cold), tail at least 158.3 mV, H3 -35.7 dBc at the nominal
+       sample, H2 -32.7 dBc under a 3 sigma input offset
+     - the fixed-code drift moved to -0.57 dB (tt) and -0.74 dB (fast_hot),
+       so gain_drift read up to 15.84 dB at fast_hot; input offset sigma fell
+       only from 2.42 to 2.32 mV
+
+The stage keeps its sizes. Raising the triode gate diodes' density (1.5 um
+diodes) moved the drift back by +0.25 dB at slow_cold in the two-stage deck,
+and lowered the found code by two, which costs the tail at slow_cold_low_r.
+The budget of the THD repair (a third harmonic at most -37 dBc at the
+nominal sample of the cold corners, a second at most -36 dBc under a 3 sigma
+input offset) needs a stage whose gain depends less on the reference current,
+or a trim of the input offset, not a further resize.
+
+Calibrated gain above the centre
+--------------------------------
+
+The ladder ratio of 2.05 was set for 7.0 dB per stage before the degeneration
+changed, and it left the nominal gain after calibration at 14.14 to 14.89 dB
+over the five corners (trimmed with no samples, extracted stages). Lowering
+the ratio by x dB lowers the chain by about 2x dB, so a ratio that centres
+the highest and lowest corners on 14.0 dB came to 1.990. At 1.990 fast_hot
+found code 14 in place of 13 and read 14.51 dB, because its target sat on a
+code boundary. At 1.985 fast_hot finds code 13 and the corners read 13.59 to
+14.32 dB. No ratio puts the two ends exactly symmetric, because the found
+code moves the chain in steps of 0.2 to 0.25 dB. ``make centre-ladder``
+repeats the calculation from a run at the five corners and proposes the
+ratio, and the gain_centre row must be read after it, not the proposal
+iterated. The lower codes cost tail headroom (176.7 to 169.2 mV at
+slow_cold_low_r, nominal sample) and raise the peaking there (1.31 to
+1.47 dB), and they improve the slow_cold THD at the nominal sample from
+-33.31 to -34.67 dBc, and sample 7 there from -28.79 to -29.87 dBc.
+
+The lower codes also reach the far temperature. A part calibrated at
+slow_hot_low_r now finds codes 4 to 8 over the eight samples (8 to 11 at
+2.05), and cooled to -40 C two samples read 145.9 and 147.8 mV on stage 2's
+tails against the 150 mV of the tail_drift row, with peaking up to 1.92 dB
+(trimmed at slow_hot_low_r with 8 samples, extracted stages). The gain at the
+found code there rises 0.88 to 1.03 dB from -40 C to 85 C, so the part that
+is calibrated hot sits low in code when it is cold. Three ratios were run:
+2.05 holds tail_drift and misses gain_centre at fast_hot (14.89 dB) and
+slow_hot_low_r (14.73 dB), 1.990 misses gain_centre at fast_hot (14.51 dB),
+and 1.985 holds gain_centre and misses tail_drift. The ratio stays at 1.985,
+and tail_drift stays open until the gain's temperature coefficient at the
+low-resistor corners is reduced or the tracking mode follows the
+temperature.
+
+Replica fault caught by the whole model
+---------------------------------------
+
+The planted fault that leaves out four of the replica's eight triode units
+was caught only by model_gain, which reruns the whole-circuit calibration and
+the model fits at five corners, about 190 s a corner. The same slip lowers
+the replica's step gain at code 16 on the replica_cm testbench from 7.34 to
+8.00 dB to 5.24 to 5.95 dB. replica_cm_shift does not see it, because both
+of its readings are of the same replica.
+
+A first row put the replica's step gain at code 16 within 6.8 to 8.1 dB. It
+caught the fault, but ``make crossings`` read 6.62 and 6.71 dB at
+ff_rc_high_hot_1v71 and ff_rc_high_hot_1v89, where calibration finds codes
+18 and 17, so the bound held the fault and not the design. The step gain at
+code 16 that keeps the found code within 4 to 26 is about 5.3 to 8.2 dB
+(rounding sweep at tt), which the fault reaches only at fast_hot. The row
+now compares the replica with a main stage on the same testbench: the
+replica's small-signal gain at 100 MHz less stage 2's, both at code 16 and
+stage 2's input CM, within -0.1 to 0.1 dB, as replica_match asks of the
+calibrated chain. It reads -0.022 to -0.007 dB over the five corners and
+-0.026 to -0.009 dB at the crossings, and -1.74 to -2.15 dB with the fault,
+in 12 to 20 s a corner.
+
+Make targets on a fresh clone
+-----------------------------
+
+On a fresh clone ``make link-tt`` built only the cosimulation, and signoff
+stopped for want of ``build/layout/gain_stage.gds``, because gain_stage has a
+layout key. ``make crossings`` had no prerequisites at all, and the mismatch,
+rounding and untrimmed targets lacked the layout. Every target now lists what
+it uses, and the Python packages are installed through a stamp file on
+``requirements.txt``. The testbenches that do not place gain_stage
+(bias_ramps, bias_stability, kickback_strongarm) run without the layout.
+
+A fault run on its own runs the whole specification first
+----------------------------------------------------------
+
+``signoff run --only faults`` first runs a clean copy of every row, which
+takes nearly CI's whole time, before the faults. A single fault is timed
+from its row's testbench at the five corners instead.
+
+Far-temperature AC stopped at 1 GHz
+-----------------------------------
+
+The far-temperature run of the trimmed testbench stopped its AC at 1 GHz, so
+it could not reach the -3 dB point, and only the 100 MHz gain was kept. It
+now sweeps the main AC's range, and bandwidth, peaking and the lowest tail
+VDS are read there beside gain_drift. The worst case is a part calibrated hot
+at slow_hot_low_r that lands at code 8 and is cooled to -40 C.
+
+Input CM below vref at the low-resistor cold corner
+---------------------------------------------------
+
+Stage 1's tail sinks follow the input CM at about 0.92 mV per mV. At
+slow_cold_low_r, which carries the most reference current, they read
+137.3 mV with the input at vref - 50 mV at the ladder ratio 2.05, and
+136.9 mV at 1.985, against the 150 mV of the tail headroom row (``make
+input-cm``, nominal sample). Gain and THD move by less than 0.06 dB over
+vref ± 50 mV. The input CM range is therefore set by the first stage's tails
+at low resistors and cold. At vref - 30 mV they read 155.0 mV, and the
+8 mismatch samples read up to 9 mV below the nominal one at vref, so the
+datasheet gives vref - 10 mV to vref + 50 mV. Above vref the limit is stage
+2's tail, which does not follow the input.
+
+Rows judged outside their corners by signoff sim
+------------------------------------------------
+
+A check of the tail_drift row with ``signoff sim`` at slow_cold_low_r printed
+it missed at 147.2 mV. ``signoff sim`` judges every row at every corner that
+it simulates, while the row holds a corners list of slow_hot_low_r alone,
+whose far end is the -40 C, 1.71 V case. ``signoff run`` judges the row at its
+own corner only.

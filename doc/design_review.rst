@@ -339,6 +339,78 @@ distortion (T3) are still open in ``signoff/pending``.
      - ``trimmed``: gain, gain_drift, gain_tempco and replica_match at the
        five corners; ``replica_cm``; ``make crossings``
 
+Fourth review
+-------------
+
+The fourth review read the circuit after the source-referred degeneration as
+netlists and runs: a clean clone's CI, the crossings at the nominal sample,
+mismatch samples at the cold corners and the per-sample spectra of the
+distortion runs. Its cases are U1 to U5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - U1
+     - With the THD row judged on the eight mismatch samples, two slow_cold
+       samples read -29.73 and -28.79 dBc against -30 dBc. The untrimmed input
+       offset (2.42 mV sigma) leaves up to 34 mV at the output, and the
+       stages' curvature turns it into a second harmonic as large as the
+       third.
+     - blocking
+     - Three resizes of the pair, the loads and the triode units were run
+       (design notes, section Linearity under mismatch). The best held the
+       row at every corner but moved the gain's drift at fast_hot past the
+       gain_drift row, so the stage keeps its sizes. The lower codes of the
+       centred ratio (U2) bring sample 7 to -29.87 dBc, and the row stays
+       open in ``signoff/pending``. The budget of a third harmonic at most
+       -37 dBc and a second at most -36 dBc under a 3 sigma offset is not met.
+     - ``trimmed``: thd with h2_dbc and h3_dbc, 8 samples, five corners;
+       ``make mismatch``: THD mean + 3 sigma per corner
+   * - U2
+     - The nominal gain after calibration read 14.14 to 14.89 dB, about
+       0.45 dB above the centre, and fast_hot reached 15.42 dB at mean +
+       3 sigma over 30 samples.
+     - margin
+     - The ladder ratio is 1.985 in place of 2.05, and the corners read 13.59
+       to 14.32 dB at the nominal sample. The lower codes cost the far
+       temperature at slow_hot_low_r (U3).
+     - ``trimmed``: the gain_centre row (13.5 to 14.5 dB, every corner);
+       ``make centre-ladder``; ``make mismatch``
+   * - U3
+     - A part calibrated at one temperature end was judged at the other only
+       on its 100 MHz gain, because the far-temperature AC stopped at 1 GHz.
+     - margin
+     - The far-temperature run sweeps the main AC's range and reads
+       bandwidth, peaking and the lowest tail VDS. At the ratio 1.985 two
+       slow_hot_low_r samples cooled to -40 C read 145.9 and 147.8 mV, and
+       tail_drift stays open in ``signoff/pending``.
+     - ``trimmed``: the peaking_drift, bandwidth_drift and tail_drift rows,
+       8 samples
+   * - U4
+     - Every testbench drove the input CM at exactly vref, and stage 1's tails
+       follow the input CM.
+     - margin
+     - The datasheet states the input CM range from runs of the calibrated
+       chain at vref - 50, -30, 0 and +50 mV. Stage 1's tails hold from
+       vref - 30 mV at the nominal sample and from about vref - 10 mV under
+       mismatch at slow_cold_low_r, and gain and THD move by less than
+       0.05 dB, so the datasheet gives vref - 10 mV to vref + 50 mV.
+     - ``make input-cm`` at slow_cold and slow_cold_low_r
+   * - U5
+     - A clean clone's CI took 31 min 40 s, of which 334 s were the faults,
+       because replica_degeneration_unit reran the whole model testbench at
+       five corners.
+     - margin
+     - The fault is caught by the replica_stage_match row on the replica_cm
+       testbench, 12 to 20 s a corner. {CI_TIME}
+     - the CI log's times
+
 Planted faults
 --------------
 
@@ -362,9 +434,9 @@ copy of the project.
      - four of the replica's eight triode units are left out, so its
        degeneration is about twice the intended value and calibration sets
        the main stages 3.6 dB high at tt
-     - ``model``: the model_gain row, the fitted model's gain at the found
-       code (model_agreement still holds, because the model is fitted to the
-       same circuit)
+     - ``replica_cm``: the replica_stage_match row, the replica's
+       small-signal gain less stage 2's at code 16 (-1.74 to -2.15 dB against
+       -0.1 to 0.1 dB)
    * - ``half_in_trials``
      - the half-LSB cell is on during the trials and off in the final cycle,
        case C1

@@ -118,7 +118,7 @@ found code plus half an LSB is not the nearest value to the target.
 
 .. begin rounding
 
-Run on 2026-12-24 at tt, with the drawn gain stages extracted and the other blocks on their schematics, by ``make rounding-sweep``, without mismatch. The search found code 15. At the operating point the threshold (refp - refn) is 204.42 mV and the step 99.72 mV, so with the division of 0.902 the target is 2.2726 (7.130 dB).
+Run on 2026-12-25 at tt, with the drawn gain stages extracted and the other blocks on their schematics, by ``make rounding-sweep``, without mismatch. The search found code 13. At the operating point the threshold (refp - refn) is 197.95 mV and the step 99.72 mV, so with the division of 0.902 the target is 2.2006 (6.851 dB).
 
 .. list-table::
    :header-rows: 1
@@ -128,48 +128,48 @@ Run on 2026-12-24 at tt, with the drawn gain stages extracted and the other bloc
      - Gain
      - Gain (dB)
      - From target (dB)
+   * - 10
+     - off
+     - 2.1096
+     - 6.484
+     - -0.367
+   * - 11
+     - off
+     - 2.1358
+     - 6.591
+     - -0.260
    * - 12
      - off
      - 2.1629
      - 6.701
-     - -0.430
+     - -0.150
    * - 13
      - off
      - 2.1916
      - 6.815
-     - -0.315
+     - -0.035
    * - 14
      - off
      - 2.2218
      - 6.934
-     - -0.196
+     - +0.083
    * - 15
      - off
      - 2.2536
      - 7.058
-     - -0.073
+     - +0.207
    * - 16
      - off
      - 2.2868
      - 7.185
-     - +0.054
-   * - 17
-     - off
-     - 2.3223
-     - 7.319
-     - +0.188
-   * - 18
-     - off
-     - 2.3599
-     - 7.458
-     - +0.328
-   * - 15
+     - +0.334
+   * - 13
      - on
-     - 2.2688
-     - 7.116
-     - -0.014
+     - 2.2053
+     - 6.869
+     - +0.019
 
-The target lies between codes 15 and 16 with half off, as the search decided. Code 15 with half on is the nearest value to the target (-0.014 dB).
+The target lies between codes 13 and 14 with half off, as the search decided. Code 13 with half on is the nearest value to the target (+0.019 dB).
 
 The comparator saw the following at each decision of the same run, 0.2 ns before the strobe rises.
 
@@ -181,32 +181,32 @@ The comparator saw the following at each decision of the same run, 0.2 ns before
      - refp - refn (mV)
      - Kept
    * - 16
-     - 205.90
-     - 204.81
+     - 205.70
+     - 198.33
      - no
    * - 8
-     - 185.20
-     - 204.63
+     - 185.01
+     - 198.15
      - yes
    * - 12
-     - 194.47
-     - 204.54
+     - 194.27
+     - 198.06
      - yes
    * - 14
-     - 199.76
-     - 204.47
-     - yes
-   * - 15
-     - 202.59
-     - 204.44
+     - 199.55
+     - 197.99
+     - no
+   * - 13
+     - 196.78
+     - 197.96
      - yes
 
 Every decision follows the sign of the sampled change less the threshold.
 
 .. end rounding
 
-In the run above the target sits between codes 15 and 16 with half off, as
-the search decided, and code 15 with half on lies 0.014 dB per stage below it,
+In the run above the target sits between codes 13 and 14 with half off, as
+the search decided, and code 13 with half on lies 0.019 dB per stage above it,
 the nearest value. A decision taken within the comparator's resolution can
 still miss the nearest code, and the bound that the design holds is not built
 yet, so the item stays listed in ``signoff/pending``.

@@ -21,7 +21,7 @@ process, 1.71 to 1.89 V and -40 to 85 C.
 ## Results
 
 The figures below come from `signoff run signoff/hunpeak.toml` and
-`signoff run signoff/gain_stage.toml` in the CI run of commit 3a73059 on 2026-12-24, with `sar_cal` in
+`signoff run signoff/gain_stage.toml` in the CI run of commit @CI@ on 2026-12-25, with `sar_cal` in
 ngspice's `d_cosim`. Both gain stages are the extracted layout of
 `layout/gain_stage.tcl` (Magic, capacitance only), and every other block is
 its transistor schematic with junction areas, well junctions and estimated
@@ -32,13 +32,13 @@ slow_hot_low_r (ss, 1.71 V, 85 C, low R and C) and fast_hot (ff, 1.89 V,
 
 | Row | Limit | Figure | Status | Testbench |
 |---|---|---|---|---|
-| gain | 12.5 to 15.5 dB, 8 samples per corner | 13.72 to 14.95 dB | met, extracted stages | `trimmed` |
-| bandwidth | at least 0.9 GHz | 1.52 GHz (slow_cold) | met, extracted stages | `trimmed` |
-| peaking | at most 2.0 dB | 1.31 dB (slow_cold_low_r) | met, extracted stages | `trimmed` |
-| thd | at most -30 dBc | -33.3 dBc (slow_cold) | met, extracted stages | `trimmed` |
-| noise | at most 12 nV/rtHz | 5.20 nV/rtHz (slow_hot_low_r) | met, extracted stages | `trimmed` |
-| noise_typ (stretch) | at most 8 nV/rtHz at tt | 4.72 nV/rtHz | met | `trimmed` |
-| tail_headroom | at least 150 mV at slow_cold and slow_cold_low_r, 8 samples | 168.0 mV (slow_cold_low_r) | met, extracted stages | `trimmed` |
+| gain | 12.5 to 15.5 dB, 8 samples per corner | @GAIN_RANGE@ dB | met, extracted stages | `trimmed` |
+| bandwidth | at least 0.9 GHz, 8 samples per corner | 1.45 GHz (slow_cold) | met, extracted stages | `trimmed` |
+| peaking | at most 2.0 dB, 8 samples per corner | 1.63 dB (slow_cold_low_r) | met, extracted stages | `trimmed` |
+| thd | at most -30 dBc, 8 samples per corner | -29.87 dBc (slow_cold sample 7) | open, extracted stages | `trimmed` |
+| noise | at most 12 nV/rtHz | 5.26 nV/rtHz (slow_hot_low_r) | met, extracted stages | `trimmed` |
+| noise_typ (stretch) | at most 8 nV/rtHz at tt | 4.78 nV/rtHz | met | `trimmed` |
+| tail_headroom | at least 150 mV at slow_cold and slow_cold_low_r, 8 samples | 160.0 mV (slow_cold_low_r) | met, extracted stages | `trimmed` |
 | calibration | at most 40 cycles | 19.5 cycles | met | `link` |
 | power | at most 11 mW at tt | 4.72 mW | met | `link` |
 | function_tt | eye at least 11.5 dB at tt | 14.50 dB | met | `link` |
@@ -67,25 +67,28 @@ The project's own rows cover the runs of the design reviews:
 
 | Row | Limit | Figure | Status | Testbench |
 |---|---|---|---|---|
-| found_code | 4 to 26, 8 samples per corner | 8 to 17 | met | `trimmed` |
+| found_code | 4 to 26, 8 samples per corner | @CODE_RANGE@ | met | `trimmed` |
 | gain_centre | 13.5 to 14.5 dB, nominal sample | 13.59 to 14.32 dB | met | `trimmed` |
-| replica_match | -0.1 to 0.1 dB | -0.117 to +0.116 dB | open | `trimmed` |
+| replica_match | -0.1 to 0.1 dB | -0.123 to +0.052 dB | open | `trimmed` |
 | coupling_division | 0.975 to 0.990 | 0.980 to 0.984 | met | `trimmed` |
-| gain_drift | 12.5 to 15.5 dB at the far temperature, 8 samples | 13.56 to 15.19 dB | met | `trimmed` |
-| gain_tempco | -0.4 to 0.4 dB from -40 C to 85 C at the found code, 8 samples | -0.11 to +0.96 dB | open | `trimmed` |
-| span_low | code 0 at most 0.70 of the tt stage gain | 0.846 | open | `trimmed` |
-| span_high | code 31 at least 1.30 of the tt stage gain | 1.384 | met | `trimmed` |
+| gain_drift | 12.5 to 15.5 dB at the far temperature, 8 samples | @DRIFT_RANGE@ dB | met | `trimmed` |
+| peaking_drift | at most 2.0 dB at the far temperature, 8 samples | 1.92 dB (slow_hot_low_r) | met | `trimmed` |
+| bandwidth_drift | at least 0.9 GHz at the far temperature, 8 samples | 1.40 GHz (slow_cold) | met | `trimmed` |
+| tail_drift | at least 150 mV at -40 C, calibrated at 85 C, slow_hot_low_r, 8 samples | 145.9 mV | open | `trimmed` |
+| gain_tempco | -0.4 to 0.4 dB from -40 C to 85 C at the found code, 8 samples | @TEMPCO_RANGE@ dB | open | `trimmed` |
+| span_low | code 0 at most 0.70 of the tt stage gain | 0.869 | open | `trimmed` |
+| span_high | code 31 at least 1.30 of the tt stage gain | 1.422 | met | `trimmed` |
 | ladder_step | 99 to 101 mV | 99.66 to 99.75 mV | met | `ladder` |
 | ladder_ratio | 1.985 within 0.5 % | 1.9850 to 1.9851 | met | `ladder` |
 | ladder_settling | at most 0.02 dB at the first decision | 0.006 dB | met | `ladder` |
 | power_up_ratio | -0.02 to 0.02 dB, 8 samples at tt and slow_cold | at most 0.0022 dB | met | `power_up` |
 | dac_monotonic | monotonic | monotonic at every corner | met | `dac` |
 | replica_cm_shift | -0.05 to 0.05 dB | -0.023 to +0.018 dB | met | `replica_cm` |
-| replica_step_gain | 6.8 to 8.1 dB at code 16 | 7.34 to 8.00 dB | met | `replica_cm` |
+| replica_stage_match | -0.1 to 0.1 dB, the replica's small-signal gain less stage 2's at code 16 | -0.022 to -0.007 dB | met | `replica_cm` |
 | sampler_division | 0.88 to 0.92 | 0.890 to 0.911 | met | `sampler` |
 | bias_current | 5 to 20 uA | 5.98 to 13.63 uA | met | `bias` |
 | load_copy | at most 1 mV | 0.0002 mV | met | `load` |
-| model_gain | 12.5 to 15.5 dB, the model at the found code | 14.13 to 14.88 dB | met, model | `model` |
+| model_gain | 12.5 to 15.5 dB, the model at the found code | @MODEL_GAIN@ dB | met, model | `model` |
 
 Every row that is not met, and every part of the specification that is not
 built yet, is listed with its reason in `signoff/pending`, which CI prints.
@@ -133,6 +136,8 @@ The runs outside CI are make targets, each of which rewrites its record:
 | `make mismatch` | trimmed with 30 samples at every corner on seed 7 |
 | `make rounding-sweep` | the replica's step gain at every code against the found code at tt |
 | `make crossings` | each block's shortest testbench and the whole circuit at the ten corner crossings |
+| `make input-cm` | the calibrated chain at slow_cold and slow_cold_low_r with the input CM at vref - 50, - 30, 0 and + 50 mV |
+| `make centre-ladder` | trimmed at every corner without mismatch, then the ladder ratio that centres the highest and lowest calibrated gains on 14.0 dB |
 | `make model-thd`, `make model-compression` | fit the model at every corner, then sweep its THD against output level and its gain against input level at 150 MHz |
 | `make untrimmed` | the whole circuit at code 16, before trim, at the five corners and the crossings |
 | `make bias-ramps`, `make bias-stability` | the reference's start-up over supply ramps of 1 us to 10 ms, and its loop gain and phase |
@@ -143,7 +148,7 @@ The runs outside CI are make targets, each of which rewrites its record:
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
-| inp, inn | input | differential input, common mode at vref |
+| inp, inn | input | differential input, common mode vref - 10 mV to vref + 50 mV |
 | outp, outn | output | differential output, up to 100 fF each |
 | vref | input | 0.9 V reference; it sources about 50 uA into the calibration ladder (45 to 60 uA over the corners) |
 | clk | input | 20 MHz calibration clock |
