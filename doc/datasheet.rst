@@ -586,7 +586,7 @@ the untrimmed testbench (``bench/untrimmed.py``), which takes the frozen runs
 of the trimmed testbench at code 16 without a calibration, at the five
 corners and at the crossings, without mismatch. Both runs use the extracted
 stages, and the gain is read at 100 MHz as in the gain row. The code-16
-figures below come from ``make untrimmed`` at commit 3a73059.
+figures below come from ``make untrimmed`` in a fresh clone of commit 4f7ca5f.
 
 .. list-table:: Chain gain at 100 MHz, extracted stages
    :header-rows: 1
@@ -605,13 +605,13 @@ figures below come from ``make untrimmed`` at commit 3a73059.
      - @TT_GAIN@
      - @TT_CODE@
    * - slow_cold
-     - 14.447
+     - 14.444
      - 13
      - 13.589
      - 13.355 to 13.654
      - 12 to 14
    * - slow_cold_low_r
-     - 15.504
+     - 15.508
      - 9
      - 13.861
      - 13.554 to 13.994
@@ -623,20 +623,20 @@ figures below come from ``make untrimmed`` at commit 3a73059.
      - 13.833 to 14.348
      - 4 to 8
    * - fast_hot
-     - 14.890
+     - 14.889
      - 13
      - 14.319
      - @FH_GAIN@
      - @FH_CODE@
 
 The found code and the gain after trim come from the CI run of commit
-@CI@, with the ladder ratio of 1.985. Code 16 gives 14.45 to 15.96 dB over
+@CI@, with the ladder ratio of 1.985. Code 16 gives 14.44 to 15.96 dB over
 the five corners, and calibration brings the gain to @GAIN_RANGE@ dB over their
 8 samples and 13.59 to 14.32 dB at the nominal sample (the gain_centre row).
 The low-resistor corners need the trim most, because they carry the most
 reference current. At the corner crossings (Verification outside CI, section
-Corner crossings) code 16 gives 13.26 to 15.99 dB, and the calibrated gain
-lies within 13.90 to 14.98 dB:
+Corner crossings) code 16 gives 13.27 to 15.99 dB, and the calibrated gain
+lies within 13.37 to 14.35 dB:
 
 .. list-table:: Chain gain at the crossings, extracted stages
    :header-rows: 1
@@ -648,44 +648,44 @@ lies within 13.90 to 14.98 dB:
      - After trim (dB)
    * - ss_cold
      - 14.918
-     - 14
-     - 14.36
+     - 12
+     - 13.86
    * - ff_hot_low_vdd
      - 13.891
-     - 19
-     - 14.56
+     - 16
+     - 13.89
    * - ss_rc_low
      - 15.835
-     - 11
-     - 14.74
+     - 9
+     - 14.35
    * - ff_rc_high
-     - 13.623
-     - 18
-     - 14.11
+     - 13.624
+     - 16
+     - 13.62
    * - ss_rc_low_cold_1v89
-     - 15.675
-     - 10
-     - 14.22
+     - 15.674
+     - 8
+     - 13.8
    * - ss_rc_low_hot_1v89
-     - 15.990
-     - 11
-     - 14.98
+     - 15.988
+     - 7
+     - 14.27
    * - ff_rc_high_cold_1v71
      - 13.367
-     - 18
-     - 13.96
+     - 16
+     - 13.37
    * - ff_rc_high_hot_1v71
-     - 13.264
-     - 20
-     - 14.24
+     - 13.265
+     - 18
+     - 13.74
    * - ff_rc_high_cold_1v89
      - 13.615
-     - 17
-     - 13.90
+     - 16
+     - 13.62
    * - ff_rc_high_hot_1v89
-     - 13.483
-     - 19
-     - 14.22
+     - 13.482
+     - 17
+     - 13.72
 
 The code-16 column comes from ``make untrimmed``. The found code and the
 gain after trim come from the crossings run recorded in Verification outside
@@ -742,34 +742,34 @@ capacitors, so at code 16 they give the same two ends.
      - 0.355
    * - tt, manual
      - 16
-     - 14.538
+     - 14.537
      - 14.668
      - 14.563
-     - 0.025
+     - 0.026
    * - slow_cold, manual
      - 16
-     - 14.447
+     - 14.444
      - not run
-     - 14.252
-     - -0.195
+     - 14.254
+     - -0.190
    * - slow_cold_low_r, manual
      - 16
-     - 15.504
+     - 15.508
      - not run
      - 15.961
-     - 0.457
+     - 0.453
    * - slow_hot_low_r, manual
      - 16
-     - 15.504
+     - 15.508
      - not run
      - 15.961
-     - 0.457
+     - 0.453
    * - fast_hot, manual
      - 16
-     - 14.652
+     - 14.653
      - not run
-     - 14.890
-     - 0.238
+     - 14.889
+     - 0.236
 
 The found-code rows come from the CI run of commit @CI@ and the code-16
 rows from ``make untrimmed``. Over the 8 mismatch samples of each corner in
@@ -957,7 +957,7 @@ Every testbench drives the input common mode at vref, and stage 1's tails
 follow it at about 0.92 mV per mV. ``make input-cm`` calibrates the chain at
 slow_cold and slow_cold_low_r with the input CM moved from vref, then reads
 the gain, the lowest tail VDS and the THD at the found code (nominal sample,
-extracted stages, run of 2026-12-25 in a fresh clone of commit @XCOMMIT@).
+extracted stages, run of 2026-12-25 in a fresh clone of commit 4f7ca5f).
 
 .. list-table:: Calibrated chain against the input CM, nominal sample
    :header-rows: 1

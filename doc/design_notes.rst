@@ -830,7 +830,9 @@ slow_hot_low_r now finds codes 4 to 8 over the eight samples (8 to 11 at
 tails against the 150 mV of the tail_drift row, with peaking up to 1.92 dB
 (trimmed at slow_hot_low_r with 8 samples, extracted stages). The gain at the
 found code there rises 0.88 to 1.03 dB from -40 C to 85 C, so the part that
-is calibrated hot sits low in code when it is cold. Three ratios were run:
+is calibrated hot sits low in code when it is cold. At the lower codes
+gain_tempco itself moved at the nominal sample from +0.77 to +0.87 dB
+(slow_cold_low_r) and from +0.87 to +0.96 dB (slow_hot_low_r). Three ratios were run:
 2.05 holds tail_drift and misses gain_centre at fast_hot (14.89 dB) and
 slow_hot_low_r (14.73 dB), 1.990 misses gain_centre at fast_hot (14.51 dB),
 and 1.985 holds gain_centre and misses tail_drift. The ratio stays at 1.985,

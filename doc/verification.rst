@@ -480,7 +480,7 @@ sampler, load and trimmed testbenches at the ten corners, with ``--samples 0``
 and four jobs, and writes every figure to ``build/crossings/table.rst`` and
 signoff's verdict on every row to ``build/crossings/rows.txt``. The target
 fails when a run fails or a row is missed. The run below was made on
-2026-12-25 by ``make crossings`` in a fresh clone of commit @XCOMMIT@, with the
+2026-12-25 by ``make crossings`` in a fresh clone of commit 4f7ca5f, with the
 ladder ratio of 1.985, the drawn gain stages extracted and every other block
 on its schematic. Rows that carry mismatch samples (gain, bandwidth, peaking,
 thd, tail_headroom and the far-temperature rows) are not judged at
