@@ -219,8 +219,8 @@ given.
      - Status
    * - gain
      - 12.5 to 15.5 dB, 8 samples per corner
-     - @GAIN_RANGE@ dB
-     - all, worst @GAIN_WORST@
+     - 13.355 to 14.450 dB
+     - all, worst slow_cold sample 8
      - extracted stages
      - ``trimmed``
      - met
@@ -422,7 +422,7 @@ against the schematic).
      - Status
    * - found_code
      - 4 to 26, 8 samples per corner
-     - @CODE_RANGE@
+     - 4 to 14
      - all
      - extracted stages
      - met
@@ -488,13 +488,13 @@ against the schematic).
      - met
    * - gain_drift
      - 12.5 to 15.5 dB at the far temperature, 8 samples
-     - @DRIFT_RANGE@ dB
+     - 12.808 to 14.844 dB
      - all, worst slow_hot_low_r sample 2
      - extracted stages
      - met
    * - gain_tempco
      - -0.4 to 0.4 dB from -40 C to 85 C, 8 samples
-     - @TEMPCO_RANGE@ dB
+     - -0.053 to 1.025 dB
      - all, worst slow_hot_low_r sample 2
      - extracted stages
      - not met
@@ -572,7 +572,7 @@ Five rows are not met:
 - span_low. The stage gain follows the load current to a power of only 0.26
   to 0.35, so the linear DAC reaches 0.869 of the tt stage gain at code 0
   (design notes, section Trim span). The runs recorded here found codes
-  @CODE_RANGE@, so the short low end has not limited the calibrated gain.
+  4 to 14, so the short low end has not limited the calibrated gain.
 
 Other runs of the link testbench in the same CI run give a supply power of
 3.11 mW at slow_cold and 7.88 mW at fast_hot, with calibration running.
@@ -602,8 +602,8 @@ figures below come from ``make untrimmed`` in a fresh clone of commit 4f7ca5f.
      - 14.668
      - 13
      - 13.977
-     - @TT_GAIN@
-     - @TT_CODE@
+     - 13.669 to 14.033
+     - 12 to 14
    * - slow_cold
      - 14.444
      - 13
@@ -626,12 +626,12 @@ figures below come from ``make untrimmed`` in a fresh clone of commit 4f7ca5f.
      - 14.889
      - 13
      - 14.319
-     - @FH_GAIN@
-     - @FH_CODE@
+     - 14.053 to 14.450
+     - 12 to 14
 
 The found code and the gain after trim come from the CI run of commit
 @CI@, with the ladder ratio of 1.985. Code 16 gives 14.44 to 15.96 dB over
-the five corners, and calibration brings the gain to @GAIN_RANGE@ dB over their
+the five corners, and calibration brings the gain to 13.355 to 14.450 dB over their
 8 samples and 13.59 to 14.32 dB at the nominal sample (the gain_centre row).
 The low-resistor corners need the trim most, because they carry the most
 reference current. At the corner crossings (Verification outside CI, section
@@ -787,11 +787,11 @@ the CI run, gain_drift (the gain at the far temperature) and gain_tempco
      - peaking (dB)
      - lowest tail VDS (mV)
    * - tt
-     - @TT_DRIFT@ (both ends)
-     - @TT_TEMPCO@
-     - @TT_BWD@
-     - @TT_PKD@
-     - @TT_TAILD@
+     - 13.425 to 14.000 (both ends)
+     - 0.134 to 0.229
+     - 1.604 to 1.930
+     - 0.056 to 0.340
+     - 242.5 to 287.9
    * - slow_cold
      - 13.349 to 13.641 (85 C)
      - -0.053 to 0.002
@@ -811,11 +811,11 @@ the CI run, gain_drift (the gain at the far temperature) and gain_tempco
      - 1.326 to 1.924
      - 145.9 to 174.9
    * - fast_hot
-     - @FH_DRIFT@ (-40 C)
-     - @FH_TEMPCO@
-     - @FH_BWD@
-     - @FH_PKD@
-     - @FH_TAILD@
+     - 13.646 to 14.113 (-40 C)
+     - 0.326 to 0.407
+     - 2.007 to 2.256
+     - 0.055 to 0.293
+     - 285.9 to 292.8
 
 The bandwidth, peaking and lowest tail VDS are read at the far temperature
 in the same run. The peaking_drift (at most 2 dB) and bandwidth_drift (at
@@ -1013,54 +1013,65 @@ Mismatch
 The CI rows hold 8 samples per corner. ``make mismatch`` runs the trimmed
 testbench with 30 samples per corner on seed 7, which differs from the fixed
 seeds of CI. The figures below are those recorded in Trim verification,
-section Gain spread under mismatch (run on 2026-12-24, extracted stages).
+section Gain spread under mismatch (run on 2026-12-25 in a fresh clone of
+commit 4f7ca5f, ladder ratio 1.985, extracted stages).
 
-.. list-table:: Calibrated gain over 30 samples per corner, ``make mismatch``
+.. list-table:: Calibrated gain and THD over 30 samples per corner, ``make mismatch``
    :header-rows: 1
-   :widths: 20 14 14 20 14 18
+   :widths: 18 13 13 18 14 12 12
 
    * - Corner
      - Gain mean (dB)
      - Gain sigma (dB)
-     - Mean +/-3 sigma (dB)
+     - Gain mean +/-3 sigma (dB)
+     - THD mean + 3 sigma (dBc)
      - Code mean
      - Code sigma
    * - tt
-     - 14.46
-     - 0.160
-     - 13.98 to 14.94
-     - 15.1
+     - 14.00
+     - 0.149
+     - 13.55 to 14.44
+     - -41.74
+     - 13.1
      - 0.63
    * - slow_cold
-     - 14.01
-     - 0.182
-     - 13.47 to 14.56
-     - 14.6
-     - 0.57
+     - 13.60
+     - 0.158
+     - 13.13 to 14.08
+     - -30.79
+     - 13.1
+     - 0.48
    * - slow_cold_low_r
-     - 14.30
-     - 0.150
-     - 13.85 to 14.75
-     - 11.1
-     - 0.61
-   * - slow_hot_low_r
-     - 14.71
-     - 0.151
-     - 14.26 to 15.16
+     - 13.85
+     - 0.148
+     - 13.40 to 14.29
+     - -40.49
      - 9.0
-     - 0.98
+     - 0.67
+   * - slow_hot_low_r
+     - 14.19
+     - 0.142
+     - 13.76 to 14.61
+     - -52.19
+     - 6.0
+     - 0.96
    * - fast_hot
-     - 14.89
-     - 0.180
-     - 14.35 to 15.42
-     - 16.0
-     - 0.87
+     - 14.38
+     - 0.155
+     - 13.91 to 14.85
+     - -50.92
+     - 13.4
+     - 0.76
 
 The mean +/-3 sigma of the gain lies within 12.5 to 15.5 dB at every corner,
-with 0.08 dB to spare at fast_hot, where the found code sits highest.
+with 0.65 dB to spare at fast_hot and 0.63 dB at slow_cold, and the THD's mean
++ 3 sigma lies at or below -30 dBc at every corner (worst sample -30.20 dBc at
+slow_cold). Five of the 30 slow_hot_low_r samples, cooled to -40 C at their
+found codes, leave 139.6 to 148.0 mV on stage 2's tails, which is the open
+tail_drift row.
 
 The comparator's offset sigma is 0.88 mV and the input offset sigma
-2.42 mV, both over 30 samples at tt in the CI run of commit 3a73059.
+2.42 mV, both over 30 samples at tt in the CI run of commit @CI@.
 
 Corner crossings
 ----------------

@@ -25,15 +25,18 @@ The mean +/-3 sigma of the gain must lie within the specification's 12.5 to
 
    make mismatch
 
-The run makes 155 trimmed runs (30 samples and one nominal run per corner),
-which took about 58 minutes with six jobs (``MISMATCH`` set on the make
-command line). The command fails when a sample gives
-no value, or when the mean +/-3 sigma leaves the window after it has written
-the table.
+The THD's mean + 3 sigma must be at or below -30 dBc at every corner, and
+the worst sample at the far temperature is compared with the peaking_drift,
+bandwidth_drift and tail_drift rows. The run makes 155 trimmed runs (30
+samples and one nominal run per corner), which took 86 minutes with six jobs
+(``make mismatch MISMATCH_JOBS=6``) beside two jobs of other runs. The
+command fails when a sample gives no value, or after it has written the
+tables when the gain's mean +/-3 sigma leaves the window, the THD's mean +
+3 sigma exceeds -30 dBc or a far-temperature figure misses its row.
 
 .. begin mismatch
 
-Run on 2026-12-24 with the drawn gain stages extracted and the other blocks on their schematics, by ``make mismatch``, which runs ``signoff sim signoff/hunpeak.toml trimmed --samples 30 --seed 7 -j 6``, with 30 samples per corner.
+Run on 2026-12-25 with the drawn gain stages extracted and the other blocks on their schematics, by ``make mismatch``, which runs ``signoff sim signoff/hunpeak.toml trimmed --samples 30 --seed 7 -j 6``, with 30 samples per corner.
 
 .. list-table::
    :header-rows: 1
@@ -46,50 +49,109 @@ Run on 2026-12-24 with the drawn gain stages extracted and the other blocks on t
      - Code mean
      - Code sigma
      - Code mean +/-3 sigma
+     - THD mean (dBc)
+     - THD sigma (dB)
+     - THD mean +3 sigma (dBc)
    * - tt
-     - 14.46
-     - 0.160
-     - 13.98
-     - 14.94
-     - 15.1
+     - 14.00
+     - 0.149
+     - 13.55
+     - 14.44
+     - 13.1
      - 0.63
-     - 13.2 to 17.0
+     - 11.2 to 15.0
+     - -44.50
+     - 0.919
+     - -41.74
    * - slow_cold
-     - 14.01
-     - 0.182
-     - 13.47
-     - 14.56
-     - 14.6
-     - 0.57
-     - 12.9 to 16.3
+     - 13.60
+     - 0.158
+     - 13.13
+     - 14.08
+     - 13.1
+     - 0.48
+     - 11.7 to 14.5
+     - -34.05
+     - 1.088
+     - -30.79
    * - slow_cold_low_r
-     - 14.30
-     - 0.150
      - 13.85
-     - 14.75
-     - 11.1
-     - 0.61
-     - 9.3 to 12.9
-   * - slow_hot_low_r
-     - 14.71
-     - 0.151
-     - 14.26
-     - 15.16
+     - 0.148
+     - 13.40
+     - 14.29
      - 9.0
-     - 0.98
-     - 6.1 to 11.9
+     - 0.67
+     - 7.0 to 11.0
+     - -43.66
+     - 1.055
+     - -40.49
+   * - slow_hot_low_r
+     - 14.19
+     - 0.142
+     - 13.76
+     - 14.61
+     - 6.0
+     - 0.96
+     - 3.1 to 8.9
+     - -53.58
+     - 0.464
+     - -52.19
    * - fast_hot
-     - 14.89
-     - 0.180
-     - 14.35
-     - 15.42
-     - 16.0
-     - 0.87
-     - 13.4 to 18.6
+     - 14.38
+     - 0.155
+     - 13.91
+     - 14.85
+     - 13.4
+     - 0.76
+     - 11.1 to 15.7
+     - -53.28
+     - 0.786
+     - -50.92
 
-At every corner the mean +/-3 sigma of the gain lies within 12.5 to 15.5 dB.
+At every corner the mean +/-3 sigma of the gain lies within 12.5 to 15.5 dB. At every corner the mean +3 sigma of the THD lies at or below -30 dBc.
+
+Each part is calibrated at the corner's own temperature and then moved to the far end of -40 to 85 C at its found code (both ends at tt). The worst sample of each corner reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest peaking (dB)
+     - Lowest bandwidth (GHz)
+     - Lowest tail VDS (mV)
+   * - tt
+     - 0.311
+     - 1.566
+     - 241.2
+   * - slow_cold
+     - 0.377
+     - 1.368
+     - 242.7
+   * - slow_cold_low_r
+     - 1.274
+     - 1.901
+     - 132.1
+   * - slow_hot_low_r
+     - 1.951
+     - 2.143
+     - 139.6
+   * - fast_hot
+     - 0.262
+     - 1.929
+     - 284.2
+
+At the far temperature the worst sample misses tail headroom at slow_hot_low_r.
 
 .. end mismatch
+
+In the run above (a fresh clone of commit 4f7ca5f, ladder ratio 1.985) every
+one of the 30 slow_cold samples meets the THD row, the worst at -30.20 dBc,
+while CI's fixed seeds hold one sample at -29.87 dBc. The found codes at
+slow_hot_low_r are 5 to 9. The command failed on the far temperature: five
+of the 30 slow_hot_low_r samples, calibrated at 85 C and cooled to -40 C,
+read 139.6 to 148.0 mV on stage 2's tails against the 150 mV of tail_drift,
+and the worst peaking there is 1.95 dB against 2 dB. The slow_cold_low_r
+tail figure at 85 C is not judged, because the tail headroom is set cold.
 
 Rounding of the found code
 --------------------------

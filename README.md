@@ -32,7 +32,7 @@ slow_hot_low_r (ss, 1.71 V, 85 C, low R and C) and fast_hot (ff, 1.89 V,
 
 | Row | Limit | Figure | Status | Testbench |
 |---|---|---|---|---|
-| gain | 12.5 to 15.5 dB, 8 samples per corner | @GAIN_RANGE@ dB | met, extracted stages | `trimmed` |
+| gain | 12.5 to 15.5 dB, 8 samples per corner | 13.355 to 14.450 dB | met, extracted stages | `trimmed` |
 | bandwidth | at least 0.9 GHz, 8 samples per corner | 1.45 GHz (slow_cold) | met, extracted stages | `trimmed` |
 | peaking | at most 2.0 dB, 8 samples per corner | 1.63 dB (slow_cold_low_r) | met, extracted stages | `trimmed` |
 | thd | at most -30 dBc, 8 samples per corner | -29.87 dBc (slow_cold sample 7) | open, extracted stages | `trimmed` |
@@ -67,15 +67,15 @@ The project's own rows cover the runs of the design reviews:
 
 | Row | Limit | Figure | Status | Testbench |
 |---|---|---|---|---|
-| found_code | 4 to 26, 8 samples per corner | @CODE_RANGE@ | met | `trimmed` |
+| found_code | 4 to 26, 8 samples per corner | 4 to 14 | met | `trimmed` |
 | gain_centre | 13.5 to 14.5 dB, nominal sample | 13.59 to 14.32 dB | met | `trimmed` |
 | replica_match | -0.1 to 0.1 dB | -0.123 to +0.052 dB | open | `trimmed` |
 | coupling_division | 0.975 to 0.990 | 0.980 to 0.984 | met | `trimmed` |
-| gain_drift | 12.5 to 15.5 dB at the far temperature, 8 samples | @DRIFT_RANGE@ dB | met | `trimmed` |
+| gain_drift | 12.5 to 15.5 dB at the far temperature, 8 samples | 12.808 to 14.844 dB | met | `trimmed` |
 | peaking_drift | at most 2.0 dB at the far temperature, 8 samples | 1.92 dB (slow_hot_low_r) | met | `trimmed` |
 | bandwidth_drift | at least 0.9 GHz at the far temperature, 8 samples | 1.40 GHz (slow_cold) | met | `trimmed` |
 | tail_drift | at least 150 mV at -40 C, calibrated at 85 C, slow_hot_low_r, 8 samples | 145.9 mV | open | `trimmed` |
-| gain_tempco | -0.4 to 0.4 dB from -40 C to 85 C at the found code, 8 samples | @TEMPCO_RANGE@ dB | open | `trimmed` |
+| gain_tempco | -0.4 to 0.4 dB from -40 C to 85 C at the found code, 8 samples | -0.053 to 1.025 dB | open | `trimmed` |
 | span_low | code 0 at most 0.70 of the tt stage gain | 0.869 | open | `trimmed` |
 | span_high | code 31 at least 1.30 of the tt stage gain | 1.422 | met | `trimmed` |
 | ladder_step | 99 to 101 mV | 99.66 to 99.75 mV | met | `ladder` |
