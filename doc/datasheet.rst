@@ -114,7 +114,7 @@ With vref rising together with vdd and rst_n at its minimum delay, the
 ladder's threshold-to-step ratio at the first decision lies within
 0.0025 dB per stage of its value with vref held from time zero, and the found
 code was the same in all 16 samples of the power_up testbench (8 at tt and 8
-at slow_cold, CI run of commit 3a73059).
+at slow_cold, CI run of commit 913ceb9).
 
 Timing
 ------
@@ -150,13 +150,13 @@ Timing
 
 In the link testbench rst_n rises 25 ns before a rising clock edge, so the
 first strobe comes 0.35 us after rst_n, and the measured count is 19.5 cycles
-and not 20. The decision time comes from the CI run of commit 3a73059.
+and not 20. The decision time comes from the CI run of commit 3a73059, before the ladder ratio moved to 1.985.
 
 Characteristics
 ---------------
 
 Unless a table says otherwise, the figures come from the CI run of commit
-3a73059 on 2026-12-24, made by ``.ci/run`` in a clean clone, which runs ``signoff run
+913ceb9 on 2026-12-25, made by ``.ci/run`` in a clean clone, which runs ``signoff run
 signoff/hunpeak.toml`` and ``signoff run signoff/gain_stage.toml`` through
 ``make test``. In every testbench that holds them, both gain stages are the
 extracted layout of ``layout/gain_stage.tcl`` (Magic, capacitance only), and
@@ -206,7 +206,7 @@ A row with samples is judged on every mismatch sample, with signoff's fixed
 seeds. A figure is the worst over the corners and samples unless a range is
 given.
 
-.. list-table:: Specification rows, ``signoff/hunpeak.toml``, CI run of commit 3a73059
+.. list-table:: Specification rows, ``signoff/hunpeak.toml``, CI run of commit 913ceb9
    :header-rows: 1
    :widths: 16 22 18 14 14 10 6
 
@@ -282,15 +282,15 @@ given.
      - met
    * - function_tt
      - eye at least 11.5 dB at tt
-     - 14.503 dB
+     - 14.018 dB
      - tt
      - extracted stages
      - ``link``
      - met
    * - function
      - eye at least 11.5 dB
-     - 14.324 dB
-     - slow_cold_low_r
+     - 13.721 dB
+     - slow_cold
      - extracted stages
      - ``link``
      - met
@@ -331,14 +331,14 @@ given.
      - reported
    * - model_agreement
      - at most 0.5 dB
-     - 0.020 dB (0.004 to 0.020)
+     - 0.021 dB (0.007 to 0.021)
      - slow_cold_low_r
      - model
      - ``model``
      - met
    * - p1db (stretch)
      - at least 500 mVppd
-     - 1155 mVppd (1155 to 1545)
+     - 1163 mVppd (1163 to 1584)
      - slow_cold
      - model
      - ``model``
@@ -385,7 +385,7 @@ with the code frozen. With the gain stages on their schematic it reads
 5.530 nV/rtHz at fast_hot (Verification outside CI, section Extracted stages
 against the schematic).
 
-.. list-table:: Drawn gain stage, ``signoff/gain_stage.toml``, CI run of commit 3a73059
+.. list-table:: Drawn gain stage, ``signoff/gain_stage.toml``, CI run of commit 913ceb9
    :header-rows: 1
    :widths: 16 30 24 14 16
 
@@ -410,7 +410,7 @@ against the schematic).
      - slow_cold
      - extracted, ``chain``
 
-.. list-table:: Project rows, ``signoff/hunpeak.toml``, CI run of commit 3a73059
+.. list-table:: Project rows, ``signoff/hunpeak.toml``, CI run of commit 913ceb9
    :header-rows: 1
    :widths: 18 28 20 14 12 8
 
@@ -434,7 +434,7 @@ against the schematic).
      - not met
    * - coupling_division
      - 0.975 to 0.990
-     - 0.9798 to 0.9840
+     - 0.9800 to 0.9842
      - all
      - schematic
      - met
@@ -452,7 +452,7 @@ against the schematic).
      - met
    * - ladder_settling
      - at most 0.02 dB at the first decision
-     - 0.0058 dB
+     - 0.0055 dB
      - slow_cold
      - schematic
      - met
@@ -542,13 +542,13 @@ against the schematic).
      - met
    * - power_up_ratio
      - -0.02 to 0.02 dB, 8 samples
-     - at most 0.0022 dB
+     - at most 0.0019 dB
      - tt and slow_cold
      - extracted stages
      - met
    * - model_gain
      - 12.5 to 15.5 dB, the model at the found code
-     - @MODEL_GAIN@ dB
+     - 13.58 to 14.31 dB
      - all
      - model
      - met
@@ -575,7 +575,7 @@ Five rows are not met:
   4 to 14, so the short low end has not limited the calibrated gain.
 
 Other runs of the link testbench in the same CI run give a supply power of
-3.11 mW at slow_cold and 7.88 mW at fast_hot, with calibration running.
+3.11 mW at slow_cold and 7.88 mW at fast_hot, with calibration running (CI run of commit 3a73059; the link testbench at the ladder ratio 1.985 reads 4.716 mW at tt).
 
 Gain before and after trim
 --------------------------
@@ -630,7 +630,7 @@ figures below come from ``make untrimmed`` in a fresh clone of commit 4f7ca5f.
      - 12 to 14
 
 The found code and the gain after trim come from the CI run of commit
-@CI@, with the ladder ratio of 1.985. Code 16 gives 14.44 to 15.96 dB over
+913ceb9, with the ladder ratio of 1.985. Code 16 gives 14.44 to 15.96 dB over
 the five corners, and calibration brings the gain to 13.355 to 14.450 dB over their
 8 samples and 13.59 to 14.32 dB at the nominal sample (the gain_centre row).
 The low-resistor corners need the trim most, because they carry the most
@@ -771,12 +771,12 @@ capacitors, so at code 16 they give the same two ends.
      - 14.889
      - 0.236
 
-The found-code rows come from the CI run of commit @CI@ and the code-16
+The found-code rows come from the CI run of commit 913ceb9 and the code-16
 rows from ``make untrimmed``. Over the 8 mismatch samples of each corner in
 the CI run, gain_drift (the gain at the far temperature) and gain_tempco
 (85 C less -40 C) read:
 
-.. list-table:: Far temperature, 8 samples per corner, CI run of commit @CI@, extracted stages
+.. list-table:: Far temperature, 8 samples per corner, CI run of commit 913ceb9, extracted stages
    :header-rows: 1
    :widths: 18 18 14 14 14 22
 
@@ -905,14 +905,14 @@ Frequency response and eye
 
    Chain gain at the found code, 100 fF per output, at tt, slow_cold and
    fast_hot, from frozen_ac.raw of the trimmed testbench, CI run of commit
-   3a73059, extracted stages. The dotted line marks 0.9 GHz.
+   913ceb9, extracted stages. The dotted line marks 0.9 GHz.
 
 .. figure:: eye_tt.png
    :alt: Eye diagram of the PRBS7 output at tt
 
    Differential output of the 1.25 Gb/s PRBS7 at 40 mVppd in, at tt, after
    calibration from power-up, from link.raw of the link testbench, CI run of
-   commit 3a73059, extracted stages. The traces are folded about the best
+   commit 913ceb9, extracted stages. The traces are folded about the best
    sampling delay that ``hunpeak.link`` finds, and the arrow is the inner eye
    height that it reads.
 
@@ -1071,7 +1071,7 @@ found codes, leave 139.6 to 148.0 mV on stage 2's tails, which is the open
 tail_drift row.
 
 The comparator's offset sigma is 0.88 mV and the input offset sigma
-2.42 mV, both over 30 samples at tt in the CI run of commit @CI@.
+2.42 mV, both over 30 samples at tt in the CI run of commit 913ceb9.
 
 Corner crossings
 ----------------
@@ -1133,7 +1133,7 @@ vref is an input that the ladder loads. Its three strings run from vref to
 vss, so vref sources their current, and the source that drives vref must
 supply it:
 
-.. list-table:: Current sourced by vref, ladder testbench, CI run of commit 3a73059, schematic
+.. list-table:: Current sourced by vref, ladder testbench, CI run of commit 3a73059 (ladder ratio 2.05), schematic
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 

@@ -408,7 +408,12 @@ distortion runs. Its cases are U1 to U5.
        five corners.
      - margin
      - The fault is caught by the replica_stage_match row on the replica_cm
-       testbench, 12 to 20 s a corner. {CI_TIME}
+       testbench, 12 to 20 s a corner, and the faults took 35 s in
+       place of 334 s. The clean clone's CI of commit 913ceb9 still took
+       35 min 35 s, because the spec check grew from 1485 s to 2011 s. The
+       far-temperature AC of the 45 trimmed runs now sweeps to 30 GHz, which
+       is the bench change of this build, and its cost was not timed on its
+       own. The 30 minutes stay open in ``signoff/pending`` (ci_time).
      - the CI log's times
 
 Planted faults

@@ -21,7 +21,7 @@ process, 1.71 to 1.89 V and -40 to 85 C.
 ## Results
 
 The figures below come from `signoff run signoff/hunpeak.toml` and
-`signoff run signoff/gain_stage.toml` in the CI run of commit @CI@ on 2026-12-25, with `sar_cal` in
+`signoff run signoff/gain_stage.toml` in the CI run of commit 913ceb9 on 2026-12-25, with `sar_cal` in
 ngspice's `d_cosim`. Both gain stages are the extracted layout of
 `layout/gain_stage.tcl` (Magic, capacitance only), and every other block is
 its transistor schematic with junction areas, well junctions and estimated
@@ -41,15 +41,15 @@ slow_hot_low_r (ss, 1.71 V, 85 C, low R and C) and fast_hot (ff, 1.89 V,
 | tail_headroom | at least 150 mV at slow_cold and slow_cold_low_r, 8 samples | 160.0 mV (slow_cold_low_r) | met, extracted stages | `trimmed` |
 | calibration | at most 40 cycles | 19.5 cycles | met | `link` |
 | power | at most 11 mW at tt | 4.72 mW | met | `link` |
-| function_tt | eye at least 11.5 dB at tt | 14.50 dB | met | `link` |
-| function | eye at least 11.5 dB | 14.32 dB (slow_cold_low_r) | met | `link` |
+| function_tt | eye at least 11.5 dB at tt | 14.02 dB | met | `link` |
+| function | eye at least 11.5 dB | 13.72 dB (slow_cold) | met | `link` |
 | comparator_offset | sigma at most 2 mV, 30 samples | 0.88 mV | met, schematic | `comparator` |
 | bias_startup | at most 2 us | 0.90 us (slow_cold_low_r) | met, schematic | `bias` |
 | bias_stability | at least 60 deg | 180 deg (loop gain below unity) | met, schematic | `bias` |
 | input_offset (stretch) | reported, 30 samples | 2.42 mV sigma | reported | `offset` |
 | stage_area (stretch) | reported | 3375 um2 | reported | layout |
-| model_agreement | at most 0.5 dB | 0.02 dB (slow_cold_low_r) | met, model against extracted stages | `model` |
-| p1db (stretch) | at least 500 mVppd | 1155 mVppd (slow_cold) | met, model | `model` |
+| model_agreement | at most 0.5 dB | 0.021 dB (slow_cold_low_r) | met, model against extracted stages | `model` |
+| p1db (stretch) | at least 500 mVppd | 1163 mVppd (slow_cold) | met, model | `model` |
 | logic_bench | 0 failures | 0 of 18355 checks, Verilator and Icarus | met | `logic` |
 | logic_reset | 0 unknown outputs | 0 | met | `logic` |
 | flow_setup, flow_hold | slack at least 0 ns | 12.95 ns (slow), 0.115 ns (fast) | met, routed | `flow` |
@@ -81,14 +81,14 @@ The project's own rows cover the runs of the design reviews:
 | ladder_step | 99 to 101 mV | 99.66 to 99.75 mV | met | `ladder` |
 | ladder_ratio | 1.985 within 0.5 % | 1.9850 to 1.9851 | met | `ladder` |
 | ladder_settling | at most 0.02 dB at the first decision | 0.006 dB | met | `ladder` |
-| power_up_ratio | -0.02 to 0.02 dB, 8 samples at tt and slow_cold | at most 0.0022 dB | met | `power_up` |
+| power_up_ratio | -0.02 to 0.02 dB, 8 samples at tt and slow_cold | at most 0.0019 dB | met | `power_up` |
 | dac_monotonic | monotonic | monotonic at every corner | met | `dac` |
 | replica_cm_shift | -0.05 to 0.05 dB | -0.023 to +0.018 dB | met | `replica_cm` |
 | replica_stage_match | -0.1 to 0.1 dB, the replica's small-signal gain less stage 2's at code 16 | -0.022 to -0.007 dB | met | `replica_cm` |
 | sampler_division | 0.88 to 0.92 | 0.890 to 0.911 | met | `sampler` |
 | bias_current | 5 to 20 uA | 5.98 to 13.63 uA | met | `bias` |
 | load_copy | at most 1 mV | 0.0002 mV | met | `load` |
-| model_gain | 12.5 to 15.5 dB, the model at the found code | @MODEL_GAIN@ dB | met, model | `model` |
+| model_gain | 12.5 to 15.5 dB, the model at the found code | 13.58 to 14.31 dB | met, model | `model` |
 
 Every row that is not met, and every part of the specification that is not
 built yet, is listed with its reason in `signoff/pending`, which CI prints.
