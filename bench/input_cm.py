@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trimmed  # noqa: E402
-from trimmed import REST, TAILS, BenchError, applied, check_applied, circuit, code_sources, need, simulate, tail_lines  # noqa: E402
+from trimmed import REST, BenchError, applied, check_applied, circuit, code_sources, need, simulate, tail_lines, tail_names, tail_volts  # noqa: E402
 
 from hunpeak.measure import MeasurementError, lowest_headroom, response  # noqa: E402
 from hunpeak.raw import RawFileError, axis, read_raw, trace  # noqa: E402
@@ -42,7 +42,7 @@ def moved(settings, code, offset_mv):
         "input": ("vdiff diff 0 dc 0 ac 1\nein_p inp_drive cm diff 0 0.5\nein_n inn_drive cm diff 0 -0.5\n"
                   f"vcm cm 0 {{vref{offset_mv / 1e3:+g}}}"),
     }
-    tails = " ".join(f"tail_{index}_mv" for index in range(len(TAILS)))
+    tails = " ".join(tail_names("tail"))
     steps = "\n".join(applied(name, float(settings["vdd"])) + tail_lines("tail"))
     body = circuit(settings, REST, sources) + f"""
 .control
@@ -66,7 +66,7 @@ write {name}.raw chain
         "peaking": peaking,
         "at_thd": np.interp(np.log10(trimmed.THD_FREQUENCY), np.log10(freq), np.abs(chain)),
         "bias": need(values, "nbias_mv", "pbias_mv"),
-        "tails": {sink: volts / 1e3 for sink, volts in zip(TAILS, need(values, *(f"tail_{index}_mv" for index in range(len(TAILS)))))},
+        "tails": tail_volts(values, "tail"),
     }
 
 

@@ -179,9 +179,19 @@ print found_code done_level nbias_mv pbias_mv
     return int(round(code)), (nbias, pbias)
 
 
+def tail_names(prefix):
+    """Names of the vectors that hold every tail sink's drain in mV."""
+    return [f"{prefix}_{index}_mv" for index in range(len(TAILS))]
+
+
 def tail_lines(prefix):
     """Control lines that read every tail sink's drain in mV at the last operating point."""
-    return [f"let {prefix}_{index}_mv = v(xdut.xcore.{node}) * 1000" for index, node in enumerate(TAILS.values())]
+    return [f"let {name} = v(xdut.xcore.{node}) * 1000" for name, node in zip(tail_names(prefix), TAILS.values())]
+
+
+def tail_volts(values, prefix):
+    """Every tail sink's drain in V, from the printed vectors of tail_lines."""
+    return {sink: volts / 1e3 for sink, volts in zip(TAILS, need(values, *tail_names(prefix)))}
 
 
 def other_temperatures(temperature):
@@ -203,7 +213,7 @@ def frozen(settings, code):
     vdd = float(settings["vdd"])
     temperature = float(settings["temp"])
     drains = "\n".join(tail_lines("tail"))
-    tails = " ".join(f"tail_{index}_mv" for index in range(len(TAILS)))
+    tails = " ".join(tail_names("tail"))
 
     # Step the code at the corner's temperature, then move only the temperature
     # option temp moves every device without a new parse, so the draw stays; the bias is read back at the end to show it.
@@ -215,7 +225,7 @@ def frozen(settings, code):
     span += code_alters(code, vdd)
     drift = []
     for other in other_temperatures(temperature):
-        far_tails = " ".join(f"{far_name(other)}_tail_{index}_mv" for index in range(len(TAILS)))
+        far_tails = " ".join(tail_names(f"{far_name(other)}_tail"))
         drift += [f"option temp = {other:g}"] + applied(far_name(other), vdd) + tail_lines(f"{far_name(other)}_tail")
         drift += [f"print {far_tails}", "ac dec 40 10meg 30g", "let chain = v(outp) - v(outn)", f"write {far_name(other)}.raw chain"]
     drift += [f"option temp = {temperature:g}", "op", "let nbias_back_mv = v(xdut.xcore.nbias) * 1000",
@@ -258,7 +268,7 @@ write frozen_noise.raw inoise_spectrum
     result["at_thd"] = np.interp(np.log10(THD_FREQUENCY), np.log10(freq), np.abs(trace(traces, "chain")))
     noise = read_raw(folder / "frozen_noise.raw")
     result["density"] = np.interp(NOISE_FREQUENCY, axis(noise), np.real(trace(noise, "inoise_spectrum")))
-    result["tails"] = {sink: volts / 1e3 for sink, volts in zip(TAILS, need(values, *(f"tail_{index}_mv" for index in range(len(TAILS)))))}
+    result["tails"] = tail_volts(values, "tail")
     for name in ("span_low", "span_high"):
         traces = read_raw(folder / f"{name}.raw")
         result[name] = gain_at(axis(traces), trace(traces, "first"))
@@ -266,9 +276,8 @@ write frozen_noise.raw inoise_spectrum
     for other in other_temperatures(temperature):
         traces = read_raw(folder / f"{far_name(other)}.raw")
         result["far"][other], bandwidth, peaking = response(axis(traces), trace(traces, "chain"))
-        far_tails = need(values, *(f"{far_name(other)}_tail_{index}_mv" for index in range(len(TAILS))))
         result["far_response"][other] = {"bandwidth": bandwidth, "peaking": peaking,
-                                          "tails": {sink: volts / 1e3 for sink, volts in zip(TAILS, far_tails)}}
+                                          "tails": tail_volts(values, f"{far_name(other)}_tail")}
     return result
 
 
