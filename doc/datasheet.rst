@@ -44,7 +44,9 @@ Ports
      - differential input, common mode vref - 10 mV to vref + 50 mV (section Input common mode)
    * - outp, outn
      - output
-     - differential output, up to 100 fF each
+     - differential output, 100 fF each, the load at which bandwidth and
+       peaking are specified; a lighter load raises the peaking, which
+       exceeds 2 dB with no load at the low-resistor corners
    * - vref
      - input
      - 0.9 V reference, which sources the calibration ladder's current
@@ -232,7 +234,7 @@ given.
      - ``trimmed``
      - met
    * - peaking
-     - at most 2.0 dB, 8 samples per corner
+     - at most 2.0 dB, 100 fF per output, 8 samples per corner
      - 1.631 dB
      - slow_cold_low_r sample 8
      - extracted stages
